@@ -1,0 +1,52 @@
+cowrie-pulse power-up with enable high, sequencer at transistor level
+.include spice/csa.spice
+.include spice/pz.spice
+.include spice/shaper.spice
+.include spice/buffer.spice
+.include spice/front_end.spice
+.include spice/cowrie_pulse.spice
+.include build/synth/wake_sequencer.spice
+.include benches/fixture.spice
+
+.param t_inject=100u test_step=0 ramp=5u
+
+* both supplies ramp from zero, enable follows vddd
+Vdda vdda 0 pwl(0 0 {ramp} {vdd})
+Vddd vddd 0 pwl(0 0 {ramp} {vddd})
+Vclock clock_source 0 pulse(0 {vddd} 0 2n 2n 18n 40n)
+Rclock clock_source clock_gated 50
+Xclock_buffer clock_gated 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
+Xenable_tie 0 0 vddd vddd enable_high enable_low sky130_fd_sc_hd__conb_1
+Renable enable_high enable 50
+Vrange range 0 0
+Xchannel in test outp outn iref range enable clk ready vdda vddd 0 cowrie_pulse
+
+* reference channel powered and awake from t = 0
+Vreference_supply reference_vdda 0 {vdd}
+Vreference_digital reference_vddd 0 {vddd}
+Xreference reference_in reference_test reference_outp reference_outn iref_ref reference_vddd 0 0 0
++ reference_vdda reference_vddd 0 front_end
+Xreference_diode reference_gate reference_gate bench_supply bench_supply sky130_fd_pr__pfet_01v8 W=10 L=2 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+Xreference_mirror iref_ref reference_gate bench_supply bench_supply sky130_fd_pr__pfet_01v8 W=10 L=2 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+Ireference_current reference_gate 0 10u
+Creference_detector reference_pad 0 10p
+Rreference_spark reference_pad reference_in 10
+Rreference_test reference_test 0 50
+Creference_p reference_outp 0 2p
+Creference_n reference_outn 0 2p
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2n 20u 0 5n
+meas tran supply_final find v(vdda) at=19u
+let supply_90 = 0.9 * supply_final
+meas tran supply_90_time when v(vdda)=$&supply_90 rise=1
+echo "supply_90_time = $&supply_90_time"
+meas tran release_time when v(xchannel.reset)=0.9 fall=1
+meas tran ready_time when v(ready)=0.9 rise=1
+let outp_error = v(outp) - v(reference_outp)
+let outn_error = v(outn) - v(reference_outn)
+wrdata startup.txt outp_error outn_error
+.endc
+.end

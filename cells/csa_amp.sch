@@ -1,0 +1,101 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=vdda}
+C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=in}
+C {devices/opin.sym} -400 120 0 0 {name=p4 lab=out}
+C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=ib}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.5 W=500 nf=50 mult=1 ad=72.5 as=75.4 pd=514.5 ps=535.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=fold}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdda}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdda}
+T {input quarter, gm 10 mS at 0.57 mA in all, L 0.5 for 1/f} 60 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=M2 L=0.5 W=500 nf=50 mult=1 ad=72.5 as=75.4 pd=514.5 ps=535.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 190 0 0 {name=l5 lab=fold}
+C {devices/lab_pin.sym} -20 160 0 0 {name=l6 lab=in}
+C {devices/lab_pin.sym} 20 130 0 0 {name=l7 lab=vdda}
+C {devices/lab_pin.sym} 20 160 0 0 {name=l8 lab=vdda}
+T {input quarter} 60 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 320 0 0 {name=M3 L=0.5 W=500 nf=50 mult=1 ad=72.5 as=75.4 pd=514.5 ps=535.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 350 0 0 {name=l9 lab=fold}
+C {devices/lab_pin.sym} -20 320 0 0 {name=l10 lab=in}
+C {devices/lab_pin.sym} 20 290 0 0 {name=l11 lab=vdda}
+C {devices/lab_pin.sym} 20 320 0 0 {name=l12 lab=vdda}
+T {input quarter} 60 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=M4 L=0.5 W=500 nf=50 mult=1 ad=72.5 as=75.4 pd=514.5 ps=535.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 510 0 0 {name=l13 lab=fold}
+C {devices/lab_pin.sym} -20 480 0 0 {name=l14 lab=in}
+C {devices/lab_pin.sym} 20 450 0 0 {name=l15 lab=vdda}
+C {devices/lab_pin.sym} 20 480 0 0 {name=l16 lab=vdda}
+T {input quarter} 60 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=M5 L=2 W=62 nf=62 mult=1 ad=8.99 as=9.28 pd=79.98 ps=82.56 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 610 0 0 {name=l17 lab=fold}
+C {devices/lab_pin.sym} -20 640 0 0 {name=l18 lab=ib}
+C {devices/lab_pin.sym} 20 670 0 0 {name=l19 lab=vss}
+C {devices/lab_pin.sym} 20 640 0 0 {name=l20 lab=vss}
+T {fold sink 0.66 mA, long L for low gm} 60 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M6 L=0.5 W=40 nf=8 mult=1 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 770 0 0 {name=l21 lab=out}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l22 lab=casn}
+C {devices/lab_pin.sym} 20 830 0 0 {name=l23 lab=fold}
+C {devices/lab_pin.sym} 20 800 0 0 {name=l24 lab=vss}
+T {fold cascode 0.11 mA} 60 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=M7 L=1 W=120 nf=12 mult=1 ad=17.4 as=20.3 pd=123.48 ps=144.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 990 0 0 {name=l25 lab=load}
+C {devices/lab_pin.sym} -20 960 0 0 {name=l26 lab=pbias}
+C {devices/lab_pin.sym} 20 930 0 0 {name=l27 lab=vdda}
+C {devices/lab_pin.sym} 20 960 0 0 {name=l28 lab=vdda}
+T {load 0.11 mA, pushes the PZ current} 60 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1120 0 0 {name=M8 L=0.5 W=100 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1150 0 0 {name=l29 lab=out}
+C {devices/lab_pin.sym} -20 1120 0 0 {name=l30 lab=casp}
+C {devices/lab_pin.sym} 20 1090 0 0 {name=l31 lab=load}
+C {devices/lab_pin.sym} 20 1120 0 0 {name=l32 lab=vdda}
+T {load cascode} 60 1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M9 L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 -30 0 0 {name=l33 lab=ib}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l34 lab=ib}
+C {devices/lab_pin.sym} 320 30 0 0 {name=l35 lab=vss}
+C {devices/lab_pin.sym} 320 0 0 0 {name=l36 lab=vss}
+T {10 uA diode} 360 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 160 0 0 {name=M10 L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 130 0 0 {name=l37 lab=pbias}
+C {devices/lab_pin.sym} 280 160 0 0 {name=l38 lab=ib}
+C {devices/lab_pin.sym} 320 190 0 0 {name=l39 lab=vss}
+C {devices/lab_pin.sym} 320 160 0 0 {name=l40 lab=vss}
+T {10 uA to load diode} 360 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 320 0 0 {name=M11 L=1 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 350 0 0 {name=l41 lab=pbias}
+C {devices/lab_pin.sym} 280 320 0 0 {name=l42 lab=pbias}
+C {devices/lab_pin.sym} 320 290 0 0 {name=l43 lab=vdda}
+C {devices/lab_pin.sym} 320 320 0 0 {name=l44 lab=vdda}
+T {load diode 1/10} 360 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 480 0 0 {name=M12 L=1 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 510 0 0 {name=l45 lab=casn}
+C {devices/lab_pin.sym} 280 480 0 0 {name=l46 lab=pbias}
+C {devices/lab_pin.sym} 320 450 0 0 {name=l47 lab=vdda}
+C {devices/lab_pin.sym} 320 480 0 0 {name=l48 lab=vdda}
+T {5 uA} 360 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 640 0 0 {name=M13 L=4 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 610 0 0 {name=l49 lab=casn}
+C {devices/lab_pin.sym} 280 640 0 0 {name=l50 lab=casn}
+C {devices/lab_pin.sym} 320 670 0 0 {name=l51 lab=vss}
+C {devices/lab_pin.sym} 320 640 0 0 {name=l52 lab=vss}
+T {sets fold node near 0.5 V} 360 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=M14 L=2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 770 0 0 {name=l53 lab=casp}
+C {devices/lab_pin.sym} 280 800 0 0 {name=l54 lab=ib}
+C {devices/lab_pin.sym} 320 830 0 0 {name=l55 lab=vss}
+C {devices/lab_pin.sym} 320 800 0 0 {name=l56 lab=vss}
+T {5 uA} 360 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 960 0 0 {name=M15 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 990 0 0 {name=l57 lab=casp}
+C {devices/lab_pin.sym} 280 960 0 0 {name=l58 lab=casp}
+C {devices/lab_pin.sym} 320 930 0 0 {name=l59 lab=vdda}
+C {devices/lab_pin.sym} 320 960 0 0 {name=l60 lab=vdda}
+T {load cascode bias, Vsd 0.18 on M7} 360 900 0 0 0.2 0.2 {}

@@ -1,0 +1,176 @@
+set here [file dirname [file normalize [info script]]]
+foreach library {pulse linearity noise settle loop} {
+    source [file join $here $library.tcl]
+}
+
+proc figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+proc run_file {name} {
+    global env
+    if {![info exists env(SIGNOFF_DIR)]} { waveform::fail "SIGNOFF_DIR is not set" }
+    return [file join $env(SIGNOFF_DIR) $name]
+}
+
+proc scalars {} {
+    return [waveform::read_scalars [run_file run.log]]
+}
+
+# a pulse record: baseline over the 200 ns before the injection
+proc pulse_record {file column t_inject} {
+    set table [waveform::read_table [run_file $file]]
+    set times [waveform::column $table time]
+    set values [waveform::column $table $column]
+    set base [pulse::baseline $times $values $t_inject 200e-9]
+    return [list $times $values $base]
+}
+
+proc pulse_amplitude {file t_inject} {
+    lassign [pulse_record $file vdiff $t_inject] times values base
+    return [dict get [pulse::peak $times $values $t_inject $base] amplitude]
+}
+
+proc measure_channel {} {
+    set log [scalars]
+    set t_inject [waveform::scalar $log inject_time]
+    set charge [waveform::scalar $log charge_fc]
+    lassign [pulse_record channel.txt vdiff $t_inject] times values base
+    set amplitude [dict get [pulse::peak $times $values $t_inject $base] amplitude]
+    figure baseline_v $base
+    figure measured_amplitude_v $amplitude
+    # the amplitude for exactly 60 fC, from the charge that the test source delivered
+    figure amplitude_v [expr {$amplitude * 60.0 / $charge}]
+    figure peaking_ns [expr {1e9 * [pulse::peaking_time $times $values $t_inject $base]}]
+}
+
+proc measure_pulse {} {
+    set log [scalars]
+    set t_inject [waveform::scalar $log inject_time]
+    lassign [pulse_record pulse.txt vdiff $t_inject] times values base
+    figure baseline_v $base
+    figure amplitude_v [dict get [pulse::peak $times $values $t_inject $base] amplitude]
+    figure peaking_ns [expr {1e9 * [pulse::peaking_time $times $values $t_inject $base]}]
+    figure undershoot_pct [pulse::undershoot $times $values $t_inject $base 10e-6]
+
+    # reference disturbance, which the idle Cf2 plate must not cause
+    set table [waveform::read_table [run_file pulse.txt]]
+    set reference [waveform::column $table vref_in]
+    set level [pulse::baseline $times $reference $t_inject 200e-9]
+    set worst 0.0
+    foreach t $times v $reference {
+        if {$t >= $t_inject && abs($v - $level) > $worst} { set worst [expr {abs($v - $level)}] }
+    }
+    figure vref_in_excursion_mv [expr {1e3 * $worst}]
+}
+
+proc measure_inl {} {
+    set log [scalars]
+    set t_inject [waveform::scalar $log inject_time]
+    set charges {}
+    set amplitudes {}
+    for {set point 1} {$point <= 9} {incr point} {
+        lappend charges [waveform::scalar $log charge_fc_$point]
+        lappend amplitudes [pulse_amplitude inl_$point.txt $t_inject]
+    }
+    figure full_scale_amplitude_v [lindex $amplitudes end]
+    figure inl_pct [linearity::inl $charges $amplitudes 1.0]
+}
+
+proc measure_noise {} {
+    set log [scalars]
+    set t_inject [waveform::scalar $log inject_time]
+    set charge [expr {1e-15 * [waveform::scalar $log charge_fc]}]
+    set amplitude [pulse_amplitude pulse.txt $t_inject]
+    set spectrum [waveform::read_table [run_file spectrum.txt]]
+    set frequencies [waveform::column $spectrum frequency]
+    set density [waveform::column $spectrum onoise_spectrum]
+    figure output_noise_mv [expr {1e3 * [noise::rms $frequencies $density]}]
+    figure enc_e [noise::enc $frequencies $density $amplitude $charge]
+}
+
+proc measure_ranges {} {
+    set log [scalars]
+    set t_inject [waveform::scalar $log inject_time]
+    set gain_120f [expr {[pulse_amplitude range_120f.txt $t_inject] / [waveform::scalar $log charge_fc_120f]}]
+    set gain_1p [expr {[pulse_amplitude range_1p.txt $t_inject] / [waveform::scalar $log charge_fc_1p]}]
+    figure gain_120f_mv_per_fc [expr {1e3 * $gain_120f}]
+    figure gain_1p_mv_per_fc [expr {1e3 * $gain_1p}]
+    figure gain_ratio [expr {$gain_120f / $gain_1p}]
+}
+
+# Wake-up: the baseline of the waking channel against the awake reference
+# channel, and the amplitude of a pulse injected at each trial time against
+# the reference pulse. The record is judged from enable (t = 0).
+proc measure_wake {} {
+    set log [scalars]
+    set reference_time [waveform::scalar $log reference_inject_time]
+    set table [waveform::read_table [run_file wake.txt]]
+    set times [waveform::column $table time]
+    set reference_values [waveform::column $table reference]
+    set reference_base [pulse::baseline $times $reference_values $reference_time 200e-9]
+    set reference_amplitude [dict get [pulse::peak $times $reference_values $reference_time $reference_base] amplitude]
+    figure reference_baseline_v $reference_base
+    figure reference_amplitude_v $reference_amplitude
+
+    # baseline within 1 percent of full scale
+    set baseline_settled [settle::settled_from $times [waveform::column $table baseline] $reference_base 0.01 0.0]
+    figure baseline_settled_us [expr {1e6 * $baseline_settled}]
+
+    # the first trial after which every later pulse is within 2 percent
+    set pulse_settled ""
+    set trial 1
+    while {[dict exists $log trial_time_$trial]} {
+        set t_trial [waveform::scalar $log trial_time_$trial]
+        set trial_values [waveform::column $table trial_$trial]
+        set trial_base [pulse::baseline $times $trial_values $t_trial 200e-9]
+        set amplitude [dict get [pulse::peak $times $trial_values $t_trial $trial_base] amplitude]
+        set error [expr {100.0 * abs($amplitude / $reference_amplitude - 1.0)}]
+        figure trial_${trial}_error_pct $error
+        if {$error > 2.0} {
+            set pulse_settled ""
+        } elseif {$pulse_settled eq ""} {
+            set pulse_settled $t_trial
+        }
+        incr trial
+    }
+    if {$trial == 1} { waveform::fail "the log holds no trial pulse" }
+    if {$pulse_settled eq ""} { waveform::fail "the last trial pulse is still more than 2 percent off" }
+    figure pulse_settled_us [expr {1e6 * $pulse_settled}]
+    figure wake_us [expr {1e6 * max($baseline_settled, $pulse_settled)}]
+}
+
+# Start-up: from the supply at 90 percent to both outputs within 10 mV of
+# the levels of a channel powered from t = 0.
+proc measure_startup {} {
+    set log [scalars]
+    set supply_time [waveform::scalar $log supply_90_time]
+    set table [waveform::read_table [run_file startup.txt]]
+    set times [waveform::column $table time]
+    set settled $supply_time
+    foreach column {outp_error outn_error} {
+        set t [settle::settled_from $times [waveform::column $table $column] 0.0 0.01 $supply_time]
+        if {$t > $settled} { set settled $t }
+    }
+    figure settle_us [expr {1e6 * ($settled - $supply_time)}]
+}
+
+proc measure_loops {} {
+    foreach loop {csa_120f csa_1p csa_reset pz shaper buffer cmfb} {
+        set table [waveform::read_table [run_file loop_$loop.txt]]
+        set result [loop::phase_margin [waveform::column $table frequency] \
+            [waveform::column $table gain_real] [waveform::column $table gain_imaginary]]
+        figure crossover_${loop}_mhz [expr {1e-6 * [dict get $result crossover]}]
+        figure pm_${loop}_deg [dict get $result margin]
+    }
+}
+
+set modes {channel pulse inl noise ranges wake startup loops}
+if {[llength $argv] != 1 || [lindex $argv 0] ni $modes} {
+    puts stderr "usage: post.tcl [join $modes |]"
+    exit 2
+}
+if {[catch {measure_[lindex $argv 0]} message]} {
+    puts stderr "post.tcl [lindex $argv 0]: $message"
+    exit 1
+}

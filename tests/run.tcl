@@ -1,0 +1,217 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach library {pulse linearity noise settle loop} {
+    source [file join $root meas $library.tcl]
+}
+set cases [file join $root tests cases]
+
+set passed 0
+set failed 0
+set missed 0
+set known_misses {}
+set misses_path [file join $root tests known_misses]
+if {[file exists $misses_path]} {
+    set handle [open $misses_path]
+    foreach line [split [read $handle] \n] {
+        set line [string trim $line]
+        if {$line ne "" && [string index $line 0] ne "#"} { lappend known_misses [lindex $line 0] }
+    }
+    close $handle
+}
+
+proc record {name ok detail} {
+    global passed failed missed known_misses
+    if {$ok} {
+        incr passed
+        puts "pass  $name"
+    } elseif {$name in $known_misses} {
+        incr missed
+        puts "miss  $name (listed in tests/known_misses): $detail"
+    } else {
+        incr failed
+        puts "FAIL  $name: $detail"
+    }
+}
+
+proc expect_near {name script expected tolerance} {
+    if {[catch {uplevel 1 $script} result]} {
+        record $name 0 "error: $result"
+        return
+    }
+    set ok [expr {abs($result - $expected) <= $tolerance}]
+    record $name $ok "got $result, expected $expected within $tolerance"
+}
+
+proc expect_error {name script pattern} {
+    set code [catch {uplevel 1 $script} result]
+    if {$code == 0} {
+        record $name 0 "returned '$result' instead of failing"
+    } else {
+        record $name [string match -nocase $pattern $result] "failed with '$result', expected '$pattern'"
+    }
+}
+
+# cr-rc pulse A (t/tau) e^(1 - t/tau) after t0, on a baseline
+proc cr_rc {amplitude tau t0 baseline step stop {order 1}} {
+    set times {}
+    set values {}
+    for {set t 0.0} {$t <= $stop + 1e-15} {set t [expr {$t + $step}]} {
+        lappend times $t
+        set x [expr {($t - $t0) / $tau}]
+        set v [expr {$x > 0 ? $amplitude * ($x * exp(1.0 - $x)) ** $order : 0.0}]
+        lappend values [expr {$baseline + $v}]
+    }
+    return [list $times $values]
+}
+
+proc add_bump {times values centre width height} {
+    set result {}
+    foreach t $times v $values {
+        lappend result [expr {$v + $height * exp(-0.5 * (($t - $centre) / $width) ** 2)}]
+    }
+    return $result
+}
+
+# peaking time and amplitude
+lassign [cr_rc 0.5 100e-9 1e-6 -0.5 0.5e-9 4e-6] times values
+set base [pulse::baseline $times $values 1e-6 0.5e-6]
+expect_near baseline_offset {set base} -0.5 1e-9
+expect_near amplitude_cr_rc {dict get [pulse::peak $times $values 1e-6 $base] amplitude} 0.5 1e-4
+expect_near peak_time_cr_rc {dict get [pulse::peak $times $values 1e-6 $base] time} 1.1e-6 0.5e-9
+expect_near peaking_cr_rc {pulse::peaking_time $times $values 1e-6 $base} [expr {100e-9 * (1 - 0.018741962004972024)}] 0.5e-9
+
+lassign [cr_rc 0.5 200e-9 1e-6 0.0 0.5e-9 4e-6] times values
+expect_near peaking_doubled_tau {pulse::peaking_time $times $values 1e-6 0.0} [expr {200e-9 * (1 - 0.018741962004972024)}] 1e-9
+
+lassign [cr_rc 1.0 100e-9 1e-6 0.2 0.5e-9 4e-6 2] times values
+expect_near peaking_cr_rc2 {pulse::peaking_time $times $values 1e-6 0.2} [expr {100e-9 * (1 - 0.09000786023292223)}] 0.5e-9
+expect_near amplitude_cr_rc2 {dict get [pulse::peak $times $values 1e-6 0.2] amplitude} 1.0 1e-4
+
+lassign [cr_rc -0.5 100e-9 1e-6 0.0 0.5e-9 4e-6] times values
+expect_error negative_pulse_rejected {pulse::peak $times $values 1e-6 0.0} "*does not rise*"
+
+# undershoot: an early dip, a late rise, and both in either order of size
+lassign [cr_rc 1.0 100e-9 1e-6 0.0 1e-9 12e-6 6] times clean
+set peaking [pulse::peaking_time $times $clean 1e-6 0.0]
+set t_peak 1.1e-6
+expect_near peaking_cr_rc6 {set peaking} [expr {100e-9 * (1 - 0.3020171123036938)}] 0.5e-9
+expect_near undershoot_clean {pulse::undershoot $times $clean 1e-6 0.0 10e-6} 0.00066 0.0001
+lassign [cr_rc 1.0 100e-9 1e-6 0.0 1e-9 12e-6] times slow_tail
+expect_near undershoot_cr_rc_tail {pulse::undershoot $times $slow_tail 1e-6 0.0 10e-6} [expr {100 * 5.9063 * exp(-4.9063)}] 0.05
+set dip [add_bump $times $clean [expr {$t_peak + 4 * $peaking}] 60e-9 -0.028]
+expect_near undershoot_early_dip {pulse::undershoot $times $dip 1e-6 0.0 10e-6} 2.8 0.05
+set rise [add_bump $times $clean [expr {$t_peak + 7 * $peaking}] 60e-9 0.015]
+expect_near undershoot_late_rise {pulse::undershoot $times $rise 1e-6 0.0 10e-6} 1.5 0.05
+set both [add_bump $times $dip [expr {$t_peak + 7 * $peaking}] 60e-9 0.005]
+expect_near undershoot_dip_larger {pulse::undershoot $times $both 1e-6 0.0 10e-6} 2.8 0.05
+set small_dip [add_bump $times $clean [expr {$t_peak + 4 * $peaking}] 60e-9 -0.003]
+set both [add_bump $times $small_dip [expr {$t_peak + 7 * $peaking}] 60e-9 0.015]
+expect_near undershoot_rise_larger {pulse::undershoot $times $both 1e-6 0.0 10e-6} 1.5 0.05
+set early_rise [add_bump $times $clean [expr {$t_peak + 2 * $peaking}] 30e-9 0.05]
+expect_near undershoot_ignores_early_rise {pulse::undershoot $times $early_rise 1e-6 0.0 10e-6} 0.00066 0.0001
+set short [lrange $times 0 4000]
+expect_error undershoot_short_record {pulse::undershoot $short [lrange $clean 0 4000] 1e-6 0.0 10e-6} "*before the tail window*"
+
+# integral nonlinearity
+set charges {}
+set line {}
+for {set k 1} {$k <= 9} {incr k} {
+    lappend charges [expr {$k * 120e-15 / 9}]
+    lappend line [expr {-0.5 + $k / 9.0}]
+}
+expect_near inl_straight {linearity::inl $charges $line 1.0} 0.0 1e-9
+set bent [lreplace $line 4 4 [expr {[lindex $line 4] + 0.009}]]
+expect_near inl_middle_high {linearity::inl $charges $bent 1.0} 0.8 1e-6
+set bent [lreplace $line 4 4 [expr {[lindex $line 4] - 0.009}]]
+expect_near inl_middle_low {linearity::inl $charges $bent 1.0} 0.8 1e-6
+expect_near inl_half_scale {linearity::inl $charges $bent 2.0} 0.4 1e-6
+set two [lreplace $line 2 2 [expr {[lindex $line 2] + 0.02}]]
+set two [lreplace $two 6 6 [expr {[lindex $two 6] - 0.005}]]
+set reversed [lreplace $line 2 2 [expr {[lindex $line 2] + 0.005}]]
+set reversed [lreplace $reversed 6 6 [expr {[lindex $reversed 6] - 0.02}]]
+expect_near inl_worst_either_order {expr {[linearity::inl $charges $two 1.0] - [linearity::inl $charges $reversed 1.0]}} 0.0 1e-9
+expect_error inl_unsorted_charges {linearity::inl [lreverse $charges] $line 1.0} "*monotonic*"
+expect_error inl_two_points {linearity::inl {1 2} {1 2} 1.0} "*three points*"
+expect_error inl_zero_full_scale {linearity::inl $charges $line 0} "*positive*"
+
+# equivalent noise charge
+set frequencies {}
+set white {}
+set flicker {}
+for {set k 0} {$k <= 6000} {incr k} {
+    set f [expr {10.0 ** (3 + $k / 1000.0)}]
+    lappend frequencies $f
+    lappend white [expr {$f <= 1e6 ? 1e-6 : 0.0}]
+    lappend flicker [expr {sqrt(1e-9 / $f)}]
+}
+expect_near rms_white {noise::rms [lrange $frequencies 0 3000] [lrange $white 0 3000]} [expr {1e-6 * sqrt(1e6 - 1e3)}] 1e-7
+expect_near rms_flicker {noise::rms $frequencies $flicker} [expr {sqrt(1e-9 * log(1e9 / 1e3))}] 1e-7
+expect_near enc_white {noise::enc [lrange $frequencies 0 3000] [lrange $white 0 3000] 0.5 60e-15} [expr {748.9810889352916 * sqrt(1 - 1e-3)}] 0.1
+expect_near enc_doubled_gain {noise::enc [lrange $frequencies 0 3000] [lrange $white 0 3000] 1.0 60e-15} [expr {0.5 * 748.9810889352916 * sqrt(1 - 1e-3)}] 0.1
+expect_error enc_negative_density {noise::enc {1 2 3} {1e-9 -1e-9 1e-9} 0.5 60e-15} "*negative*"
+expect_error enc_zero_gain {noise::enc {1 2 3} {1e-9 1e-9 1e-9} 0.0 60e-15} "*positive*"
+expect_error enc_repeated_frequency {noise::rms {1 2 2 3} {1 1 1 1}} "*monotonic*"
+
+# settling
+set times {}
+set decay {}
+for {set k 0} {$k <= 10000} {incr k} {
+    set t [expr {$k * 1e-9}]
+    lappend times $t
+    lappend decay [expr {exp(-$t / 1e-6)}]
+}
+expect_near settle_exponential {settle::settled_from $times $decay 0.0 0.01 0.0} [expr {1e-6 * log(100)}] 2e-9
+set glitch [add_bump $times $decay 7e-6 50e-9 0.05]
+expect_near settle_late_glitch {expr {[settle::settled_from $times $glitch 0.0 0.01 0.0] > 7e-6}} 1 0
+expect_near settle_tolerance_doubled {settle::settled_from $times $decay 0.0 0.02 0.0} [expr {1e-6 * log(50)}] 2e-9
+expect_error settle_never {settle::settled_from $times $decay 0.5 0.01 0.0} "*outside tolerance at its end*"
+
+# phase margin of a two-pole loop, frequencies in Hz
+proc two_pole {gain pole1 pole2 sign} {
+    set frequencies {}
+    set real {}
+    set imaginary {}
+    for {set k 0} {$k <= 4000} {incr k} {
+        set f [expr {10.0 ** ($k / 400.0)}]
+        set a [expr {$f / $pole1}]
+        set b [expr {$f / $pole2}]
+        set den_real [expr {1.0 - $a * $b}]
+        set den_imaginary [expr {$a + $b}]
+        set den [expr {$den_real ** 2 + $den_imaginary ** 2}]
+        lappend frequencies $f
+        lappend real [expr {$sign * $gain * $den_real / $den}]
+        lappend imaginary [expr {-$sign * $gain * $den_imaginary / $den}]
+    }
+    return [list $frequencies $real $imaginary]
+}
+lassign [two_pole 1000 1e3 1e6 1] frequencies real imaginary
+expect_near margin_two_pole {dict get [loop::phase_margin $frequencies $real $imaginary] margin} 51.90 0.05
+expect_near crossover_two_pole {dict get [loop::phase_margin $frequencies $real $imaginary] crossover} 786158 2000
+lassign [two_pole 2000 1e3 1e6 1] frequencies real imaginary
+expect_near margin_doubled_gain {dict get [loop::phase_margin $frequencies $real $imaginary] margin} 38.71 0.05
+lassign [two_pole 1000 1e3 3e5 1] frequencies real imaginary
+expect_near margin_lower_pole {dict get [loop::phase_margin $frequencies $real $imaginary] margin} 30.66 0.05
+lassign [two_pole 1000 1e3 1e6 -1] frequencies real imaginary
+expect_error margin_positive_feedback {loop::phase_margin $frequencies $real $imaginary} "*not negative*"
+lassign [two_pole 0.5 1e3 1e6 1] frequencies real imaginary
+expect_error margin_below_unity {loop::phase_margin $frequencies $real $imaginary} "*not above unity*"
+lassign [two_pole 1000 1e3 1e6 1] frequencies real imaginary
+expect_error margin_swapped_parts {loop::phase_margin $frequencies $imaginary $real} "*not negative*"
+expect_error margin_short_axis {loop::phase_margin {1 2} {1 2 3} {0 0 0}} "*abscissae*"
+
+# tables from files
+expect_near table_read {llength [waveform::column [waveform::read_table [file join $cases pulse_good.txt]] vdiff]} 5 0
+expect_error table_missing {waveform::read_table [file join $cases no_such_file.txt]} "*does not exist*"
+expect_error table_empty {waveform::read_table [file join $cases empty.txt]} "*fewer than two rows*"
+expect_error table_text_value {waveform::read_table [file join $cases pulse_text_value.txt]} "*not a number*"
+expect_error table_short_row {waveform::read_table [file join $cases pulse_short_row.txt]} "*values for*"
+expect_error table_no_header {waveform::read_table [file join $cases pulse_no_header.txt]} "*no header*"
+expect_error table_nan {waveform::read_table [file join $cases pulse_nan.txt]} "*not a number*"
+set table [waveform::read_table [file join $cases pulse_backwards.txt]]
+expect_error table_backwards_time {pulse::baseline [waveform::column $table time] [waveform::column $table vdiff] 3e-9 2e-9} "*monotonic*"
+expect_error table_missing_column {waveform::column $table vout} "*no column*"
+expect_near scalars_read {waveform::scalar [waveform::read_scalars [file join $cases run_good.log]] charge} 6.0e-14 1e-20
+expect_error scalars_missing {waveform::scalar [waveform::read_scalars [file join $cases run_good.log]] amplitude} "*no value*"
+
+puts "listed misses: $missed"
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
