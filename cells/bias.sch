@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} -20 160 0 0 {name=l6 lab=nref}
 C {devices/lab_pin.sym} 20 190 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 160 0 0 {name=l8 lab=vss}
 T {10 uA reference diode} 60 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=M3 L=2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=M3 L=8 W=1.88 nf=1 mult=1 ad=0.5452 as=0.5452 pd=4.34 ps=4.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l9 lab=pref}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l10 lab=nref}
 C {devices/lab_pin.sym} 20 350 0 0 {name=l11 lab=vss}
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} -20 480 0 0 {name=l14 lab=pref}
 C {devices/lab_pin.sym} 20 450 0 0 {name=l15 lab=vdda}
 C {devices/lab_pin.sym} 20 480 0 0 {name=l16 lab=vdda}
 T {mirror diode 2.5 uA} 60 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=M5 L=2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=M5 L=8 W=1.88 nf=1 mult=1 ad=0.5452 as=0.5452 pd=4.34 ps=4.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 610 0 0 {name=l17 lab=pcas}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l18 lab=nref}
 C {devices/lab_pin.sym} 20 670 0 0 {name=l19 lab=vss}
@@ -214,20 +214,15 @@ C {devices/lab_pin.sym} 880 640 0 0 {name=l114 lab=en_b}
 C {devices/lab_pin.sym} 920 610 0 0 {name=l115 lab=vdda}
 C {devices/lab_pin.sym} 920 640 0 0 {name=l116 lab=vdda}
 T {cuts the replicas in sleep, 1 mV drop} 960 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_nd.sym} 900 800 0 0 {name=R1 W=0.42 L=212 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_nd.sym} 900 800 0 0 {name=R1 W=0.42 L=251 model=res_generic_nd spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 770 0 0 {name=l117 lab=vbl_raw}
 C {devices/lab_pin.sym} 900 830 0 0 {name=l118 lab=vref_raw}
 C {devices/lab_pin.sym} 880 800 0 0 {name=l119 lab=vss}
-T {56 kOhm, 0.28 V at 5 uA, sets the output baseline} 960 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 960 0 0 {name=R2 W=0.35 L=398 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 900 930 0 0 {name=l120 lab=vref_raw}
-C {devices/lab_pin.sym} 900 990 0 0 {name=l121 lab=vref_in}
-C {devices/lab_pin.sym} 880 960 0 0 {name=l122 lab=vss}
-T {400 kOhm filter} 960 900 0 0 0.2 0.2 {}
+T {67 kOhm, 0.34 V at 5 uA, sets the output baseline} 960 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1120 0 0 {name=C1 model=cap_mim_m3_1 W=6.32 L=6.32 MF=192 spiceprefix=X}
 C {devices/lab_pin.sym} 900 1090 0 0 {name=l123 lab=vref_in}
 C {devices/lab_pin.sym} 900 1150 0 0 {name=l124 lab=vss}
-T {filter corner 25 kHz} 960 1060 0 0 0.2 0.2 {}
+T {16 pF, vref_in filter} 960 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M30 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l125 lab=vref_raw}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l126 lab=bypass}
@@ -240,15 +235,10 @@ C {devices/lab_pin.sym} 1180 160 0 0 {name=l130 lab=bypass_b}
 C {devices/lab_pin.sym} 1220 130 0 0 {name=l131 lab=vref_raw}
 C {devices/lab_pin.sym} 1220 160 0 0 {name=l132 lab=vdda}
 T {bypass} 1260 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 320 0 0 {name=R3 W=0.35 L=398 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 290 0 0 {name=l133 lab=vbl_raw}
-C {devices/lab_pin.sym} 1200 350 0 0 {name=l134 lab=vbl}
-C {devices/lab_pin.sym} 1180 320 0 0 {name=l135 lab=vss}
-T {400 kOhm filter} 1260 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 480 0 0 {name=C2 model=cap_mim_m3_1 W=6.32 L=6.32 MF=24 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 450 0 0 {name=l136 lab=vbl}
 C {devices/lab_pin.sym} 1200 510 0 0 {name=l137 lab=vss}
-T {small for 1.3 us settling behind R1} 1260 420 0 0 0.2 0.2 {}
+T {2 pF, vbl filter} 1260 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 640 0 0 {name=M32 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 610 0 0 {name=l138 lab=vbl_raw}
 C {devices/lab_pin.sym} 1180 640 0 0 {name=l139 lab=bypass}
@@ -381,3 +371,16 @@ C {devices/lab_pin.sym} 2080 160 0 0 {name=l223 lab=en}
 C {devices/lab_pin.sym} 2120 130 0 0 {name=l224 lab=vdda}
 C {devices/lab_pin.sym} 2120 160 0 0 {name=l225 lab=vdda}
 T {high in sleep} 2160 100 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=M57 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {pseudo-resistor, filter corner far below 1 kHz} 2460 -60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2420 -30 0 0 {name=l238 lab=vref_raw}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l239 lab=vss}
+C {devices/lab_pin.sym} 2420 30 0 0 {name=l240 lab=vref_in}
+C {devices/lab_pin.sym} 2420 0 0 0 {name=l241 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 160 0 0 {name=M58 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {pseudo-resistor, filter corner far below 1 kHz} 2460 100 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2420 130 0 0 {name=l242 lab=vbl_raw}
+C {devices/lab_pin.sym} 2380 160 0 0 {name=l243 lab=vss}
+C {devices/lab_pin.sym} 2420 190 0 0 {name=l244 lab=vbl}
+C {devices/lab_pin.sym} 2420 160 0 0 {name=l245 lab=vdda}

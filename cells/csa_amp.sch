@@ -9,6 +9,7 @@ C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=in}
 C {devices/opin.sym} -400 120 0 0 {name=p4 lab=out}
 C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=ib}
+C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=bypass}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.5 W=500 nf=50 mult=1 ad=72.5 as=75.4 pd=514.5 ps=535.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=fold}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
@@ -35,19 +36,19 @@ C {devices/lab_pin.sym} 20 480 0 0 {name=l16 lab=vdda}
 T {input quarter} 60 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=M5 L=2 W=62 nf=62 mult=1 ad=8.99 as=9.28 pd=79.98 ps=82.56 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 610 0 0 {name=l17 lab=fold}
-C {devices/lab_pin.sym} -20 640 0 0 {name=l18 lab=ib}
-C {devices/lab_pin.sym} 20 670 0 0 {name=l19 lab=vss}
+C {devices/lab_pin.sym} -20 640 0 0 {name=l18 lab=sink_gate}
+C {devices/lab_pin.sym} 20 670 0 0 {name=l19 lab=sink_source}
 C {devices/lab_pin.sym} 20 640 0 0 {name=l20 lab=vss}
 T {fold sink 0.66 mA, long L for low gm} 60 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M6 L=0.5 W=40 nf=8 mult=1 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l21 lab=out}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l22 lab=casn}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l22 lab=casn_gate}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l23 lab=fold}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l24 lab=vss}
 T {fold cascode 0.11 mA} 60 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=M7 L=1 W=120 nf=12 mult=1 ad=17.4 as=20.3 pd=123.48 ps=144.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 990 0 0 {name=l25 lab=load}
-C {devices/lab_pin.sym} -20 960 0 0 {name=l26 lab=pbias}
+C {devices/lab_pin.sym} -20 960 0 0 {name=l26 lab=load_gate}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l27 lab=vdda}
 C {devices/lab_pin.sym} 20 960 0 0 {name=l28 lab=vdda}
 T {load 0.11 mA, pushes the PZ current} 60 900 0 0 0.2 0.2 {}
@@ -60,13 +61,13 @@ T {load cascode} 60 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M9 L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l33 lab=ib}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l34 lab=ib}
-C {devices/lab_pin.sym} 320 30 0 0 {name=l35 lab=vss}
+C {devices/lab_pin.sym} 320 30 0 0 {name=l35 lab=diode_source}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l36 lab=vss}
 T {10 uA diode} 360 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 160 0 0 {name=M10 L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 130 0 0 {name=l37 lab=pbias}
 C {devices/lab_pin.sym} 280 160 0 0 {name=l38 lab=ib}
-C {devices/lab_pin.sym} 320 190 0 0 {name=l39 lab=vss}
+C {devices/lab_pin.sym} 320 190 0 0 {name=l39 lab=pbias_source}
 C {devices/lab_pin.sym} 320 160 0 0 {name=l40 lab=vss}
 T {10 uA to load diode} 360 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 320 0 0 {name=M11 L=1 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -90,7 +91,7 @@ T {sets fold node near 0.5 V} 360 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=M14 L=2 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 770 0 0 {name=l53 lab=casp}
 C {devices/lab_pin.sym} 280 800 0 0 {name=l54 lab=ib}
-C {devices/lab_pin.sym} 320 830 0 0 {name=l55 lab=vss}
+C {devices/lab_pin.sym} 320 830 0 0 {name=l55 lab=casp_source}
 C {devices/lab_pin.sym} 320 800 0 0 {name=l56 lab=vss}
 T {5 uA} 360 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 960 0 0 {name=M15 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -99,3 +100,71 @@ C {devices/lab_pin.sym} 280 960 0 0 {name=l58 lab=casp}
 C {devices/lab_pin.sym} 320 930 0 0 {name=l59 lab=vdda}
 C {devices/lab_pin.sym} 320 960 0 0 {name=l60 lab=vdda}
 T {load cascode bias, Vsd 0.18 on M7} 360 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M16 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {pseudo-resistor, sink gate corner near 100 Hz} 660 -60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l201 lab=ib}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l202 lab=vss}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l203 lab=sink_gate}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l204 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 600 160 0 0 {name=M17 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {shorts the filter during hold} 660 100 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 130 0 0 {name=l205 lab=sink_gate}
+C {devices/lab_pin.sym} 580 160 0 0 {name=l206 lab=bypass}
+C {devices/lab_pin.sym} 620 190 0 0 {name=l207 lab=ib}
+C {devices/lab_pin.sym} 620 160 0 0 {name=l208 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 320 0 0 {name=M18 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {pseudo-resistor, well on its source so that it conducts at 0.64 V} 660 260 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 290 0 0 {name=l209 lab=pbias}
+C {devices/lab_pin.sym} 580 320 0 0 {name=l210 lab=vss}
+C {devices/lab_pin.sym} 620 350 0 0 {name=l211 lab=load_gate}
+C {devices/lab_pin.sym} 620 320 0 0 {name=l212 lab=pbias}
+C {sky130_fd_pr/nfet_01v8.sym} 600 480 0 0 {name=M19 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {shorts the filter during hold} 660 420 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 450 0 0 {name=l213 lab=load_gate}
+C {devices/lab_pin.sym} 580 480 0 0 {name=l214 lab=bypass}
+C {devices/lab_pin.sym} 620 510 0 0 {name=l215 lab=pbias}
+C {devices/lab_pin.sym} 620 480 0 0 {name=l216 lab=vss}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1400 0 0 {name=C1 model=cap_mim_m3_1 W=6.32 L=6.32 MF=120 spiceprefix=X}
+C {devices/lab_pin.sym} 900 1370 0 0 {name=l233 lab=sink_gate}
+C {devices/lab_pin.sym} 900 1430 0 0 {name=l234 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1400 0 0 {name=C2 model=cap_mim_m3_1 W=6.32 L=6.32 MF=24 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 1370 0 0 {name=l235 lab=load_gate}
+C {devices/lab_pin.sym} 1000 1430 0 0 {name=l236 lab=vdda}
+
+C {sky130_fd_pr/res_high_po.sym} 900 640 0 0 {name=R1 W=0.35 L=540 model=res_high_po spiceprefix=X mult=1}
+T {500 kOhm with 10 pF, cascode gate corner 32 kHz} 960 580 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 900 610 0 0 {name=l237 lab=casn}
+C {devices/lab_pin.sym} 900 670 0 0 {name=l238 lab=casn_gate}
+C {devices/lab_pin.sym} 880 640 0 0 {name=l239 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 1400 0 0 {name=C3 model=cap_mim_m3_1 W=6.32 L=6.32 MF=120 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 1370 0 0 {name=l240 lab=casn_gate}
+C {devices/lab_pin.sym} 1100 1430 0 0 {name=l241 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 640 0 0 {name=M20 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {shorts the filter during hold} 660 580 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 610 0 0 {name=l242 lab=casn_gate}
+C {devices/lab_pin.sym} 580 640 0 0 {name=l243 lab=bypass}
+C {devices/lab_pin.sym} 620 670 0 0 {name=l244 lab=casn}
+C {devices/lab_pin.sym} 620 640 0 0 {name=l245 lab=vss}
+T {10 pF on the sink gate, whose noise reaches the input at gm5/gm1} 900 1460 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/res_generic_nd.sym} 900 800 0 0 {name=R2 W=5 L=9.5 model=res_generic_nd spiceprefix=X mult=1}
+T {228 Ohm, 0.15 V, lowers the sink noise by about 2} 960 740 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 900 770 0 0 {name=l246 lab=sink_source}
+C {devices/lab_pin.sym} 900 830 0 0 {name=l247 lab=vss}
+C {devices/lab_pin.sym} 880 800 0 0 {name=l248 lab=vss}
+C {sky130_fd_pr/res_generic_nd.sym} 900 960 0 0 {name=R3 W=1 L=117 model=res_generic_nd spiceprefix=X mult=1}
+T {14 kOhm, 62 times R2} 960 900 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 900 930 0 0 {name=l249 lab=diode_source}
+C {devices/lab_pin.sym} 900 990 0 0 {name=l250 lab=vss}
+C {devices/lab_pin.sym} 880 960 0 0 {name=l251 lab=vss}
+C {sky130_fd_pr/res_generic_nd.sym} 900 1120 0 0 {name=R4 W=1 L=117 model=res_generic_nd spiceprefix=X mult=1}
+T {14 kOhm, as the diode} 960 1060 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 900 1090 0 0 {name=l252 lab=pbias_source}
+C {devices/lab_pin.sym} 900 1150 0 0 {name=l253 lab=vss}
+C {devices/lab_pin.sym} 880 1120 0 0 {name=l254 lab=vss}
+C {sky130_fd_pr/res_generic_nd.sym} 900 1280 0 0 {name=R5 W=1 L=234 model=res_generic_nd spiceprefix=X mult=1}
+T {28 kOhm at 5 uA} 960 1220 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 900 1250 0 0 {name=l255 lab=casp_source}
+C {devices/lab_pin.sym} 900 1310 0 0 {name=l256 lab=vss}
+C {devices/lab_pin.sym} 880 1280 0 0 {name=l257 lab=vss}

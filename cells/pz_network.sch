@@ -10,6 +10,8 @@ C {devices/iopin.sym} -400 120 0 0 {name=p3 lab=vg}
 C {devices/iopin.sym} -400 160 0 0 {name=p4 lab=out}
 C {devices/ipin.sym} -400 200 0 0 {name=p5 lab=vgf}
 C {devices/ipin.sym} -400 240 0 0 {name=p6 lab=ib_sh}
+C {devices/iopin.sym} -400 280 0 0 {name=p7 lab=vdda}
+C {devices/ipin.sym} -400 320 0 0 {name=p8 lab=bypass}
 C {sky130_fd_pr/res_generic_nd.sym} 0 0 0 0 {name=RS W=1 L=53 model=res_generic_nd spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=csa_out}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=rs_cpz}
@@ -51,7 +53,7 @@ C {devices/lab_pin.sym} 700 300 0 0 {name=l23 lab=vss}
 T {ratio to RSO sets I_sh} 760 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 300 0 0 {name=MSO L=4 W=64 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 270 0 0 {name=l24 lab=vg}
-C {devices/lab_pin.sym} 1060 300 0 0 {name=l25 lab=ib_sh}
+C {devices/lab_pin.sym} 1060 300 0 0 {name=l25 lab=sink_gate}
 C {devices/lab_pin.sym} 1100 330 0 0 {name=l26 lab=sink_out}
 C {devices/lab_pin.sym} 1100 300 0 0 {name=l27 lab=vss}
 T {I_sh 10.4 uA} 1120 230 0 0 0.2 0.2 {}
@@ -60,3 +62,21 @@ C {devices/lab_pin.sym} 1440 270 0 0 {name=l28 lab=sink_out}
 C {devices/lab_pin.sym} 1440 330 0 0 {name=l29 lab=vss}
 C {devices/lab_pin.sym} 1420 300 0 0 {name=l30 lab=vss}
 T {0.40 V drop for low noise} 1480 230 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1800 300 0 0 {name=MSF L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {pseudo-resistor, sink noise filtered below 1 kHz} 1860 240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1820 270 0 0 {name=l31 lab=ib_sh}
+C {devices/lab_pin.sym} 1780 300 0 0 {name=l32 lab=vss}
+C {devices/lab_pin.sym} 1820 330 0 0 {name=l33 lab=sink_gate}
+C {devices/lab_pin.sym} 1820 300 0 0 {name=l34 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 460 0 0 {name=MSB L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {shorts the filter during hold} 1860 400 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1820 430 0 0 {name=l35 lab=sink_gate}
+C {devices/lab_pin.sym} 1780 460 0 0 {name=l36 lab=bypass}
+C {devices/lab_pin.sym} 1820 490 0 0 {name=l37 lab=ib_sh}
+C {devices/lab_pin.sym} 1820 460 0 0 {name=l38 lab=vss}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 300 0 0 {name=CSF model=cap_mim_m3_1 W=6.32 L=6.32 MF=120 spiceprefix=X}
+T {10 pF, filters the pseudo-resistor's own noise} 2160 240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2100 270 0 0 {name=l39 lab=sink_gate}
+C {devices/lab_pin.sym} 2100 330 0 0 {name=l40 lab=vss}
