@@ -28,13 +28,13 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=nref}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {opens iref in sleep} 60 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=M2 L=2 W=2 nf=4 mult=1 ad=0.29 as=0.435 pd=3.16 ps=4.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=M2 L=8 W=8 nf=4 mult=1 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l5 lab=nref}
 C {devices/lab_pin.sym} -20 160 0 0 {name=l6 lab=nref}
 C {devices/lab_pin.sym} 20 190 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 160 0 0 {name=l8 lab=vss}
 T {10 uA reference diode} 60 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=M3 L=8 W=1.88 nf=1 mult=1 ad=0.5452 as=0.5452 pd=4.34 ps=4.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=M3 L=8 W=2.15 nf=1 mult=1 ad=0.6235 as=0.6235 pd=4.88 ps=4.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l9 lab=pref}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l10 lab=nref}
 C {devices/lab_pin.sym} 20 350 0 0 {name=l11 lab=vss}
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} -20 480 0 0 {name=l14 lab=pref}
 C {devices/lab_pin.sym} 20 450 0 0 {name=l15 lab=vdda}
 C {devices/lab_pin.sym} 20 480 0 0 {name=l16 lab=vdda}
 T {mirror diode 2.5 uA} 60 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=M5 L=8 W=1.88 nf=1 mult=1 ad=0.5452 as=0.5452 pd=4.34 ps=4.34 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=M5 L=8 W=2.15 nf=1 mult=1 ad=0.6235 as=0.6235 pd=4.88 ps=4.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 610 0 0 {name=l17 lab=pcas}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l18 lab=nref}
 C {devices/lab_pin.sym} 20 670 0 0 {name=l19 lab=vss}
@@ -190,7 +190,7 @@ C {devices/lab_pin.sym} 880 0 0 0 {name=l98 lab=en}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l99 lab=vdda}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l100 lab=vdda}
 T {gate to rail in sleep} 960 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 160 0 0 {name=M26 L=2 W=2 nf=4 mult=1 ad=0.29 as=0.435 pd=3.16 ps=4.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 160 0 0 {name=M26 L=8 W=8 nf=4 mult=1 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 130 0 0 {name=l101 lab=vref_raw}
 C {devices/lab_pin.sym} 880 160 0 0 {name=l102 lab=nref}
 C {devices/lab_pin.sym} 920 190 0 0 {name=l103 lab=vss}
@@ -251,7 +251,7 @@ C {devices/lab_pin.sym} 1180 800 0 0 {name=l143 lab=bypass_b}
 C {devices/lab_pin.sym} 1220 770 0 0 {name=l144 lab=vbl_raw}
 C {devices/lab_pin.sym} 1220 800 0 0 {name=l145 lab=vdda}
 T {bypass} 1260 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 960 0 0 {name=M34 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 960 0 0 {name=M34 L=10 W=0.49 nf=1 mult=1 ad=0.1421 as=0.1421 pd=1.56 ps=1.56 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 930 0 0 {name=l146 lab=nano_gate}
 C {devices/lab_pin.sym} 1180 960 0 0 {name=l147 lab=nref}
 C {devices/lab_pin.sym} 1220 990 0 0 {name=l148 lab=vss}
