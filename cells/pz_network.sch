@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 1440 330 0 0 {name=l29 lab=vss}
 C {devices/lab_pin.sym} 1420 300 0 0 {name=l30 lab=vss}
 T {0.40 V drop for low noise} 1480 230 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1800 300 0 0 {name=MSF L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 300 0 0 {name=MSF L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {pseudo-resistor, sink noise filtered below 1 kHz} 1860 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1820 270 0 0 {name=l31 lab=ib_sh}
 C {devices/lab_pin.sym} 1780 300 0 0 {name=l32 lab=vss}
