@@ -23,11 +23,13 @@ set wr_vecnames
 * full scale from the test capacitance of this run
 ac lin 1 10k 10k
 let test_capacitance = abs(imag(i(vtest))) / (2 * pi * 10k)
+let full_scale_step = 120e-15 / test_capacitance
+set full_scale_step = "$&full_scale_step"
 let inject_time = 0.5e-6
 echo "inject_time = $&inject_time"
 
 foreach point 1 2 3 4 5 6 7 8 9
-  let step = $point / 9 * 120e-15 / test_capacitance
+  let step = $point / 9 * $full_scale_step
   alterparam test_step = $&step
   reset
   tran 1n 2u 0 5n

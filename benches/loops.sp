@@ -58,51 +58,59 @@ Iprobe_cmfb 0 cmfb_in dc 0 ac {current_cmfb}
 set wr_singlescale
 set wr_vecnames
 
-foreach loop csa_120f csa_1p csa_reset pz shaper buffer cmfb
-  set probe = $loop
-  set node = $loop
-  if $loop eq csa_120f
+foreach index 1 2 3 4 5 6 7
+  if $index = 1
+    set loop = csa_120f
     set probe = csa
     set node = csa_out
   end
-  if $loop eq csa_1p
+  if $index = 2
+    set loop = csa_1p
     alterparam range_select = 1
-    set probe = csa
-    set node = csa_out
   end
-  if $loop eq csa_reset
+  if $index = 3
+    set loop = csa_reset
     alterparam range_select = 0
     alterparam reset_level = 1
-    set probe = csa
-    set node = csa_out
   end
-  if $loop eq pz
+  if $index = 4
+    set loop = pz
     alterparam reset_level = 0
+    set probe = pz
     set node = pz_out
   end
-  if $loop eq shaper
+  if $index = 5
+    set loop = shaper
+    set probe = shaper
     set node = sk_out
   end
-  if $loop eq buffer
+  if $index = 6
+    set loop = buffer
+    set probe = buffer
     set node = outp
   end
-  if $loop eq cmfb
+  if $index = 7
+    set loop = cmfb
+    set probe = cmfb
     set node = cmfb_in
   end
   set source = vprobe_$probe
-  if $loop eq buffer
+  if $index = 6
     set source = vprobe_buffer_p
   end
 
-  * voltage injection, then current injection
+  * voltage injection, then current injection; reset restores the test
+  * source's ac drive, which would excite every loop, so it is set to zero each time
   alterparam voltage_$probe = 1
   alterparam current_$probe = 0
   reset
+  alter @vtest[acmag] = 0
   ac dec 20 10 10g
   set voltage_plot = $curplot
   alterparam voltage_$probe = 0
   alterparam current_$probe = 1
   reset
+  alter @vtest[acmag] = 0
   ac dec 20 10 10g
   let v1 = {$voltage_plot}.v($node)
   let i1 = {$voltage_plot}.i($source)

@@ -384,3 +384,8 @@ C {devices/lab_pin.sym} 2420 130 0 0 {name=l242 lab=vbl_raw}
 C {devices/lab_pin.sym} 2380 160 0 0 {name=l243 lab=vss}
 C {devices/lab_pin.sym} 2420 190 0 0 {name=l244 lab=vbl}
 C {devices/lab_pin.sym} 2420 160 0 0 {name=l245 lab=vdda}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 320 0 0 {name=C3 model=cap_mim_m3_1 W=6.32 L=6.32 MF=120 spiceprefix=X}
+T {10 pF on vgf, holds it against the Mf and Mpz gate coupling to the CSA output} 2760 260 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2700 290 0 0 {name=l246 lab=vgf}
+C {devices/lab_pin.sym} 2700 350 0 0 {name=l247 lab=vss}
