@@ -38,7 +38,8 @@ Creference_n reference_outn 0 2p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2n 20u 0 5n
+* the kit flops need steps of 0.5 ns or less, or ngspice steps over their switching
+tran 0.25n 20u 0 0.25n
 meas tran supply_final find v(vdda) at=19u
 let supply_90 = 0.9 * supply_final
 meas tran supply_90_time when v(vdda)=$&supply_90 rise=1

@@ -34,18 +34,18 @@ C {devices/lab_pin.sym} -20 160 0 0 {name=l6 lab=nref}
 C {devices/lab_pin.sym} 20 190 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 160 0 0 {name=l8 lab=vss}
 T {10 uA reference diode} 60 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=M3 L=16 W=3.92 nf=1 mult=1 ad=1.1368 as=1.1368 pd=8.42 ps=8.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=M3 L=8 W=8 nf=4 mult=1 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l9 lab=pref}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l10 lab=nref}
 C {devices/lab_pin.sym} 20 350 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 20 320 0 0 {name=l12 lab=vss}
-T {2.5 uA} 60 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=M4 L=8 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {10 uA, large area for low 1/f noise} 60 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=M4 L=4 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 510 0 0 {name=l13 lab=pref}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l14 lab=pref}
 C {devices/lab_pin.sym} 20 450 0 0 {name=l15 lab=vdda}
 C {devices/lab_pin.sym} 20 480 0 0 {name=l16 lab=vdda}
-T {mirror diode 2.5 uA} 60 420 0 0 0.2 0.2 {}
+T {mirror diode 10 uA, fast enough to settle its gate line in the hold time} 60 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=M5 L=8 W=2.15 nf=1 mult=1 ad=0.6235 as=0.6235 pd=4.88 ps=4.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 610 0 0 {name=l17 lab=pcas}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l18 lab=nref}
@@ -58,12 +58,12 @@ C {devices/lab_pin.sym} -20 800 0 0 {name=l22 lab=pcas}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l23 lab=vdda}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l24 lab=vdda}
 T {cascode bias, 0.2 V on the sources} 60 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=M7 L=8 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=M7 L=4 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 990 0 0 {name=l25 lab=ib_csa_source}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l26 lab=pref}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l27 lab=vdda}
 C {devices/lab_pin.sym} 20 960 0 0 {name=l28 lab=vdda}
-T {10 uA, 4 x the diode} 60 900 0 0 0.2 0.2 {}
+T {10 uA, equal to the diode} 60 900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1120 0 0 {name=M8 L=1 W=8 nf=4 mult=1 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1150 0 0 {name=l29 lab=ib_csa}
 C {devices/lab_pin.sym} -20 1120 0 0 {name=l30 lab=pcas}
@@ -76,12 +76,12 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l34 lab=en_b}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l36 lab=vss}
 T {line to vss in sleep} 360 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 160 0 0 {name=M10 L=8 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 160 0 0 {name=M10 L=4 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 190 0 0 {name=l37 lab=ib_pz_source}
 C {devices/lab_pin.sym} 280 160 0 0 {name=l38 lab=pref}
 C {devices/lab_pin.sym} 320 130 0 0 {name=l39 lab=vdda}
 C {devices/lab_pin.sym} 320 160 0 0 {name=l40 lab=vdda}
-T {10 uA, 4 x the diode} 360 100 0 0 0.2 0.2 {}
+T {10 uA, equal to the diode} 360 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 320 0 0 {name=M11 L=1 W=8 nf=4 mult=1 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 350 0 0 {name=l41 lab=ib_pz}
 C {devices/lab_pin.sym} 280 320 0 0 {name=l42 lab=pcas}
@@ -94,12 +94,12 @@ C {devices/lab_pin.sym} 280 480 0 0 {name=l46 lab=en_b}
 C {devices/lab_pin.sym} 320 510 0 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 320 480 0 0 {name=l48 lab=vss}
 T {line to vss in sleep} 360 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 640 0 0 {name=M13 L=8 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 640 0 0 {name=M13 L=4 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 670 0 0 {name=l49 lab=ib_sh_source}
 C {devices/lab_pin.sym} 280 640 0 0 {name=l50 lab=pref}
 C {devices/lab_pin.sym} 320 610 0 0 {name=l51 lab=vdda}
 C {devices/lab_pin.sym} 320 640 0 0 {name=l52 lab=vdda}
-T {10 uA, 4 x the diode} 360 580 0 0 0.2 0.2 {}
+T {10 uA, equal to the diode} 360 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 800 0 0 {name=M14 L=1 W=8 nf=4 mult=1 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 830 0 0 {name=l53 lab=ib_sh}
 C {devices/lab_pin.sym} 280 800 0 0 {name=l54 lab=pcas}
@@ -112,12 +112,12 @@ C {devices/lab_pin.sym} 280 960 0 0 {name=l58 lab=en_b}
 C {devices/lab_pin.sym} 320 990 0 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 320 960 0 0 {name=l60 lab=vss}
 T {line to vss in sleep} 360 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1120 0 0 {name=M16 L=8 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1120 0 0 {name=M16 L=4 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1150 0 0 {name=l61 lab=ib_sk_source}
 C {devices/lab_pin.sym} 280 1120 0 0 {name=l62 lab=pref}
 C {devices/lab_pin.sym} 320 1090 0 0 {name=l63 lab=vdda}
 C {devices/lab_pin.sym} 320 1120 0 0 {name=l64 lab=vdda}
-T {10 uA, 4 x the diode} 360 1060 0 0 0.2 0.2 {}
+T {10 uA, equal to the diode} 360 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M17 L=1 W=8 nf=4 mult=1 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l65 lab=ib_sk}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l66 lab=pcas}
@@ -130,12 +130,12 @@ C {devices/lab_pin.sym} 580 160 0 0 {name=l70 lab=en_b}
 C {devices/lab_pin.sym} 620 190 0 0 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 620 160 0 0 {name=l72 lab=vss}
 T {line to vss in sleep} 660 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 320 0 0 {name=M19 L=8 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 320 0 0 {name=M19 L=4 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 350 0 0 {name=l73 lab=ib_buf_source}
 C {devices/lab_pin.sym} 580 320 0 0 {name=l74 lab=pref}
 C {devices/lab_pin.sym} 620 290 0 0 {name=l75 lab=vdda}
 C {devices/lab_pin.sym} 620 320 0 0 {name=l76 lab=vdda}
-T {10 uA, 4 x the diode} 660 260 0 0 0.2 0.2 {}
+T {10 uA, equal to the diode} 660 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 480 0 0 {name=M20 L=1 W=8 nf=4 mult=1 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 510 0 0 {name=l77 lab=ib_buf}
 C {devices/lab_pin.sym} 580 480 0 0 {name=l78 lab=pcas}
@@ -148,12 +148,12 @@ C {devices/lab_pin.sym} 580 640 0 0 {name=l82 lab=en_b}
 C {devices/lab_pin.sym} 620 670 0 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 620 640 0 0 {name=l84 lab=vss}
 T {line to vss in sleep} 660 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2520 320 0 0 {name=M54 L=8 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 320 0 0 {name=M54 L=4 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2540 350 0 0 {name=l226 lab=ib_ref_source}
 C {devices/lab_pin.sym} 2500 320 0 0 {name=l227 lab=pref}
 C {devices/lab_pin.sym} 2540 290 0 0 {name=l228 lab=vdda}
 C {devices/lab_pin.sym} 2540 320 0 0 {name=l229 lab=vdda}
-T {10 uA, 4 x the diode} 2580 260 0 0 0.2 0.2 {}
+T {10 uA, equal to the diode} 2580 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2520 480 0 0 {name=M55 L=1 W=8 nf=4 mult=1 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2540 510 0 0 {name=l230 lab=ib_ref}
 C {devices/lab_pin.sym} 2500 480 0 0 {name=l231 lab=pcas}
@@ -214,11 +214,11 @@ C {devices/lab_pin.sym} 880 640 0 0 {name=l114 lab=en_b}
 C {devices/lab_pin.sym} 920 610 0 0 {name=l115 lab=vdda}
 C {devices/lab_pin.sym} 920 640 0 0 {name=l116 lab=vdda}
 T {cuts the replicas in sleep, 1 mV drop} 960 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_nd.sym} 900 800 0 0 {name=R1 W=0.42 L=251 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_nd.sym} 900 800 0 0 {name=R1 W=0.42 L=241 model=res_generic_nd spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 770 0 0 {name=l117 lab=vbl_raw}
 C {devices/lab_pin.sym} 900 830 0 0 {name=l118 lab=vref_raw}
 C {devices/lab_pin.sym} 880 800 0 0 {name=l119 lab=vss}
-T {67 kOhm, 0.34 V at 5 uA, sets the output baseline} 960 740 0 0 0.2 0.2 {}
+T {64 kOhm, 0.32 V at 5 uA, sets the output baseline} 960 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1120 0 0 {name=C1 model=cap_mim_m3_1 W=6.32 L=6.32 MF=192 spiceprefix=X}
 C {devices/lab_pin.sym} 900 1090 0 0 {name=l123 lab=vref_in}
 C {devices/lab_pin.sym} 900 1150 0 0 {name=l124 lab=vss}
@@ -281,7 +281,7 @@ C {devices/lab_pin.sym} 1480 320 0 0 {name=l163 lab=en}
 C {devices/lab_pin.sym} 1520 350 0 0 {name=l164 lab=vref_raw}
 C {devices/lab_pin.sym} 1520 320 0 0 {name=l165 lab=vss}
 T {opens the replica in sleep} 1560 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 480 0 0 {name=M39 L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 480 0 0 {name=M39 L=16 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 510 0 0 {name=l166 lab=wide_source}
 C {devices/lab_pin.sym} 1480 480 0 0 {name=l167 lab=pref}
 C {devices/lab_pin.sym} 1520 450 0 0 {name=l168 lab=vdda}

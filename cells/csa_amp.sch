@@ -100,7 +100,7 @@ C {devices/lab_pin.sym} 280 960 0 0 {name=l58 lab=casp}
 C {devices/lab_pin.sym} 320 930 0 0 {name=l59 lab=vdda}
 C {devices/lab_pin.sym} 320 960 0 0 {name=l60 lab=vdda}
 T {load cascode bias, Vsd 0.18 on M7} 360 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M16 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M16 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {pseudo-resistor, sink gate corner near 100 Hz} 660 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l201 lab=ib}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l202 lab=vss}
@@ -125,7 +125,7 @@ C {devices/lab_pin.sym} 580 480 0 0 {name=l214 lab=bypass}
 C {devices/lab_pin.sym} 620 510 0 0 {name=l215 lab=pbias}
 C {devices/lab_pin.sym} 620 480 0 0 {name=l216 lab=vss}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1400 0 0 {name=C1 model=cap_mim_m3_1 W=6.32 L=6.32 MF=120 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1400 0 0 {name=C1 model=cap_mim_m3_1 W=6.32 L=6.32 MF=24 spiceprefix=X}
 C {devices/lab_pin.sym} 900 1370 0 0 {name=l233 lab=sink_gate}
 C {devices/lab_pin.sym} 900 1430 0 0 {name=l234 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1400 0 0 {name=C2 model=cap_mim_m3_1 W=6.32 L=6.32 MF=24 spiceprefix=X}
@@ -144,9 +144,9 @@ C {sky130_fd_pr/nfet_01v8.sym} 600 640 0 0 {name=M20 L=0.15 W=0.42 nf=1 mult=1 a
 T {shorts the filter during hold} 660 580 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 610 0 0 {name=l242 lab=casn_gate}
 C {devices/lab_pin.sym} 580 640 0 0 {name=l243 lab=bypass}
-C {devices/lab_pin.sym} 620 670 0 0 {name=l244 lab=casn}
+C {devices/lab_pin.sym} 620 670 0 0 {name=l244 lab=casn_fast}
 C {devices/lab_pin.sym} 620 640 0 0 {name=l245 lab=vss}
-T {10 pF on the sink gate, whose noise reaches the input at gm5/gm1} 900 1460 0 0 0.2 0.2 {}
+T {2 pF on the sink gate, charged within the hold time, 10 pF on the cascode gate} 900 1460 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_generic_nd.sym} 900 800 0 0 {name=R2 W=5 L=9.5 model=res_generic_nd spiceprefix=X mult=1}
 T {228 Ohm, 0.15 V, lowers the sink noise by about 2} 960 740 0 0 0.2 0.2 {}
@@ -168,3 +168,22 @@ T {28 kOhm at 5 uA} 960 1220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 900 1250 0 0 {name=l255 lab=casp_source}
 C {devices/lab_pin.sym} 900 1310 0 0 {name=l256 lab=vss}
 C {devices/lab_pin.sym} 880 1280 0 0 {name=l257 lab=vss}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1500 640 0 0 {name=M21 L=1 W=50 nf=10 mult=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {50 uA, ten times M12, precharges the filter during hold} 1560 580 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1520 610 0 0 {name=l258 lab=vdda}
+C {devices/lab_pin.sym} 1480 640 0 0 {name=l259 lab=pbias}
+C {devices/lab_pin.sym} 1520 670 0 0 {name=l260 lab=casn_fast}
+C {devices/lab_pin.sym} 1520 640 0 0 {name=l261 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=M22 L=4 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {ten times M13, same density as the cascode diode} 1560 740 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1520 770 0 0 {name=l262 lab=casn_fast}
+C {devices/lab_pin.sym} 1480 800 0 0 {name=l263 lab=casn_fast}
+C {devices/lab_pin.sym} 1520 830 0 0 {name=l264 lab=casn_switch}
+C {devices/lab_pin.sym} 1520 800 0 0 {name=l265 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 960 0 0 {name=M23 L=0.15 W=10 nf=2 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {runs the precharge only during hold} 1560 900 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1520 930 0 0 {name=l266 lab=casn_switch}
+C {devices/lab_pin.sym} 1480 960 0 0 {name=l267 lab=bypass}
+C {devices/lab_pin.sym} 1520 990 0 0 {name=l268 lab=vss}
+C {devices/lab_pin.sym} 1520 960 0 0 {name=l269 lab=vss}

@@ -81,6 +81,15 @@ module clock_gate (
     output logic gated_clk
 );
 
+    // the kit's gate drives the counter flops with one sharp edge; a latch and an
+    // and2 from synthesis gave a slow edge that broke hold between counter bits
+`ifdef KIT_CLOCK_GATE
+    sky130_fd_sc_hd__dlclkp_4 cell (
+        .CLK(clk),
+        .GATE(enable),
+        .GCLK(gated_clk)
+    );
+`else
     logic enable_latched;
 
     always_latch begin
@@ -88,5 +97,6 @@ module clock_gate (
     end
 
     assign gated_clk = clk & enable_latched;
+`endif
 
 endmodule
