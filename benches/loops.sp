@@ -26,25 +26,25 @@ Xbias vdda 0 iref en en_b reset_drive reset_b bypass_drive bypass_b vref_in vgf 
 + ib_csa ib_pz ib_sh ib_sk ib_buf ib_ref bias
 
 * charge amplifier, probe at its output
-Xcsa_amp vdda 0 in csa_amp_out ib_csa bypass_drive csa_amp
+Xcsa_amp vdda 0 in csa_amp_out ib_csa bypass_drive bypass_b csa_amp
 Vprobe_csa csa_out csa_amp_out dc 0 ac {voltage_csa}
 Iprobe_csa 0 csa_out dc 0 ac {current_csa}
 Xcsa_network vdda 0 in csa_out test vgf range_drive range_b reset_drive reset_b csa_network
 
 * pole-zero amplifier, probe at its output
-Xpz_network 0 csa_out vg pz_out vgf ib_sh vdda bypass_drive pz_network
+Xpz_network 0 csa_out vg pz_out vgf ib_sh vdda bypass_drive bypass_b pz_network
 Xota_p vdda 0 vref_in vg pz_amp_out ib_pz ota_p
 Vprobe_pz pz_out pz_amp_out dc 0 ac {voltage_pz}
 Iprobe_pz 0 pz_out dc 0 ac {current_pz}
 
 * sallen-key amplifier, probe at its output
 Xsk_network 0 pz_out sk_inp sk_out sk_network
-Xota_n vdda 0 sk_inp sk_out sk_amp_out ib_sk ota_n
+Xota_n vdda 0 sk_inp sk_out sk_amp_out ib_sk en en_b ota_n
 Vprobe_shaper sk_out sk_amp_out dc 0 ac {voltage_shaper}
 Iprobe_shaper 0 sk_out dc 0 ac {current_shaper}
 
 * output buffer, differential probes at both outputs and a probe in the common-mode loop
-Xreference vdda 0 vbl vbl_drive vbl_drive ib_ref ota_n
+Xreference vdda 0 vbl vbl_drive vbl_drive ib_ref en en_b ota_n
 Xbuffer_network vdda 0 en en_b sk_out vbl_drive buffer_inp buffer_inn outp outn vcm buffer_network
 Xfda vdda 0 buffer_inp buffer_inn fda_outp fda_outn vcm cmfb_out cmfb_in ib_buf fda
 Vprobe_buffer_p outp fda_outp dc 0 ac {voltage_buffer}

@@ -40,12 +40,12 @@ C {devices/lab_pin.sym} -20 320 0 0 {name=l10 lab=nref}
 C {devices/lab_pin.sym} 20 350 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 20 320 0 0 {name=l12 lab=vss}
 T {10 uA, large area for low 1/f noise} 60 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=M4 L=4 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=M4 L=2 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 510 0 0 {name=l13 lab=pref}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l14 lab=pref}
 C {devices/lab_pin.sym} 20 450 0 0 {name=l15 lab=vdda}
 C {devices/lab_pin.sym} 20 480 0 0 {name=l16 lab=vdda}
-T {mirror diode 10 uA, fast enough to settle its gate line in the hold time} 60 420 0 0 0.2 0.2 {}
+T {mirror diode 10 uA, small gate line that settles in the hold time} 60 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=M5 L=8 W=2.15 nf=1 mult=1 ad=0.6235 as=0.6235 pd=4.88 ps=4.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 610 0 0 {name=l17 lab=pcas}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l18 lab=nref}
@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} -20 800 0 0 {name=l22 lab=pcas}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l23 lab=vdda}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l24 lab=vdda}
 T {cascode bias, 0.2 V on the sources} 60 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=M7 L=4 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=M7 L=2 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 990 0 0 {name=l25 lab=ib_csa_source}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l26 lab=pref}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l27 lab=vdda}
@@ -76,7 +76,7 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l34 lab=en_b}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l36 lab=vss}
 T {line to vss in sleep} 360 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 160 0 0 {name=M10 L=4 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 160 0 0 {name=M10 L=2 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 190 0 0 {name=l37 lab=ib_pz_source}
 C {devices/lab_pin.sym} 280 160 0 0 {name=l38 lab=pref}
 C {devices/lab_pin.sym} 320 130 0 0 {name=l39 lab=vdda}
@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 280 480 0 0 {name=l46 lab=en_b}
 C {devices/lab_pin.sym} 320 510 0 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 320 480 0 0 {name=l48 lab=vss}
 T {line to vss in sleep} 360 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 640 0 0 {name=M13 L=4 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 640 0 0 {name=M13 L=2 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 670 0 0 {name=l49 lab=ib_sh_source}
 C {devices/lab_pin.sym} 280 640 0 0 {name=l50 lab=pref}
 C {devices/lab_pin.sym} 320 610 0 0 {name=l51 lab=vdda}
@@ -112,7 +112,7 @@ C {devices/lab_pin.sym} 280 960 0 0 {name=l58 lab=en_b}
 C {devices/lab_pin.sym} 320 990 0 0 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 320 960 0 0 {name=l60 lab=vss}
 T {line to vss in sleep} 360 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1120 0 0 {name=M16 L=4 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1120 0 0 {name=M16 L=2 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1150 0 0 {name=l61 lab=ib_sk_source}
 C {devices/lab_pin.sym} 280 1120 0 0 {name=l62 lab=pref}
 C {devices/lab_pin.sym} 320 1090 0 0 {name=l63 lab=vdda}
@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 580 160 0 0 {name=l70 lab=en_b}
 C {devices/lab_pin.sym} 620 190 0 0 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 620 160 0 0 {name=l72 lab=vss}
 T {line to vss in sleep} 660 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 320 0 0 {name=M19 L=4 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 320 0 0 {name=M19 L=2 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 350 0 0 {name=l73 lab=ib_buf_source}
 C {devices/lab_pin.sym} 580 320 0 0 {name=l74 lab=pref}
 C {devices/lab_pin.sym} 620 290 0 0 {name=l75 lab=vdda}
@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} 580 640 0 0 {name=l82 lab=en_b}
 C {devices/lab_pin.sym} 620 670 0 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 620 640 0 0 {name=l84 lab=vss}
 T {line to vss in sleep} 660 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2520 320 0 0 {name=M54 L=4 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 320 0 0 {name=M54 L=2 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2540 350 0 0 {name=l226 lab=ib_ref_source}
 C {devices/lab_pin.sym} 2500 320 0 0 {name=l227 lab=pref}
 C {devices/lab_pin.sym} 2540 290 0 0 {name=l228 lab=vdda}
@@ -219,33 +219,33 @@ C {devices/lab_pin.sym} 900 770 0 0 {name=l117 lab=vbl_raw}
 C {devices/lab_pin.sym} 900 830 0 0 {name=l118 lab=vref_raw}
 C {devices/lab_pin.sym} 880 800 0 0 {name=l119 lab=vss}
 T {64 kOhm, 0.32 V at 5 uA, sets the output baseline} 960 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1120 0 0 {name=C1 model=cap_mim_m3_1 W=6.32 L=6.32 MF=192 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1120 0 0 {name=C1 model=cap_mim_m3_1 W=6.32 L=6.32 MF=48 spiceprefix=X}
 C {devices/lab_pin.sym} 900 1090 0 0 {name=l123 lab=vref_in}
 C {devices/lab_pin.sym} 900 1150 0 0 {name=l124 lab=vss}
-T {16 pF, vref_in filter} 960 1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M30 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {4 pF, vref_in filter, settles through the bypass within the hold time} 960 1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M30 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l125 lab=vref_raw}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l126 lab=bypass}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l127 lab=vref_in}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l128 lab=vss}
 T {bypass} 1260 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 160 0 0 {name=M31 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 160 0 0 {name=M31 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 190 0 0 {name=l129 lab=vref_in}
 C {devices/lab_pin.sym} 1180 160 0 0 {name=l130 lab=bypass_b}
 C {devices/lab_pin.sym} 1220 130 0 0 {name=l131 lab=vref_raw}
 C {devices/lab_pin.sym} 1220 160 0 0 {name=l132 lab=vdda}
 T {bypass} 1260 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 480 0 0 {name=C2 model=cap_mim_m3_1 W=6.32 L=6.32 MF=96 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 480 0 0 {name=C2 model=cap_mim_m3_1 W=6.32 L=6.32 MF=12 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 450 0 0 {name=l136 lab=vbl}
 C {devices/lab_pin.sym} 1200 510 0 0 {name=l137 lab=vss}
-T {8 pF, vbl filter} 1260 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 640 0 0 {name=M32 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1 pF, vbl filter, settles behind the 64 kOhm string within the hold time} 1260 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 640 0 0 {name=M32 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 610 0 0 {name=l138 lab=vbl_raw}
 C {devices/lab_pin.sym} 1180 640 0 0 {name=l139 lab=bypass}
 C {devices/lab_pin.sym} 1220 670 0 0 {name=l140 lab=vbl}
 C {devices/lab_pin.sym} 1220 640 0 0 {name=l141 lab=vss}
 T {bypass} 1260 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=M33 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=M33 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 830 0 0 {name=l142 lab=vbl}
 C {devices/lab_pin.sym} 1180 800 0 0 {name=l143 lab=bypass_b}
 C {devices/lab_pin.sym} 1220 770 0 0 {name=l144 lab=vbl_raw}
@@ -281,7 +281,7 @@ C {devices/lab_pin.sym} 1480 320 0 0 {name=l163 lab=en}
 C {devices/lab_pin.sym} 1520 350 0 0 {name=l164 lab=vref_raw}
 C {devices/lab_pin.sym} 1520 320 0 0 {name=l165 lab=vss}
 T {opens the replica in sleep} 1560 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 480 0 0 {name=M39 L=16 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 480 0 0 {name=M39 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 510 0 0 {name=l166 lab=wide_source}
 C {devices/lab_pin.sym} 1480 480 0 0 {name=l167 lab=pref}
 C {devices/lab_pin.sym} 1520 450 0 0 {name=l168 lab=vdda}
@@ -384,8 +384,3 @@ C {devices/lab_pin.sym} 2420 130 0 0 {name=l242 lab=vbl_raw}
 C {devices/lab_pin.sym} 2380 160 0 0 {name=l243 lab=vss}
 C {devices/lab_pin.sym} 2420 190 0 0 {name=l244 lab=vbl}
 C {devices/lab_pin.sym} 2420 160 0 0 {name=l245 lab=vdda}
-
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 320 0 0 {name=C3 model=cap_mim_m3_1 W=6.32 L=6.32 MF=120 spiceprefix=X}
-T {10 pF on vgf, holds it against the Mf and Mpz gate coupling to the CSA output} 2760 260 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2700 290 0 0 {name=l246 lab=vgf}
-C {devices/lab_pin.sym} 2700 350 0 0 {name=l247 lab=vss}

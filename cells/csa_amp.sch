@@ -10,6 +10,7 @@ C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=in}
 C {devices/opin.sym} -400 120 0 0 {name=p4 lab=out}
 C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=ib}
 C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=bypass}
+C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=bypass_b}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.5 W=500 nf=50 mult=1 ad=72.5 as=75.4 pd=514.5 ps=535.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=fold}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
@@ -175,8 +176,8 @@ C {devices/lab_pin.sym} 1520 610 0 0 {name=l258 lab=vdda}
 C {devices/lab_pin.sym} 1480 640 0 0 {name=l259 lab=pbias}
 C {devices/lab_pin.sym} 1520 670 0 0 {name=l260 lab=casn_fast}
 C {devices/lab_pin.sym} 1520 640 0 0 {name=l261 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=M22 L=4 W=5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {ten times M13, same density as the cascode diode} 1560 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=M22 L=4 W=5 nf=10 mult=1 ad=0.725 as=0.87 pd=7.9 ps=9.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {ten fingers of M13, same width and density as the cascode diode} 1560 740 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1520 770 0 0 {name=l262 lab=casn_fast}
 C {devices/lab_pin.sym} 1480 800 0 0 {name=l263 lab=casn_fast}
 C {devices/lab_pin.sym} 1520 830 0 0 {name=l264 lab=casn_switch}
@@ -187,3 +188,22 @@ C {devices/lab_pin.sym} 1520 930 0 0 {name=l266 lab=casn_switch}
 C {devices/lab_pin.sym} 1480 960 0 0 {name=l267 lab=bypass}
 C {devices/lab_pin.sym} 1520 990 0 0 {name=l268 lab=vss}
 C {devices/lab_pin.sym} 1520 960 0 0 {name=l269 lab=vss}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=M24 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {p side of the hold switch, passes the high gate levels} 1860 -60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1820 -30 0 0 {name=l270 lab=ib}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l271 lab=bypass_b}
+C {devices/lab_pin.sym} 1820 30 0 0 {name=l272 lab=sink_gate}
+C {devices/lab_pin.sym} 1820 0 0 0 {name=l273 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 160 0 0 {name=M25 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {p side of the hold switch, passes the high gate levels} 1860 100 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1820 130 0 0 {name=l274 lab=pbias}
+C {devices/lab_pin.sym} 1780 160 0 0 {name=l275 lab=bypass_b}
+C {devices/lab_pin.sym} 1820 190 0 0 {name=l276 lab=load_gate}
+C {devices/lab_pin.sym} 1820 160 0 0 {name=l277 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 320 0 0 {name=M26 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {p side of the hold switch, passes the high gate levels} 1860 260 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1820 290 0 0 {name=l278 lab=casn_fast}
+C {devices/lab_pin.sym} 1780 320 0 0 {name=l279 lab=bypass_b}
+C {devices/lab_pin.sym} 1820 350 0 0 {name=l280 lab=casn_gate}
+C {devices/lab_pin.sym} 1820 320 0 0 {name=l281 lab=vdda}

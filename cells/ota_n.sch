@@ -10,6 +10,8 @@ C {devices/ipin.sym} -400 120 0 0 {name=p3 lab=inp}
 C {devices/ipin.sym} -400 160 0 0 {name=p4 lab=inn}
 C {devices/opin.sym} -400 200 0 0 {name=p5 lab=out}
 C {devices/ipin.sym} -400 240 0 0 {name=p6 lab=ib}
+C {devices/ipin.sym} -400 280 0 0 {name=p7 lab=en}
+C {devices/ipin.sym} -400 320 0 0 {name=p8 lab=en_b}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNB L=2 W=4 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=ib}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
@@ -67,3 +69,16 @@ C {devices/lab_pin.sym} 1440 270 0 0 {name=l35 lab=comp}
 C {devices/lab_pin.sym} 1440 330 0 0 {name=l36 lab=first_out}
 C {devices/lab_pin.sym} 1420 300 0 0 {name=l37 lab=vss}
 T {moves zero to LHP} 1480 230 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MSL L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {holds the output low in sleep, as the input network is} 60 540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l38 lab=out}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l39 lab=en_b}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l40 lab=vss}
+C {devices/lab_pin.sym} 20 600 0 0 {name=l41 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 360 600 0 0 {name=MSH L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {turns the output device off in sleep} 420 540 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 380 570 0 0 {name=l42 lab=vdda}
+C {devices/lab_pin.sym} 340 600 0 0 {name=l43 lab=en}
+C {devices/lab_pin.sym} 380 630 0 0 {name=l44 lab=first_out}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l45 lab=vdda}

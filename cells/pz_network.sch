@@ -12,6 +12,7 @@ C {devices/ipin.sym} -400 200 0 0 {name=p5 lab=vgf}
 C {devices/ipin.sym} -400 240 0 0 {name=p6 lab=ib_sh}
 C {devices/iopin.sym} -400 280 0 0 {name=p7 lab=vdda}
 C {devices/ipin.sym} -400 320 0 0 {name=p8 lab=bypass}
+C {devices/ipin.sym} -400 360 0 0 {name=p9 lab=bypass_b}
 C {sky130_fd_pr/res_generic_nd.sym} 0 0 0 0 {name=RS W=1 L=53 model=res_generic_nd spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=csa_out}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=rs_cpz}
@@ -80,3 +81,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 300 0 0 {name=CSF model=cap_mim_m3_1 W=6.
 T {2 pF, filters the pseudo-resistor noise and charges within the hold time} 2160 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2100 270 0 0 {name=l39 lab=sink_gate}
 C {devices/lab_pin.sym} 2100 330 0 0 {name=l40 lab=vss}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1800 620 0 0 {name=MSP L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {p side of the hold switch, passes the high gate level} 1860 560 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1820 590 0 0 {name=l41 lab=ib_sh}
+C {devices/lab_pin.sym} 1780 620 0 0 {name=l42 lab=bypass_b}
+C {devices/lab_pin.sym} 1820 650 0 0 {name=l43 lab=sink_gate}
+C {devices/lab_pin.sym} 1820 620 0 0 {name=l44 lab=vdda}

@@ -1,6 +1,7 @@
 module wake_sequencer #(
     parameter int HOLD = 32,
-    parameter int READY = 16
+    parameter int READY = 16,
+    parameter int BYPASS_LAG = 4
 ) (
     input  logic clk,
     input  logic enable,
@@ -23,6 +24,7 @@ module wake_sequencer #(
     logic             gated_clk;
     logic [WIDTH-1:0] count;
     logic             release_q;
+    logic             bypass_open_q;
     logic             ready_q;
 
     // enable low or a power-on reset clears every flop at once
@@ -55,22 +57,27 @@ module wake_sequencer #(
         if (awake_n) begin
             count <= '0;
             release_q <= 1'b0;
+            bypass_open_q <= 1'b0;
             ready_q <= 1'b0;
             range_applied <= 1'b0;
         end else if (range_change) begin
             count <= '0;
             release_q <= 1'b0;
+            bypass_open_q <= 1'b0;
             ready_q <= 1'b0;
             range_applied <= range_sync[1];
         end else begin
             if (count != WIDTH'(LAST)) count <= count + 1'b1;
             release_q <= count >= WIDTH'(HOLD - 1);
+            bypass_open_q <= count >= WIDTH'(HOLD + BYPASS_LAG - 1);
             ready_q <= count >= WIDTH'(LAST - 1);
         end
     end
 
+    // the bias filters close a few cycles after the reset releases, so that they
+    // hold the settled lines rather than the step of the released replicas
     assign reset = ~release_q;
-    assign bypass = ~release_q;
+    assign bypass = ~bypass_open_q;
     assign ready = ready_q;
 
 endmodule
