@@ -219,10 +219,10 @@ C {devices/lab_pin.sym} 900 770 0 0 {name=l117 lab=vbl_raw}
 C {devices/lab_pin.sym} 900 830 0 0 {name=l118 lab=vref_raw}
 C {devices/lab_pin.sym} 880 800 0 0 {name=l119 lab=vss}
 T {64 kOhm, 0.32 V at 5 uA, sets the output baseline} 960 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1120 0 0 {name=C1 model=cap_mim_m3_1 W=6.32 L=6.32 MF=48 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1120 0 0 {name=C1 model=cap_mim_m3_1 W=6.32 L=6.32 MF=24 spiceprefix=X}
 C {devices/lab_pin.sym} 900 1090 0 0 {name=l123 lab=vref_in}
 C {devices/lab_pin.sym} 900 1150 0 0 {name=l124 lab=vss}
-T {4 pF, vref_in filter, settles through the bypass within the hold time} 960 1060 0 0 0.2 0.2 {}
+T {2 pF, vref_in filter, settles through the bypass within the hold time} 960 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M30 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l125 lab=vref_raw}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l126 lab=bypass}
@@ -235,10 +235,10 @@ C {devices/lab_pin.sym} 1180 160 0 0 {name=l130 lab=bypass_b}
 C {devices/lab_pin.sym} 1220 130 0 0 {name=l131 lab=vref_raw}
 C {devices/lab_pin.sym} 1220 160 0 0 {name=l132 lab=vdda}
 T {bypass} 1260 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 480 0 0 {name=C2 model=cap_mim_m3_1 W=6.32 L=6.32 MF=12 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 480 0 0 {name=C2 model=cap_mim_m3_1 W=6.32 L=6.32 MF=24 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 450 0 0 {name=l136 lab=vbl}
 C {devices/lab_pin.sym} 1200 510 0 0 {name=l137 lab=vss}
-T {1 pF, vbl filter, settles behind the 64 kOhm string within the hold time} 1260 420 0 0 0.2 0.2 {}
+T {2 pF, vbl filter, the same corner as vref_in so that their noise cancels at the output} 1260 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 640 0 0 {name=M32 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 610 0 0 {name=l138 lab=vbl_raw}
 C {devices/lab_pin.sym} 1180 640 0 0 {name=l139 lab=bypass}
@@ -372,15 +372,14 @@ C {devices/lab_pin.sym} 2120 130 0 0 {name=l224 lab=vdda}
 C {devices/lab_pin.sym} 2120 160 0 0 {name=l225 lab=vdda}
 T {high in sleep} 2160 100 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=M57 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {pseudo-resistor, filter corner far below 1 kHz} 2460 -60 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2420 -30 0 0 {name=l238 lab=vref_raw}
-C {devices/lab_pin.sym} 2380 0 0 0 {name=l239 lab=vss}
-C {devices/lab_pin.sym} 2420 30 0 0 {name=l240 lab=vref_in}
-C {devices/lab_pin.sym} 2420 0 0 0 {name=l241 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 160 0 0 {name=M58 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {pseudo-resistor, filter corner far below 1 kHz} 2460 100 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2420 130 0 0 {name=l242 lab=vbl_raw}
-C {devices/lab_pin.sym} 2380 160 0 0 {name=l243 lab=vss}
-C {devices/lab_pin.sym} 2420 190 0 0 {name=l244 lab=vbl}
-C {devices/lab_pin.sym} 2420 160 0 0 {name=l245 lab=vdda}
+
+C {sky130_fd_pr/res_high_po.sym} 2400.0 0.0 0 0 {name=R2 W=0.35 L=540 model=res_high_po spiceprefix=X mult=1}
+T {500 kOhm, a poly resistor rather than a leaky MOS so that the level holds at every corner} 2460.0 -60.0 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2400.0 -30.0 0 0 {name=l246 lab=vref_in}
+C {devices/lab_pin.sym} 2400.0 30.0 0 0 {name=l247 lab=vref_raw}
+C {devices/lab_pin.sym} 2380.0 0.0 0 0 {name=l248 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2400.0 160.0 0 0 {name=R3 W=0.35 L=540 model=res_high_po spiceprefix=X mult=1}
+T {500 kOhm, a poly resistor rather than a leaky MOS so that the level holds at every corner} 2460.0 100.0 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2400.0 130.0 0 0 {name=l249 lab=vbl}
+C {devices/lab_pin.sym} 2400.0 190.0 0 0 {name=l250 lab=vbl_raw}
+C {devices/lab_pin.sym} 2380.0 160.0 0 0 {name=l251 lab=vss}

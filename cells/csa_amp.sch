@@ -101,24 +101,12 @@ C {devices/lab_pin.sym} 280 960 0 0 {name=l58 lab=casp}
 C {devices/lab_pin.sym} 320 930 0 0 {name=l59 lab=vdda}
 C {devices/lab_pin.sym} 320 960 0 0 {name=l60 lab=vdda}
 T {load cascode bias, Vsd 0.18 on M7} 360 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M16 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {pseudo-resistor, sink gate corner near 100 Hz} 660 -60 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 620 -30 0 0 {name=l201 lab=ib}
-C {devices/lab_pin.sym} 580 0 0 0 {name=l202 lab=vss}
-C {devices/lab_pin.sym} 620 30 0 0 {name=l203 lab=sink_gate}
-C {devices/lab_pin.sym} 620 0 0 0 {name=l204 lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 600 160 0 0 {name=M17 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {shorts the filter during hold} 660 100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 130 0 0 {name=l205 lab=sink_gate}
 C {devices/lab_pin.sym} 580 160 0 0 {name=l206 lab=bypass}
-C {devices/lab_pin.sym} 620 190 0 0 {name=l207 lab=ib}
+C {devices/lab_pin.sym} 620 190 0 0 {name=l207 lab=sink_fast}
 C {devices/lab_pin.sym} 620 160 0 0 {name=l208 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 320 0 0 {name=M18 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {pseudo-resistor, well on its source so that it conducts at 0.64 V} 660 260 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 620 290 0 0 {name=l209 lab=pbias}
-C {devices/lab_pin.sym} 580 320 0 0 {name=l210 lab=vss}
-C {devices/lab_pin.sym} 620 350 0 0 {name=l211 lab=load_gate}
-C {devices/lab_pin.sym} 620 320 0 0 {name=l212 lab=pbias}
 C {sky130_fd_pr/nfet_01v8.sym} 600 480 0 0 {name=M19 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {shorts the filter during hold} 660 420 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 450 0 0 {name=l213 lab=load_gate}
@@ -126,10 +114,10 @@ C {devices/lab_pin.sym} 580 480 0 0 {name=l214 lab=bypass}
 C {devices/lab_pin.sym} 620 510 0 0 {name=l215 lab=pbias}
 C {devices/lab_pin.sym} 620 480 0 0 {name=l216 lab=vss}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1400 0 0 {name=C1 model=cap_mim_m3_1 W=6.32 L=6.32 MF=24 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1400 0 0 {name=C1 model=cap_mim_m3_1 W=6.32 L=6.32 MF=120 spiceprefix=X}
 C {devices/lab_pin.sym} 900 1370 0 0 {name=l233 lab=sink_gate}
 C {devices/lab_pin.sym} 900 1430 0 0 {name=l234 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1400 0 0 {name=C2 model=cap_mim_m3_1 W=6.32 L=6.32 MF=24 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1400 0 0 {name=C2 model=cap_mim_m3_1 W=6.32 L=6.32 MF=120 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 1370 0 0 {name=l235 lab=load_gate}
 C {devices/lab_pin.sym} 1000 1430 0 0 {name=l236 lab=vdda}
 
@@ -147,7 +135,6 @@ C {devices/lab_pin.sym} 620 610 0 0 {name=l242 lab=casn_gate}
 C {devices/lab_pin.sym} 580 640 0 0 {name=l243 lab=bypass}
 C {devices/lab_pin.sym} 620 670 0 0 {name=l244 lab=casn_fast}
 C {devices/lab_pin.sym} 620 640 0 0 {name=l245 lab=vss}
-T {2 pF on the sink gate, charged within the hold time, 10 pF on the cascode gate} 900 1460 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_generic_nd.sym} 900 800 0 0 {name=R2 W=5 L=9.5 model=res_generic_nd spiceprefix=X mult=1}
 T {228 Ohm, 0.15 V, lowers the sink noise by about 2} 960 740 0 0 0.2 0.2 {}
@@ -191,7 +178,7 @@ C {devices/lab_pin.sym} 1520 960 0 0 {name=l269 lab=vss}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=M24 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {p side of the hold switch, passes the high gate levels} 1860 -60 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1820 -30 0 0 {name=l270 lab=ib}
+C {devices/lab_pin.sym} 1820 -30 0 0 {name=l270 lab=sink_fast}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l271 lab=bypass_b}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l272 lab=sink_gate}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l273 lab=vdda}
@@ -207,3 +194,38 @@ C {devices/lab_pin.sym} 1820 290 0 0 {name=l278 lab=casn_fast}
 C {devices/lab_pin.sym} 1780 320 0 0 {name=l279 lab=bypass_b}
 C {devices/lab_pin.sym} 1820 350 0 0 {name=l280 lab=casn_gate}
 C {devices/lab_pin.sym} 1820 320 0 0 {name=l281 lab=vdda}
+
+C {sky130_fd_pr/res_high_po.sym} 600.0 0.0 0 0 {name=R6 W=0.35 L=540 model=res_high_po spiceprefix=X mult=1}
+T {500 kOhm, a poly resistor rather than a leaky MOS so that the level holds at every corner} 660.0 -60.0 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 600.0 -30.0 0 0 {name=l282 lab=sink_gate}
+C {devices/lab_pin.sym} 600.0 30.0 0 0 {name=l283 lab=ib}
+C {devices/lab_pin.sym} 580.0 0.0 0 0 {name=l284 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 600.0 320.0 0 0 {name=R7 W=0.35 L=540 model=res_high_po spiceprefix=X mult=1}
+T {500 kOhm, a poly resistor rather than a leaky MOS so that the level holds at every corner} 660.0 260.0 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 600.0 290.0 0 0 {name=l285 lab=load_gate}
+C {devices/lab_pin.sym} 600.0 350.0 0 0 {name=l286 lab=pbias}
+C {devices/lab_pin.sym} 580.0 320.0 0 0 {name=l287 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=M27 L=1 W=100 nf=10 mult=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {100 uA, ten times M11, precharges the sink gate during hold} 2160 -60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2120 -30 0 0 {name=l288 lab=vdda}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l289 lab=pbias}
+C {devices/lab_pin.sym} 2120 30 0 0 {name=l290 lab=sink_fast}
+C {devices/lab_pin.sym} 2120 0 0 0 {name=l291 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 160 0 0 {name=M28 L=2 W=10 nf=10 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {ten fingers of M9, same density} 2160 100 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2120 130 0 0 {name=l292 lab=sink_fast}
+C {devices/lab_pin.sym} 2080 160 0 0 {name=l293 lab=sink_fast}
+C {devices/lab_pin.sym} 2120 190 0 0 {name=l294 lab=sink_fast_source}
+C {devices/lab_pin.sym} 2120 160 0 0 {name=l295 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 480 0 0 {name=M29 L=0.15 W=10 nf=2 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {runs the precharge only during hold} 2160 420 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2120 450 0 0 {name=l296 lab=sink_fast_bottom}
+C {devices/lab_pin.sym} 2080 480 0 0 {name=l297 lab=bypass}
+C {devices/lab_pin.sym} 2120 510 0 0 {name=l298 lab=vss}
+C {devices/lab_pin.sym} 2120 480 0 0 {name=l299 lab=vss}
+C {sky130_fd_pr/res_generic_nd.sym} 2100 320 0 0 {name=R8 W=10 L=117 model=res_generic_nd spiceprefix=X mult=1}
+T {1.4 kOhm, a tenth of R3} 2160 260 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2100 290 0 0 {name=l300 lab=sink_fast_source}
+C {devices/lab_pin.sym} 2100 350 0 0 {name=l301 lab=sink_fast_bottom}
+C {devices/lab_pin.sym} 2080 320 0 0 {name=l302 lab=vss}
+T {10 pF on the sink, load and cascode gates} 900 1460 0 0 0.2 0.2 {}

@@ -18,10 +18,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=6.32 L=6
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=in}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=out}
 T {Cf1 3 Cu, bottom plate on out} 60 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 160 0 0 {name=C2 model=cap_mim_m3_1 W=6.32 L=6.32 MF=22 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 160 0 0 {name=C2 model=cap_mim_m3_1 W=6.32 L=6.32 MF=26 spiceprefix=X}
 C {devices/lab_pin.sym} 0 130 0 0 {name=l3 lab=feedback_top}
 C {devices/lab_pin.sym} 0 190 0 0 {name=l4 lab=out}
-T {Cf2 22 Cu for the 1 pC range} 60 100 0 0 0.2 0.2 {}
+T {Cf2 26 Cu, so that 1 pC gives the full-scale output of 120 fC with the faster rise of this range} 60 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=M1 L=0.15 W=4 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l5 lab=feedback_top}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l6 lab=range}
@@ -52,12 +52,12 @@ C {devices/lab_pin.sym} -20 960 0 0 {name=l22 lab=vgf}
 C {devices/lab_pin.sym} 20 990 0 0 {name=l23 lab=in}
 C {devices/lab_pin.sym} 20 960 0 0 {name=l24 lab=vss}
 T {Mf1 3 Mu, 10 MOhm} 60 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1120 0 0 {name=M6 L=4 W=9.24 nf=22 mult=1 ad=1.3398 as=1.4616 pd=15.62 ps=17.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1120 0 0 {name=M6 L=4 W=10.92 nf=26 mult=1 ad=1.5834 as=1.7052 pd=18.46 ps=19.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1090 0 0 {name=l25 lab=out}
 C {devices/lab_pin.sym} -20 1120 0 0 {name=l26 lab=vgf_range}
 C {devices/lab_pin.sym} 20 1150 0 0 {name=l27 lab=in}
 C {devices/lab_pin.sym} 20 1120 0 0 {name=l28 lab=vss}
-T {Mf2 22 Mu} 60 1060 0 0 0.2 0.2 {}
+T {Mf2 26 Mu, the same ratio to Cf2 as Mf1 to Cf1} 60 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M7 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l29 lab=vgf}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l30 lab=range}

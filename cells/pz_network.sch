@@ -64,12 +64,6 @@ C {devices/lab_pin.sym} 1440 330 0 0 {name=l29 lab=vss}
 C {devices/lab_pin.sym} 1420 300 0 0 {name=l30 lab=vss}
 T {0.40 V drop for low noise} 1480 230 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1800 300 0 0 {name=MSF L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {pseudo-resistor, sink noise filtered below 1 kHz} 1860 240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1820 270 0 0 {name=l31 lab=ib_sh}
-C {devices/lab_pin.sym} 1780 300 0 0 {name=l32 lab=vss}
-C {devices/lab_pin.sym} 1820 330 0 0 {name=l33 lab=sink_gate}
-C {devices/lab_pin.sym} 1820 300 0 0 {name=l34 lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 460 0 0 {name=MSB L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {shorts the filter during hold} 1860 400 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1820 430 0 0 {name=l35 lab=sink_gate}
@@ -78,7 +72,7 @@ C {devices/lab_pin.sym} 1820 490 0 0 {name=l37 lab=ib_sh}
 C {devices/lab_pin.sym} 1820 460 0 0 {name=l38 lab=vss}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 300 0 0 {name=CSF model=cap_mim_m3_1 W=6.32 L=6.32 MF=24 spiceprefix=X}
-T {2 pF, filters the pseudo-resistor noise and charges within the hold time} 2160 240 0 0 0.2 0.2 {}
+T {2 pF, filters the sink noise and charges within the hold time} 2160 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2100 270 0 0 {name=l39 lab=sink_gate}
 C {devices/lab_pin.sym} 2100 330 0 0 {name=l40 lab=vss}
 
@@ -88,3 +82,9 @@ C {devices/lab_pin.sym} 1820 590 0 0 {name=l41 lab=ib_sh}
 C {devices/lab_pin.sym} 1780 620 0 0 {name=l42 lab=bypass_b}
 C {devices/lab_pin.sym} 1820 650 0 0 {name=l43 lab=sink_gate}
 C {devices/lab_pin.sym} 1820 620 0 0 {name=l44 lab=vdda}
+
+C {sky130_fd_pr/res_high_po.sym} 1800.0 300.0 0 0 {name=RSF W=0.35 L=540 model=res_high_po spiceprefix=X mult=1}
+T {500 kOhm, a poly resistor rather than a leaky MOS so that the level holds at every corner} 1860.0 240.0 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1800.0 270.0 0 0 {name=l45 lab=sink_gate}
+C {devices/lab_pin.sym} 1800.0 330.0 0 0 {name=l46 lab=ib_sh}
+C {devices/lab_pin.sym} 1780.0 300.0 0 0 {name=l47 lab=vss}

@@ -16,7 +16,7 @@ module wake_sequencer #(
     localparam int LAST = HOLD + READY;
     localparam int WIDTH = $clog2(LAST + 1);
 
-    logic             awake_n;
+    logic             awake;
     logic [1:0]       enable_sync;
     logic [1:0]       range_sync;
     logic             range_change;
@@ -28,11 +28,11 @@ module wake_sequencer #(
     logic             ready_q;
 
     // enable low or a power-on reset clears every flop at once
-    assign awake_n = ~(enable & power_good);
+    assign awake = enable & power_good;
 
     // synchronisers
-    always_ff @(posedge clk or posedge awake_n) begin
-        if (awake_n) begin
+    always_ff @(posedge clk or negedge awake) begin
+        if (!awake) begin
             enable_sync <= '0;
             range_sync <= '0;
         end else begin
@@ -53,8 +53,8 @@ module wake_sequencer #(
     );
 
     // hold and ready counter
-    always_ff @(posedge gated_clk or posedge awake_n) begin
-        if (awake_n) begin
+    always_ff @(posedge gated_clk or negedge awake) begin
+        if (!awake) begin
             count <= '0;
             release_q <= 1'b0;
             bypass_open_q <= 1'b0;
