@@ -10,7 +10,7 @@ SAMPLES ?= 16
 range_select_120f := 0
 range_select_1p := 1
 
-.PHONY: all netlist synth cosim build typ corners mc test signoff clean
+.PHONY: all netlist synth cosim build typ corners mc test signoff plots clean
 
 all: build
 
@@ -59,3 +59,10 @@ signoff: build
 
 clean:
 	rm -rf build
+
+# the technique plot, from the full-scale 120 fC pulse at typical
+doc/technique.png: build doc/plots/technique.gp
+	signoff sim $(CONFIG) pulse_120f --corner tt --samples 0
+	gnuplot -e "data='build/signoff/cowrie_pulse.sim.pulse_120f/spec/pulse_120f/tt/pulse.txt'; output='$@'" doc/plots/technique.gp
+
+plots: doc/technique.png

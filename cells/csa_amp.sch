@@ -111,7 +111,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 600 480 0 0 {name=M19 L=0.15 W=0.42 nf=1 mult=1 a
 T {shorts the filter during hold} 660 420 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 450 0 0 {name=l213 lab=load_gate}
 C {devices/lab_pin.sym} 580 480 0 0 {name=l214 lab=bypass}
-C {devices/lab_pin.sym} 620 510 0 0 {name=l215 lab=pbias}
+C {devices/lab_pin.sym} 620 510 0 0 {name=l215 lab=load_fast}
 C {devices/lab_pin.sym} 620 480 0 0 {name=l216 lab=vss}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1400 0 0 {name=C1 model=cap_mim_m3_1 W=6.32 L=6.32 MF=120 spiceprefix=X}
@@ -184,7 +184,7 @@ C {devices/lab_pin.sym} 1820 30 0 0 {name=l272 lab=sink_gate}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l273 lab=vdda}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 160 0 0 {name=M25 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {p side of the hold switch, passes the high gate levels} 1860 100 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1820 130 0 0 {name=l274 lab=pbias}
+C {devices/lab_pin.sym} 1820 130 0 0 {name=l274 lab=load_fast}
 C {devices/lab_pin.sym} 1780 160 0 0 {name=l275 lab=bypass_b}
 C {devices/lab_pin.sym} 1820 190 0 0 {name=l276 lab=load_gate}
 C {devices/lab_pin.sym} 1820 160 0 0 {name=l277 lab=vdda}
@@ -229,3 +229,27 @@ C {devices/lab_pin.sym} 2100 290 0 0 {name=l300 lab=sink_fast_source}
 C {devices/lab_pin.sym} 2100 350 0 0 {name=l301 lab=sink_fast_bottom}
 C {devices/lab_pin.sym} 2080 320 0 0 {name=l302 lab=vss}
 T {10 pF on the sink, load and cascode gates} 900 1460 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=M30 L=1 W=100 nf=10 mult=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {ten fingers of M11, precharges the load gate during hold} 2460 -60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2420 -30 0 0 {name=l303 lab=vdda}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l304 lab=load_fast}
+C {devices/lab_pin.sym} 2420 30 0 0 {name=l305 lab=load_fast}
+C {devices/lab_pin.sym} 2420 0 0 0 {name=l306 lab=vdda}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 160 0 0 {name=M31 L=2 W=10 nf=10 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {ten fingers of M10, 100 uA} 2460 100 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2420 130 0 0 {name=l307 lab=load_fast}
+C {devices/lab_pin.sym} 2380 160 0 0 {name=l308 lab=ib}
+C {devices/lab_pin.sym} 2420 190 0 0 {name=l309 lab=load_fast_source}
+C {devices/lab_pin.sym} 2420 160 0 0 {name=l310 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 480 0 0 {name=M32 L=0.15 W=10 nf=2 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {runs the precharge only during hold} 2460 420 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2420 450 0 0 {name=l311 lab=load_fast_bottom}
+C {devices/lab_pin.sym} 2380 480 0 0 {name=l312 lab=bypass}
+C {devices/lab_pin.sym} 2420 510 0 0 {name=l313 lab=vss}
+C {devices/lab_pin.sym} 2420 480 0 0 {name=l314 lab=vss}
+C {sky130_fd_pr/res_generic_nd.sym} 2400 320 0 0 {name=R9 W=10 L=117 model=res_generic_nd spiceprefix=X mult=1}
+T {1.4 kOhm, a tenth of R4} 2460 260 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2400 290 0 0 {name=l315 lab=load_fast_source}
+C {devices/lab_pin.sym} 2400 350 0 0 {name=l316 lab=load_fast_bottom}
+C {devices/lab_pin.sym} 2380 320 0 0 {name=l317 lab=vss}

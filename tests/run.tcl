@@ -212,6 +212,25 @@ expect_error table_missing_column {waveform::column $table vout} "*no column*"
 expect_near scalars_read {waveform::scalar [waveform::read_scalars [file join $cases run_good.log]] charge} 6.0e-14 1e-20
 expect_error scalars_missing {waveform::scalar [waveform::read_scalars [file join $cases run_good.log]] amplitude} "*no value*"
 
+# sequencer, self-checking in Icarus
+set build [file join $root build tests]
+file mkdir $build
+set image [file join $build wake_sequencer_test.vvp]
+if {[catch {exec iverilog -g2012 -o $image [file join $root rtl wake_sequencer.sv] [file join $root tests wake_sequencer_test.sv]} message]} {
+    record sequencer_compiles 0 $message
+} elseif {[catch {exec vvp -n $image} output]} {
+    record sequencer_runs 0 $output
+} else {
+    set cases 0
+    foreach line [split $output \n] {
+        if {[regexp {^(PASS|FAIL) (.*?)( at [0-9]+ ns)?$} $line -> verdict name]} {
+            incr cases
+            record "sequencer: $name" [expr {$verdict eq "PASS"}] $line
+        }
+    }
+    if {$cases == 0} { record sequencer_reports 0 "the bench printed no verdict" }
+}
+
 puts "listed misses: $missed"
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -50,7 +50,7 @@ module wake_sequencer_test;
         #1 power_good = 1'b0;
         enable = 1'b0;
         #4;
-        check("outputs known under power-on reset", !$isunknown({reset, bypass, ready, range_applied}));
+        check("outputs known under power-on reset", (^{reset, bypass, ready, range_applied}) !== 1'bx);
         check("reset high under power-on reset", reset === 1'b1 && ready === 1'b0);
         #100 power_good = 1'b1;
 
