@@ -229,7 +229,7 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l126 lab=bypass}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l127 lab=vref_in}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l128 lab=vss}
 T {bypass} 1260 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 160 0 0 {name=M31 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 160 0 0 {name=M31 L=0.35 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 190 0 0 {name=l129 lab=vref_in}
 C {devices/lab_pin.sym} 1180 160 0 0 {name=l130 lab=bypass_b}
 C {devices/lab_pin.sym} 1220 130 0 0 {name=l131 lab=vref_raw}
@@ -245,7 +245,7 @@ C {devices/lab_pin.sym} 1180 640 0 0 {name=l139 lab=bypass}
 C {devices/lab_pin.sym} 1220 670 0 0 {name=l140 lab=vbl}
 C {devices/lab_pin.sym} 1220 640 0 0 {name=l141 lab=vss}
 T {bypass} 1260 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=M33 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 800 0 0 {name=M33 L=0.35 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 830 0 0 {name=l142 lab=vbl}
 C {devices/lab_pin.sym} 1180 800 0 0 {name=l143 lab=bypass_b}
 C {devices/lab_pin.sym} 1220 770 0 0 {name=l144 lab=vbl_raw}

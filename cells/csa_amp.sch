@@ -176,20 +176,20 @@ C {devices/lab_pin.sym} 1480 960 0 0 {name=l267 lab=bypass}
 C {devices/lab_pin.sym} 1520 990 0 0 {name=l268 lab=vss}
 C {devices/lab_pin.sym} 1520 960 0 0 {name=l269 lab=vss}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=M24 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {p side of the hold switch, passes the high gate levels} 1860 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=M24 L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {low-Vt p side of the hold switch, passes gate levels near 1.1 V at the slow corner} 1860 -60 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l270 lab=sink_fast}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l271 lab=bypass_b}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l272 lab=sink_gate}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l273 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 160 0 0 {name=M25 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {p side of the hold switch, passes the high gate levels} 1860 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 160 0 0 {name=M25 L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {low-Vt p side of the hold switch, passes gate levels near 1.1 V at the slow corner} 1860 100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1820 130 0 0 {name=l274 lab=load_fast}
 C {devices/lab_pin.sym} 1780 160 0 0 {name=l275 lab=bypass_b}
 C {devices/lab_pin.sym} 1820 190 0 0 {name=l276 lab=load_gate}
 C {devices/lab_pin.sym} 1820 160 0 0 {name=l277 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 320 0 0 {name=M26 L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {p side of the hold switch, passes the high gate levels} 1860 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 320 0 0 {name=M26 L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {low-Vt p side of the hold switch, passes gate levels near 1.1 V at the slow corner} 1860 260 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1820 290 0 0 {name=l278 lab=casn_fast}
 C {devices/lab_pin.sym} 1780 320 0 0 {name=l279 lab=bypass_b}
 C {devices/lab_pin.sym} 1820 350 0 0 {name=l280 lab=casn_gate}

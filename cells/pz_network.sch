@@ -76,8 +76,8 @@ T {2 pF, filters the sink noise and charges within the hold time} 2160 240 0 0 0
 C {devices/lab_pin.sym} 2100 270 0 0 {name=l39 lab=sink_gate}
 C {devices/lab_pin.sym} 2100 330 0 0 {name=l40 lab=vss}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1800 620 0 0 {name=MSP L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {p side of the hold switch, passes the high gate level} 1860 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 620 0 0 {name=MSP L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {low-Vt p side of the hold switch, passes gate levels near 1.1 V at the slow corner} 1860 560 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1820 590 0 0 {name=l41 lab=ib_sh}
 C {devices/lab_pin.sym} 1780 620 0 0 {name=l42 lab=bypass_b}
 C {devices/lab_pin.sym} 1820 650 0 0 {name=l43 lab=sink_gate}
