@@ -26,7 +26,7 @@ Xbias vdda 0 iref en en_b reset_drive reset_b bypass_drive bypass_b vref_in vgf 
 + ib_csa ib_pz ib_sh ib_sk ib_buf ib_ref bias
 
 * charge amplifier, probe at its output
-Xcsa_amp vdda 0 in csa_amp_out ib_csa bypass_drive bypass_b csa_amp
+Xcsa_amp vdda 0 in csa_amp_out ib_csa bypass_drive bypass_b reset_drive reset_b csa_amp
 Vprobe_csa csa_out csa_amp_out dc 0 ac {voltage_csa}
 Iprobe_csa 0 csa_out dc 0 ac {current_csa}
 Xcsa_network vdda 0 in csa_out test vgf range_drive range_b reset_drive reset_b csa_network

@@ -1,7 +1,7 @@
 module wake_sequencer #(
     parameter int HOLD = 32,
     parameter int READY = 16,
-    parameter int BYPASS_LAG = 4
+    parameter int BYPASS_LAG = 8
 ) (
     input  logic clk,
     input  logic enable,

@@ -4,7 +4,7 @@ module wake_sequencer_test;
 
     localparam int HOLD = 32;
     localparam int READY = 16;
-    localparam int BYPASS_LAG = 4;
+    localparam int BYPASS_LAG = 8;
     localparam real PERIOD = 40.0;
 
     logic clk = 1'b0;
