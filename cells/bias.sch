@@ -190,39 +190,39 @@ C {devices/lab_pin.sym} 880 0 0 0 {name=l98 lab=en}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l99 lab=vdda}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l100 lab=vdda}
 T {gate to rail in sleep} 960 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 160 0 0 {name=M26 L=8 W=8 nf=4 mult=1 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 160 0 0 {name=M26 L=8 W=20 nf=10 mult=1 ad=2.9 as=3.48 pd=22.9 ps=27.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 130 0 0 {name=l101 lab=vref_raw}
 C {devices/lab_pin.sym} 880 160 0 0 {name=l102 lab=nref}
 C {devices/lab_pin.sym} 920 190 0 0 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 920 160 0 0 {name=l104 lab=vss}
-T {10 uA for replica and vbl} 960 100 0 0 0.2 0.2 {}
+T {25 uA for the two replicas} 960 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 320 0 0 {name=M27 L=0.5 W=25 nf=2 mult=1 ad=3.625 as=7.25 pd=25.58 ps=51.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 350 0 0 {name=l105 lab=vref_raw}
 C {devices/lab_pin.sym} 880 320 0 0 {name=l106 lab=vref_raw}
 C {devices/lab_pin.sym} 920 290 0 0 {name=l107 lab=replica_supply}
 C {devices/lab_pin.sym} 920 320 0 0 {name=l108 lab=vdda}
 T {CSA input replica, 0.20 uA per um, below the input device because its drain sits 0.4 V higher} 960 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 480 0 0 {name=M28 L=0.5 W=25 nf=2 mult=1 ad=3.625 as=7.25 pd=25.58 ps=51.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 480 0 0 {name=M28 L=0.5 W=100 nf=8 mult=1 ad=14.5 as=18.125 pd=102.32 ps=127.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 510 0 0 {name=l109 lab=vbl_raw}
 C {devices/lab_pin.sym} 880 480 0 0 {name=l110 lab=vref_raw}
 C {devices/lab_pin.sym} 920 450 0 0 {name=l111 lab=replica_supply}
 C {devices/lab_pin.sym} 920 480 0 0 {name=l112 lab=vdda}
-T {same density, 5 uA into R2} 960 420 0 0 0.2 0.2 {}
+T {same density, 20 uA into the baseline string} 960 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 640 0 0 {name=M29 L=0.15 W=40 nf=8 mult=1 ad=5.8 as=7.25 pd=42.32 ps=52.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 670 0 0 {name=l113 lab=replica_supply}
 C {devices/lab_pin.sym} 880 640 0 0 {name=l114 lab=en_b}
 C {devices/lab_pin.sym} 920 610 0 0 {name=l115 lab=vdda}
 C {devices/lab_pin.sym} 920 640 0 0 {name=l116 lab=vdda}
 T {cuts the replicas in sleep, 1 mV drop} 960 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_nd.sym} 900 800 0 0 {name=R1 W=0.42 L=241 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_nd.sym} 900 800 0 0 {name=R1 W=0.42 L=60.25 model=res_generic_nd spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 770 0 0 {name=l117 lab=vbl_raw}
 C {devices/lab_pin.sym} 900 830 0 0 {name=l118 lab=vref_raw}
 C {devices/lab_pin.sym} 880 800 0 0 {name=l119 lab=vss}
-T {64 kOhm, 0.32 V at 5 uA, sets the output baseline} 960 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1120 0 0 {name=C1 model=cap_mim_m3_1 W=6.32 L=6.32 MF=24 spiceprefix=X}
+T {16 kOhm, 0.32 V at 20 uA, sets the output baseline} 960 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1120 0 0 {name=C1 model=cap_mim_m3_1 W=6.32 L=6.32 MF=120 spiceprefix=X}
 C {devices/lab_pin.sym} 900 1090 0 0 {name=l123 lab=vref_in}
 C {devices/lab_pin.sym} 900 1150 0 0 {name=l124 lab=vss}
-T {2 pF, vref_in filter, settles through the bypass within the hold time} 960 1060 0 0 0.2 0.2 {}
+T {10 pF, vref_in filter, settles through the bypass within the hold time} 960 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M30 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l125 lab=vref_raw}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l126 lab=bypass}
@@ -235,10 +235,10 @@ C {devices/lab_pin.sym} 1180 160 0 0 {name=l130 lab=bypass_b}
 C {devices/lab_pin.sym} 1220 130 0 0 {name=l131 lab=vref_raw}
 C {devices/lab_pin.sym} 1220 160 0 0 {name=l132 lab=vdda}
 T {bypass} 1260 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 480 0 0 {name=C2 model=cap_mim_m3_1 W=6.32 L=6.32 MF=24 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 480 0 0 {name=C2 model=cap_mim_m3_1 W=6.32 L=6.32 MF=120 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 450 0 0 {name=l136 lab=vbl}
 C {devices/lab_pin.sym} 1200 510 0 0 {name=l137 lab=vss}
-T {2 pF, vbl filter, the same corner as vref_in so that their noise cancels at the output} 1260 420 0 0 0.2 0.2 {}
+T {10 pF, vbl filter, the same corner as vref_in so that their noise cancels at the output} 1260 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 640 0 0 {name=M32 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 610 0 0 {name=l138 lab=vbl_raw}
 C {devices/lab_pin.sym} 1180 640 0 0 {name=l139 lab=bypass}
