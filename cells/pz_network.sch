@@ -71,8 +71,8 @@ C {devices/lab_pin.sym} 1780 460 0 0 {name=l36 lab=bypass}
 C {devices/lab_pin.sym} 1820 490 0 0 {name=l37 lab=ib_sh}
 C {devices/lab_pin.sym} 1820 460 0 0 {name=l38 lab=vss}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 300 0 0 {name=CSF model=cap_mim_m3_1 W=6.32 L=6.32 MF=120 spiceprefix=X}
-T {10 pF, filters the sink noise, settles through the bypass within the hold time} 2160 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 300 0 0 {name=CSF model=cap_mim_m3_1 W=6.32 L=6.32 MF=24 spiceprefix=X}
+T {2 pF, filters the sink noise, settles on the bias line within the hold time} 2160 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2100 270 0 0 {name=l39 lab=sink_gate}
 C {devices/lab_pin.sym} 2100 330 0 0 {name=l40 lab=vss}
 
