@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who worked concrete cases through it by hand, and a
+second review of the plan added three cases. Each case below is stated in this project's words, with
+the fix as built and the run that covers it. Runs are ``signoff sim signoff/cowrie_pulse.toml BENCH
+--corner C`` on the schematic, and their figures are in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 16 12
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - State
+   * - DR1
+     - high
+     - A PMOS-input amplifier in the Sallen-Key stage would have its inputs at the PZ output level,
+       1.05 to 1.21 V, with no headroom for the tail, and the shaper would have no gain.
+     - ota_n has an NMOS input pair. At tt the operating point puts the ota_p pair at 0.46 V
+       source-drain against 0.08 V saturation, the ota_n pair at 0.66 V against 0.06 V, and both
+       tails above 0.5 V against 0.18 V at most.
+     - operating point of the channel bench at tt, loops (pm_shaper_deg) and pulse_120f at slow
+     - closed
+   * - DR2
+     - high
+     - The ENC budget of the first plan was short by a factor of two, from NMOS 1/f noise and a
+       small signal ahead of a gain-5 buffer.
+     - PMOS input device, larger signal before the buffer, a 50 ns buffer pole. The five largest
+       contributors at tt are the fold sink M5 of csa_amp (about 200 e-), the CSA load M7
+       (145 e-), each quarter of the input device (130 e- each, 260 e- together), the fda input
+       pair (128 e- each) and the buffer input resistors (125 e- each). The per-device summary is
+       ``noise_contributions.txt`` in the noise run folder.
+     - noise at every corner
+     - open, listed: ENC misses 600 e-
+   * - DR3
+     - high
+     - A diverted reference, a live CMFB divider and clocked flops would draw about 12 uA in sleep.
+     - iref is opened in sleep, the divider is switched off, and the sleep bench runs the
+       synthesised sequencer at transistor level with the clock running and counts vdda, vddd and
+       iref.
+     - sleep and power at tt
+     - closed
+   * - DR4
+     - medium
+     - The nominal peaking time counted the shaper alone, and the CSA pole lengthens it.
+     - The shaping counts every pole; R2 C2 is 102 ns, the Sallen-Key pair 3 MHz with Q 0.55 and the
+       buffer pole 50 ns. Diffusion resistors set the shaper's time constants.
+     - pulse_120f and pulse_1p at slow and fast
+     - closed
+   * - DR5
+     - medium
+     - At the crossings of res and cap corners with the temperature ends the RC product spans more
+       than the peaking window allows.
+     - No fix within the five blocks. The crossing runs are not built yet.
+     - crossing runs of pulse_120f, not run
+     - open, listed
+   * - DR6
+     - medium
+     - VGF charged by nA would leave Mf off at ready, and a pulse train would pile up.
+     - A 200 Mu replica drives VGF during the reset. The wake run keeps VGF (``wake_vgf.txt``); at
+       tt VGF is within 1 mV of the awake channel's level when the reset releases.
+     - wake to 10 us with VGF saved
+     - closed
+   * - DR7
+     - medium
+     - With the reset switch closed the CSA is a unity loop into the detector that no bench opened.
+     - The reset switch carries 10 kOhm in series. The loop bench opens it with a Tian probe.
+     - loops (pm_csa_reset_deg)
+     - closed
+   * - DR8
+     - medium
+     - Cutting the input current in the 1 pC range moved every level and could drive the PZ output
+       to 0.28 V.
+     - The input current is the same in both ranges, Rs in series with Cpz spreads the PZ current,
+       and the level-shift sink is a current through a replica of R2's resistor type.
+     - inl_1p and pulse_1p at fast
+     - closed
+   * - DR9
+     - medium
+     - Figures normalised to the nominal charge hide the MIM tolerance of Ctest.
+     - Every bench integrates the test source current for the injected charge, and the full-scale
+       steps come from the test capacitance measured at 10 kHz in the same run.
+     - channel, pulse, inl and noise
+     - closed
+   * - DR10
+     - medium
+     - The idle plate of Cf2 on VREF_IN would push 0.88 pC into the reference at each full-scale
+       pulse.
+     - The idle Cf2 is shorted across the CSA output. The pulse bench saves VREF_IN and reports its
+       largest excursion, under 1 mV at every corner.
+     - pulse_120f (vref_in_excursion_mv)
+     - closed
+   * - DR11
+     - low
+     - A range change while awake drove the CSA to a rail with ready still high.
+     - The input current does not change with range, the sequencer synchronises range, and a change
+       restarts the reset and ready sequence.
+     - the sequencer test in ``make test`` (cases "range change sets reset and clears ready" and
+       "hold after a range change"); a wake run with a range toggle is not built
+     - closed for the logic, the analog toggle run is listed
+   * - DR12
+     - high
+     - With enable high at power-up the flops could start in the finished state, and ready would
+       rise with no hold and VGF uncharged.
+     - A power-on reset on vddd clears the sequencer asynchronously. The startup bench ramps both
+       supplies with enable high and the sequencer at transistor level, and the hold runs after
+       power-up. The sequencer test clears the registers from unknown values by the power-on reset.
+     - startup at tt, sequencer test in ``make test``; a run with the registers forced to the
+       finished state is not built
+     - fixed, forced-state run listed
+   * - DR13
+     - high
+     - An undershoot window that opens five peaking times after the peak misses the early undershoot
+       of a complex-pole shaper.
+     - The undershoot measurement takes the deepest excursion below the baseline from the peak on,
+       and the positive tail from five peaking times on, and reports the larger. The shaper's
+       Q of 0.55 keeps its own undershoot under 0.1 percent.
+     - measurement tests undershoot_early_dip and undershoot_late_rise; pulse benches
+     - fixed
+   * - DR14
+     - medium
+     - A 10 us wake record judged against its own end cannot show a slow filter that is still
+       settling.
+     - The wake bench runs an awake reference channel in the same run, started from the awake
+       operating point with reset and bypass low, and judges the waking channels' baseline and
+       60 fC pulses against it.
+     - wake at every corner
+     - fixed
