@@ -8,6 +8,10 @@ cowrie-pulse noise, 120 fC range, 10 pF detector behind 10 ohm
 
 .param range_select=0 t_inject=0.5u test_step=60m
 
+* the noise analysis's own operating point fails to converge at the slow corner with
+* the default 1e-12 S across junctions; 1e-11 S is still 10^4 times below Mf
+.options gmin=1e-11
+
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Venable enable 0 {vddd}
@@ -20,9 +24,6 @@ Xchannel in test outp outn iref enable reset bypass range vdda vddd 0 front_end
 set wr_singlescale
 set wr_vecnames
 
-ac lin 1 10k 10k
-let test_capacitance = abs(imag(i(vtest))) / (2 * pi * 10k)
-
 * output noise spectrum with each device's share
 noise v(outp, outn) vtest dec 20 100 1g 1
 setplot noise1
@@ -30,8 +31,11 @@ wrdata spectrum.txt onoise_spectrum
 setplot noise2
 print all > noise_contributions.txt
 
+ac lin 1 10k 10k
+let test_capacitance = abs(imag(i(vtest))) / (2 * pi * 10k)
+
 * gain from a 60 fC pulse of measured charge
-let step = 60e-15 / ac1.test_capacitance
+let step = 60e-15 / test_capacitance
 alterparam test_step = $&step
 reset
 tran 1n 2.5u 0 5n

@@ -1,0 +1,95 @@
+# cowrie-pulse
+
+cowrie-pulse is a power-pulsed charge-sensitive readout channel for the pads of a gas time projection
+chamber, on SKY130 at 1.8 V. A PMOS-input charge amplifier (CSA) with a MOS feedback resistor Mf feeds a
+pole-zero (PZ) stage whose resistor Mpz is a scaled copy of Mf on the same gate line, so that the slow Mf
+tail is cancelled over process, temperature and Mf's own nonlinearity. A unity-gain Sallen-Key low-pass
+and a single-ended to differential buffer with common-mode feedback follow. The channel has a 120 fC and a
+1 pC range, each giving 1 V differential at full scale. A wake-up sequencer holds the CSA in reset while
+the bias settles after enable, so that a front-end chip can sleep between beam spills.
+
+## Block diagram
+
+```
+ pad 10 pF  10 ohm                range        reset, bypass, ready (wake_sequencer)
+  --||--+--/\/\--+                  |             |            |           |
+        |        |   +--------------v--+  Rs Cpz  | +------+   |  +------+ | +-----------+
+ test --||(Ctest)+---| csa_amp         |--------->| | ota_p|-->|->|ota_n |-+>| fda       |--> outp
+                     | csa_network     |  Mpz     | | pz   |      | sk   |   | CMFB 0.9V |--> outn
+                     +-----------------+ on VGF   | +------+      +------+   +-----------+
+ iref --> bias (mirrors, VREF_IN, VBL and VGF replicas, filters, power-down) --> every block
+ clk, enable, range --> wake_sequencer, power_on_reset --> reset, bypass, ready
+```
+
+The technique, for a full-scale pulse in the 120 fC range at typical (schematic, `make plots`): the CSA
+output decays slowly through Mf, while the PZ output returns to its baseline with the shaper's own time
+constant.
+
+![CSA, PZ and differential outputs](doc/technique.png)
+
+## Ports
+
+| Pin | Direction | Function |
+|---|---|---|
+| in | analog input | pad input, after the 10 ohm spark resistor |
+| test | analog input | test step onto the 1 pF Ctest, falling for electron charge |
+| outp, outn | analog outputs | differential pulse about 0.9 V, 2 pF per side |
+| iref | analog input | 10 uA reference current, opened by the channel in sleep |
+| range | digital input | 0 selects 120 fC, 1 selects 1 pC |
+| enable | digital input | asynchronous, 1 wakes the channel |
+| clk | digital input | 25 MHz |
+| ready | digital output | 1 once the reset has been released and the channel is usable |
+| vdda, vddd, vss | supplies | 1.8 V analog, 1.8 V digital, ground |
+
+## Results
+
+RESULTS_TABLE
+
+The figures come from `signoff run signoff/cowrie_pulse.toml` on the schematics of the leaf cells, with
+the sequencer in Icarus for the wake bench and as its synthesised kit-cell netlist at transistor level
+for the power, sleep and startup benches. No layout exists yet, so no figure is from an extracted
+layout, and the real-number model is not built. Rows that miss or are not built are in
+`signoff/pending` with their reasons. The ENC is an estimate from `.noise`, integrated from 100 Hz to
+1 GHz at the differential output and divided by the gain per electron of a 60 fC pulse of measured
+charge in the same run.
+
+## Set-up
+
+On a fresh machine of this kind, from the repository root:
+
+    make typ RANGE=120f
+    make test
+
+The first builds the cell netlists and the sequencer and prints the channel's 60 fC amplitude at
+typical. The second runs the measurement and sequencer tests, whose last line counts the cases that
+passed and failed. `bash .ci/run` installs the distribution packages and runs the whole check.
+
+| Target | What it runs |
+|---|---|
+| `make netlist` | xschem netlists of the leaf cells into build/xschem |
+| `make build` | netlists, the synthesised sequencer as a SPICE netlist of kit cells, and its Icarus image |
+| `make typ RANGE=120f` or `RANGE=1p` | the channel bench at typical, 60 fC through Ctest |
+| `make corners` | every bench at every corner through `signoff sim` |
+| `make mc` | the pulse benches over the fixed-seed mismatch set |
+| `make test` | measurement and sequencer tests |
+| `make plots` | the technique plot, from the pulse bench at typical |
+| `make signoff` | `signoff run` on the configuration |
+
+Tools: ngspice 45, xschem, Icarus Verilog, Yosys, Tcl 8.6 with tcllib, GNU make, gnuplot for the
+plots, the sky130A kit under `PDK_ROOT`, and `signoff`, the project's sign-off. Only a last line of
+SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that all that failed is on the
+pending list.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells | leaf cells as xschem schematics |
+| spice | the SPICE levels csa, pz, shaper, buffer, front_end and cowrie_pulse, and the co-simulation wrapper of the sequencer |
+| rtl | the wake-up sequencer in SystemVerilog |
+| synth | the Yosys script and the writer of the transistor-level sequencer netlist |
+| benches | ngspice decks, one per bench, and their fixture |
+| meas | measurements in Tcl: pulse, linearity, noise, settling, loop gain |
+| tests | measurement and sequencer tests, and their inputs in tests/cases |
+| signoff | the configuration, its copy of the locked limits and the pending list |
+| doc | design review, failures note and plots |
