@@ -61,10 +61,12 @@ the fix as built and the run that covers it. Runs are ``signoff sim signoff/cowr
    * - DR6
      - medium
      - VGF charged by nA would leave Mf off at ready, and a pulse train would pile up.
-     - A 200 Mu replica drives VGF during the reset. The wake run keeps VGF (``wake_vgf.txt``); at
-       tt VGF is within 1 mV of the awake channel's level when the reset releases.
+     - A 200 Mu replica drives VGF during the reset. The wake run keeps VGF (``wake_vgf.txt``). At
+       tt VGF is still 16 mV above the awake channel's level when the reset releases, because the
+       wide replica settles it with a time constant of about 0.65 us. Mf and Mpz share the line, so
+       the cancellation holds, and the wake row is met at every corner.
      - wake to 10 us with VGF saved
-     - closed
+     - open, listed: VGF not yet settled at the release
    * - DR7
      - medium
      - With the reset switch closed the CSA is a unity loop into the detector that no bench opened.
@@ -90,8 +92,9 @@ the fix as built and the run that covers it. Runs are ``signoff sim signoff/cowr
      - medium
      - The idle plate of Cf2 on VREF_IN would push 0.88 pC into the reference at each full-scale
        pulse.
-     - The idle Cf2 is shorted across the CSA output. The pulse bench saves VREF_IN and reports its
-       largest excursion, under 1 mV at every corner.
+     - The idle Cf2 is shorted across the CSA output. The pulse benches save VREF_IN and report its
+       largest excursion: 0.5 to 0.8 mV in the 120 fC range and 1.0 to 1.4 mV in the 1 pC range
+       over the corners.
      - pulse_120f (vref_in_excursion_mv)
      - closed
    * - DR11

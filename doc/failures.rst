@@ -127,6 +127,11 @@ Several sequencers in one co-simulation
    Icarus runs one simulation in a process, so a second d_cosim instance failed. The wake bench
    drives all of its channels from one sequencer.
 
+Noise operating point from the transient fallback
+   At the slow corner the noise analysis's own operating point failed and ngspice fell back to a
+   transient one, which gave 547 e- from a wrong state. With 1e-11 S across junctions the operating
+   point converges and the figure is 832 e-.
+
 Loop bench excited by the test source
    The phase margins came out above 360 degrees. The fixture's test source carries an ac magnitude
    for the capacitance run, and reset restores it after every alterparam, so it excited every loop.

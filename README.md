@@ -43,7 +43,39 @@ constant.
 
 ## Results
 
-RESULTS_TABLE
+| Row | What | Limit | Figure | Corner | Status | Run | Source |
+|---|---|---|---|---|---|---|---|
+| function_typ | 60 fC amplitude, 120 fC range, tt | 0.45 to 0.55 V | 0.520 V | tt | met | `channel` bench, `signoff run` | schematic |
+| function_corners | 60 fC amplitude, 120 fC range, every corner | 0.425 to 0.575 V | 0.456 to 0.565 V | slow, fast | met | `channel` bench, `signoff run` | schematic |
+| enc | ENC, 120 fC range, 10 pF behind 10 ohm | at most 600 e- | 697 e- (tt), 832 e- (slow), 749 e- (fast) | every corner | missed, pending | `noise` bench, `signoff run` | schematic |
+| enc_stretch | ENC at typical, stretch | at most 450 e- | 697 e- | tt | missed (stretch) | `noise` bench, `signoff run` | schematic |
+| peaking_120f | peaking time, 120 fC range | 150 to 250 ns | 179 to 234 ns | fast, slow | met | `pulse_120f` bench, `signoff run` | schematic |
+| peaking_1p | peaking time, 1 pC range | 150 to 250 ns | 154 to 205 ns | fast, slow | met | `pulse_1p` bench, `signoff run` | schematic |
+| inl_120f | INL, 120 fC range | at most 1 % | 0.82 % | fast | met | `inl_120f` bench, `signoff run` | schematic |
+| inl_1p | INL, 1 pC range | at most 1 % | 0.93 % | fast | met | `inl_1p` bench, `signoff run` | schematic |
+| undershoot_120f | tail after full scale, 120 fC range | at most 1 % | 0.49 % | slow | met | `pulse_120f` bench, `signoff run` | schematic |
+| undershoot_1p | tail after full scale, 1 pC range | at most 1 % | 0.10 % | fast | met | `pulse_1p` bench, `signoff run` | schematic |
+| undershoot_120f_mismatch | tail under mismatch, 120 fC range, 16 samples | at most 1 % | 0.55 % | tt sample 8 | met | `pulse_120f` bench, `signoff run` | schematic |
+| undershoot_1p_mismatch | tail under mismatch, 1 pC range, 16 samples | at most 1 % | 0.42 % | tt sample 6 | met | `pulse_1p` bench, `signoff run` | schematic |
+| gain_ratio | gain of 120 fC over 1 pC range | reported | 7.72 to 8.15 | every corner | reported | `ranges` bench, `signoff run` | schematic |
+| wake | enable to settled baseline and 60 fC pulse within 2 % | at most 5 us | 2.5 to 4.09 us | slow worst | met | `wake` bench, `signoff run` | schematic |
+| wake_stretch | wake-up, stretch | at most 2 us | 4.09 us | slow | missed (stretch) | `wake` bench, `signoff run` | schematic |
+| awake_power | awake power, vdda, vddd and iref | at most 3 mW | 2.07 mW | tt | met | `power` bench, `signoff run` | schematic |
+| sleep_current | sleep current, clock running | at most 5 uA | 1.58 uA | tt | met | `sleep` bench, `signoff run` | schematic |
+| stability_csa_120f | CSA phase margin, 120 fC range | at least 55 deg | 113.7 deg | fast | met | `loops` bench, `signoff run` | schematic |
+| stability_csa_1p | CSA phase margin, 1 pC range | at least 55 deg | 86.4 deg | tt | met | `loops` bench, `signoff run` | schematic |
+| stability_csa_reset | CSA phase margin, reset closed | at least 55 deg | 77.3 deg | fast | met | `loops` bench, `signoff run` | schematic |
+| stability_pz | PZ amplifier phase margin | at least 55 deg | 61.1 deg | fast | met | `loops` bench, `signoff run` | schematic |
+| stability_shaper | Sallen-Key amplifier phase margin | at least 55 deg | 76.9 deg | fast | met | `loops` bench, `signoff run` | schematic |
+| stability_buffer | buffer differential phase margin | at least 55 deg | 100.2 deg | slow | met | `loops` bench, `signoff run` | schematic |
+| stability_cmfb | buffer common-mode phase margin | at least 55 deg | 77.8 deg | fast | met | `loops` bench, `signoff run` | schematic |
+| startup | supply at 90 % to outputs within 10 mV | at most 10 us | 1.86 to 4.61 us | slow worst | met | `startup` bench, `signoff run` | schematic |
+| model_agreement | model against transistors | at most 3 % | not built |  | pending | none yet | none |
+| logic_bench | sequencer bench around the model | 0 failures | not built |  | pending | none yet | none |
+| logic_reset | Icarus reset test | 0 unknown outputs | not built |  | pending | none yet | none |
+| flow_violations | OpenROAD flow violations | 0 | not built |  | pending | none yet | none |
+| flow_setup_slack | setup slack, slow and fast | at least 0 ns | not built |  | pending | none yet | none |
+| flow_hold_slack | hold slack, slow and fast | at least 0 ns | not built |  | pending | none yet | none |
 
 The figures come from `signoff run signoff/cowrie_pulse.toml` on the schematics of the leaf cells, with
 the sequencer in Icarus for the wake bench and as its synthesised kit-cell netlist at transistor level
