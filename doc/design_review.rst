@@ -55,9 +55,12 @@ the fix as built and the run that covers it. Runs are ``signoff sim signoff/cowr
      - medium
      - At the crossings of res and cap corners with the temperature ends the RC product spans more
        than the peaking window allows.
-     - No fix within the five blocks. The crossing runs are not built yet.
-     - crossing runs of pulse_120f, not run
-     - open, listed
+     - No fix within the five blocks. Run outside CI, the pulse bench gives 252 ns at the slow corner
+       at 70 C and 160 ns at the fast corner at -10 C, so the first crossing lies just outside the
+       window, as the review expected.
+     - ``signoff sim signoff/cowrie_pulse.toml pulse_120f --corner slow --at temp=70`` and
+       ``--corner fast --at temp=-10``, schematic
+     - open, listed as a limit of the design
    * - DR6
      - medium
      - VGF charged by nA would leave Mf off at ready, and a pulse train would pile up.
