@@ -72,7 +72,7 @@ constant.
 | startup | supply at 90 % to outputs within 10 mV | at most 10 us | 1.86 to 4.61 us | slow worst | met | `startup` bench, `signoff run` | schematic |
 | model_agreement | model against transistors | at most 3 % | not built |  | pending | none yet | none |
 | logic_bench | sequencer bench around the model | 0 failures | not built |  | pending | none yet | none |
-| logic_reset | Icarus reset test | 0 unknown outputs | not built |  | pending | none yet | none |
+| logic_reset | Icarus reset test | 0 unknown outputs | 0 | tt | met | `logic` bench, `signoff run` | RTL in Icarus |
 | flow_violations | OpenROAD flow violations | 0 | not built |  | pending | none yet | none |
 | flow_setup_slack | setup slack, slow and fast | at least 0 ns | not built |  | pending | none yet | none |
 | flow_hold_slack | hold slack, slow and fast | at least 0 ns | not built |  | pending | none yet | none |
