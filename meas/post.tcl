@@ -19,7 +19,10 @@ proc scalars {} {
 
 # a pulse record: baseline over the 200 ns before the injection
 proc pulse_record {file column t_inject} {
-    set table [waveform::read_table [run_file $file]]
+    return [pulse_columns [waveform::read_table [run_file $file]] $column $t_inject]
+}
+
+proc pulse_columns {table column t_inject} {
     set times [waveform::column $table time]
     set values [waveform::column $table $column]
     set base [pulse::baseline $times $values $t_inject 200e-9]
@@ -47,14 +50,14 @@ proc measure_channel {} {
 proc measure_pulse {} {
     set log [scalars]
     set t_inject [waveform::scalar $log inject_time]
-    lassign [pulse_record pulse.txt vdiff $t_inject] times values base
+    set table [waveform::read_table [run_file pulse.txt]]
+    lassign [pulse_columns $table vdiff $t_inject] times values base
     figure baseline_v $base
     figure amplitude_v [dict get [pulse::peak $times $values $t_inject $base] amplitude]
     figure peaking_ns [expr {1e9 * [pulse::peaking_time $times $values $t_inject $base]}]
     figure undershoot_pct [pulse::undershoot $times $values $t_inject $base 10e-6]
 
     # reference disturbance, which the idle Cf2 plate must not cause
-    set table [waveform::read_table [run_file pulse.txt]]
     set reference [waveform::column $table vref_in]
     set level [pulse::baseline $times $reference $t_inject 200e-9]
     set worst 0.0
