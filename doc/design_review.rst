@@ -96,7 +96,7 @@ the fix as built and the run that covers it. Runs are ``signoff sim signoff/cowr
      - The idle plate of Cf2 on VREF_IN would push 0.88 pC into the reference at each full-scale
        pulse.
      - The idle Cf2 is shorted across the CSA output. The pulse benches save VREF_IN and report its
-       largest excursion: 0.5 to 0.8 mV in the 120 fC range and 1.0 to 1.4 mV in the 1 pC range
+       largest excursion: 0.10 to 0.16 mV in the 120 fC range and 0.15 to 0.29 mV in the 1 pC range
        over the corners.
      - pulse_120f (vref_in_excursion_mv)
      - closed
