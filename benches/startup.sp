@@ -46,6 +46,9 @@ meas tran supply_90_time when v(vdda)=$&supply_90 rise=1
 echo "supply_90_time = $&supply_90_time"
 meas tran release_time when v(xchannel.reset)=0.9 fall=1
 meas tran ready_time when v(ready)=0.9 rise=1
+meas tran power_good_time when v(xchannel.power_good)=0.9 rise=1
+let hold_after_power_good_us = (release_time - power_good_time) * 1e6
+echo "hold_after_power_good_us = $&hold_after_power_good_us"
 let outp_error = v(outp) - v(reference_outp)
 let outn_error = v(outn) - v(reference_outn)
 wrdata startup.txt outp_error outn_error

@@ -115,8 +115,9 @@ the fix as built and the run that covers it. Runs are ``signoff sim signoff/cowr
      - A power-on reset on vddd clears the sequencer asynchronously. The startup bench ramps both
        supplies with enable high and the sequencer at transistor level, and the hold runs after
        power-up. The sequencer test clears the registers from unknown values by the power-on reset.
-     - startup at tt, sequencer test in ``make test``; a run with the registers forced to the
-       finished state is not built
+     - startup at every corner, with the project's own row startup_full_hold (the release of the
+       CSA reset comes at least 1.28 us after the power-on reset releases), and the sequencer test
+       in ``make test``; a run with the registers forced to the finished state is not built
      - fixed, forced-state run listed
    * - DR13
      - high

@@ -70,6 +70,7 @@ constant.
 | stability_buffer | buffer differential phase margin | at least 55 deg | 100.2 deg | slow | met | `loops` bench, `signoff run` | schematic |
 | stability_cmfb | buffer common-mode phase margin | at least 55 deg | 77.8 deg | fast | met | `loops` bench, `signoff run` | schematic |
 | startup | supply at 90 % to outputs within 10 mV | at most 10 us | 1.86 to 4.61 us | slow worst | met | `startup` bench, `signoff run` | schematic |
+| startup_full_hold | project row: power-on reset release to CSA reset release | at least 1.28 us | 1.34 us | tt | met | `startup` bench, `signoff sim` | schematic |
 | model_agreement | model against transistors | at most 3 % | not built |  | pending | none yet | none |
 | logic_bench | sequencer bench around the model | 0 failures | not built |  | pending | none yet | none |
 | logic_reset | Icarus reset test | 0 unknown outputs | 0 | tt | met | `logic` bench, `signoff run` | RTL in Icarus |
