@@ -20,8 +20,8 @@ Vrange range 0 0
 Xchannel in test outp outn iref range enable clk ready vdda vddd 0 cowrie_pulse
 
 .control
-* the kit flops need steps of 0.5 ns or less, or ngspice steps over their switching
-tran 0.25n 4u 0 0.25n
+* the kit flops need steps of 0.1 ns at the fast corner, or ngspice steps over their switching
+tran 0.1n 4u 0 0.1n
 meas tran ready_time when v(ready)=0.9 rise=1
 meas tran current_vdda avg i(vdda) from=3u to=4u
 meas tran current_vddd avg i(vddd) from=3u to=4u

@@ -19,8 +19,8 @@ Vrange range 0 0
 Xchannel in test outp outn iref range enable clk ready vdda vddd 0 cowrie_pulse
 
 .control
-* the kit flops need steps of 0.5 ns or less, or ngspice steps over their switching
-tran 0.25n 3u 0 0.25n
+* the kit flops need steps of 0.1 ns at the fast corner, or ngspice steps over their switching
+tran 0.1n 3u 0 0.1n
 meas tran current_vdda avg i(vdda) from=1u to=3u
 meas tran current_vddd avg i(vddd) from=1u to=3u
 meas tran current_iref avg i(viref) from=1u to=3u

@@ -38,9 +38,9 @@ Creference_n reference_outn 0 2p
 .control
 set wr_singlescale
 set wr_vecnames
-* the kit flops need steps of 0.5 ns or less, or ngspice steps over their switching
-tran 0.25n 20u 0 0.25n
-meas tran supply_final find v(vdda) at=19u
+* the kit flops need steps of 0.1 ns at the fast corner, or ngspice steps over their switching
+tran 0.1n 14u 0 0.1n
+meas tran supply_final find v(vdda) at=13u
 let supply_90 = 0.9 * supply_final
 meas tran supply_90_time when v(vdda)=$&supply_90 rise=1
 echo "supply_90_time = $&supply_90_time"

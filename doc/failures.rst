@@ -120,7 +120,9 @@ Two ports on one net
 
 Transistor-level counter stuck at 31
    With a 1 ns maximum step ngspice stepped over the switching of the kit flops, and the counter
-   wrapped from 31 to 0. Benches with transistor logic run with 0.25 ns steps. The counter clock
+   wrapped from 31 to 0. At the fast corner 0.25 ns was still too coarse: the counter jumped from 2
+   to 48 after the power-on reset, so ready rose with the reset release, which the row
+   startup_full_hold caught. Benches with transistor logic run with 0.1 ns steps. The counter clock
    gate is the kit's dlclkp_4, for one sharp edge.
 
 Several sequencers in one co-simulation
