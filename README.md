@@ -61,7 +61,7 @@ constant.
 | wake | enable to settled baseline and 60 fC pulse within 2 % | at most 5 us | 2.5 to 4.09 us | slow worst | met | `wake` bench, `signoff run` | schematic |
 | wake_stretch | wake-up, stretch | at most 2 us | 4.09 us | slow | missed (stretch) | `wake` bench, `signoff run` | schematic |
 | awake_power | awake power, vdda, vddd and iref | at most 3 mW | 2.07 mW | tt | met | `power` bench, `signoff run` | schematic |
-| sleep_current | sleep current, clock running | at most 5 uA | 1.58 uA | tt | met | `sleep` bench, `signoff run` | schematic |
+| sleep_current | sleep current, clock running | at most 5 uA | 1.45 uA | tt | met | `sleep` bench, `signoff run` | schematic |
 | stability_csa_120f | CSA phase margin, 120 fC range | at least 55 deg | 113.7 deg | fast | met | `loops` bench, `signoff run` | schematic |
 | stability_csa_1p | CSA phase margin, 1 pC range | at least 55 deg | 86.4 deg | tt | met | `loops` bench, `signoff run` | schematic |
 | stability_csa_reset | CSA phase margin, reset closed | at least 55 deg | 77.3 deg | fast | met | `loops` bench, `signoff run` | schematic |
@@ -69,8 +69,8 @@ constant.
 | stability_shaper | Sallen-Key amplifier phase margin | at least 55 deg | 76.9 deg | fast | met | `loops` bench, `signoff run` | schematic |
 | stability_buffer | buffer differential phase margin | at least 55 deg | 100.2 deg | slow | met | `loops` bench, `signoff run` | schematic |
 | stability_cmfb | buffer common-mode phase margin | at least 55 deg | 77.8 deg | fast | met | `loops` bench, `signoff run` | schematic |
-| startup | supply at 90 % to outputs within 10 mV | at most 10 us | 1.86 to 4.61 us | slow worst | met | `startup` bench, `signoff run` | schematic |
-| startup_full_hold | project row: power-on reset release to CSA reset release | at least 1.28 us | 1.34 us | tt | met | `startup` bench, `signoff sim` | schematic |
+| startup | supply at 90 % to outputs within 10 mV | at most 10 us | 3.12 to 4.61 us | slow worst | met | `startup` bench, `signoff run` | schematic |
+| startup_full_hold | project row: power-on reset release to CSA reset release | at least 1.28 us | 1.34 to 1.36 us | fast worst | met | `startup` bench, `signoff run` | schematic |
 | model_agreement | model against transistors | at most 3 % | not built |  | pending | none yet | none |
 | logic_bench | sequencer bench around the model | 0 failures | not built |  | pending | none yet | none |
 | logic_reset | Icarus reset test | 0 unknown outputs | 0 | tt | met | `logic` bench, `signoff run` | RTL in Icarus |
