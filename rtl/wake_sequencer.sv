@@ -74,8 +74,8 @@ module wake_sequencer #(
         end
     end
 
-    // the bias filters close a few cycles after the reset releases, so that they
-    // hold the settled lines rather than the step of the released replicas
+    // the filter bypass opens BYPASS_LAG cycles after the reset releases, so that the
+    // filtered bias gates settle on their own diodes after the reset replicas let go
     assign reset = ~release_q;
     assign bypass = ~bypass_open_q;
     assign ready = ready_q;
@@ -88,8 +88,8 @@ module clock_gate (
     output logic gated_clk
 );
 
-    // the kit's gate drives the counter flops with one sharp edge; a latch and an
-    // and2 from synthesis gave a slow edge that broke hold between counter bits
+    // synthesis uses the kit's integrated clock gate, which drives the counter flops
+    // with one strong, glitch-free edge instead of a latch and a minimum-size and2
 `ifdef KIT_CLOCK_GATE
     sky130_fd_sc_hd__dlclkp_4 cell (
         .CLK(clk),
