@@ -90,6 +90,39 @@ proc measure_noise {} {
     set density [waveform::column $spectrum onoise_spectrum]
     figure output_noise_mv [expr {1e3 * [noise::rms $frequencies $density]}]
     figure enc_e [noise::enc $frequencies $density $amplitude $charge]
+
+    # budget by source, kept in the run folder
+    lassign [noise::read_contributions [run_file noise_contributions.txt]] total leaves
+    set gain_per_electron [expr {$amplitude / ($charge / $noise::electron_charge)}]
+    set shares [noise::budget $leaves $::noise_groups $gain_per_electron]
+    set handle [open [run_file noise_budget.txt] w]
+    puts $handle [format "%-12s %8s" source enc_e]
+    dict for {group share} $shares {
+        puts $handle [format "%-12s %8.1f" $group $share]
+        figure share_${group}_e $share
+    }
+    puts $handle [format "%-12s %8.1f" total [expr {$total / $gain_per_electron}]]
+    puts $handle "\nlargest leaf contributions, e-"
+    set ranked [lsort -stride 2 -index 1 -real -decreasing $leaves]
+    foreach {name value} [lrange $ranked 0 59] {
+        puts $handle [format "%8.1f  %s" [expr {$value / $gain_per_electron}] $name]
+    }
+    close $handle
+}
+
+# noise sources of the channel by group, in the order of the budget
+set noise_groups {
+    input {*.xcsa.xamplifier.xm[1-4].*}
+    fold_sink {*.xcsa.xamplifier.xm5.* *.xcsa.xamplifier.xr2.*}
+    csa_load {*.xcsa.xamplifier.xm[78].*}
+    cascode {*.xcsa.xamplifier.xm6.* *.xcsa.xamplifier.xm13.* *.xcsa.xamplifier.xr1.* *.xcsa.xamplifier.xm12.*}
+    bias_lines {*.xbias.* *.xcsa.xamplifier.*}
+    feedback {*.xcsa.xnetwork.*}
+    pz {*.xpz.*}
+    shaper {*.xshaper.*}
+    buffer {*.xbuffer.*}
+    spark {onoise_total_rspark*}
+    bench {*xbench_* onoise_total_rtest*}
 }
 
 proc measure_ranges {} {

@@ -151,6 +151,24 @@ expect_error enc_negative_density {noise::enc {1 2 3} {1e-9 -1e-9 1e-9} 0.5 60e-
 expect_error enc_zero_gain {noise::enc {1 2 3} {1e-9 1e-9 1e-9} 0.0 60e-15} "*positive*"
 expect_error enc_repeated_frequency {noise::rms {1 2 2 3} {1 1 1 1}} "*monotonic*"
 
+# noise budget by source
+set listing [file join $cases noise_listing.txt]
+lassign [noise::read_contributions $listing] listed_total listed_leaves
+expect_near budget_total {set listed_total} 5e-4 1e-12
+expect_near budget_leaf_count {dict size $listed_leaves} 5 0
+set listed_groups {input {*xcsa.xamplifier.xm1.*} resistors {onoise_total_r.*}}
+set listed_shares [noise::budget $listed_leaves $listed_groups 1e-6]
+expect_near budget_input {dict get $listed_shares input} [expr {1e6 * hypot(3e-4, 1e-4)}] 1e-6
+expect_near budget_resistors {dict get $listed_shares resistors} [expr {1e6 * hypot(2e-4, 1e-4)}] 1e-6
+expect_near budget_other {dict get $listed_shares other} 1e2 1e-6
+set reversed_shares [noise::budget $listed_leaves {resistors {onoise_total_r.*} input {*xcsa.xamplifier.xm1.*}} 1e-6]
+expect_near budget_group_order {dict get $reversed_shares input} [expr {1e6 * hypot(3e-4, 1e-4)}] 1e-6
+expect_near budget_doubled_gain {dict get [noise::budget $listed_leaves $listed_groups 2e-6] input} [expr {0.5e6 * hypot(3e-4, 1e-4)}] 1e-6
+expect_error budget_missing_total {noise::read_contributions [file join $cases noise_listing_no_total.txt]} "*no onoise_total*"
+expect_error budget_garbled {noise::read_contributions [file join $cases noise_listing_garbled.txt]} "*not a noise voltage*"
+expect_error budget_missing_file {noise::read_contributions [file join $cases no_such_listing.txt]} "*does not exist*"
+expect_error budget_zero_gain {noise::budget $listed_leaves $listed_groups 0} "*positive*"
+
 # settling
 set times {}
 set decay {}
