@@ -3,14 +3,14 @@ CONFIG := signoff/cowrie_pulse.toml
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 RANGE ?= 120f
-BENCHES := channel pulse_120f pulse_1p inl_120f inl_1p noise ranges wake power sleep loops startup
+BENCHES := channel pulse_120f pulse_1p inl_120f inl_1p noise ranges wake power sleep loops startup op
 MISMATCH_BENCHES := pulse_120f pulse_1p
 SAMPLES ?= 16
 
 range_select_120f := 0
 range_select_1p := 1
 
-.PHONY: all netlist synth cosim build typ corners mc test signoff plots clean
+.PHONY: all netlist synth cosim build typ corners mc op test signoff plots clean
 
 all: build
 
@@ -52,6 +52,11 @@ corners: build
 
 mc: build
 	@for bench in $(MISMATCH_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples $(SAMPLES) || exit 1; done
+
+# margins of the signal path at the three corners, kept in doc/operating_point.rst
+op: build
+	signoff sim $(CONFIG) op
+	tclsh doc/tables/operating_point.tcl
 
 test:
 	tclsh tests/run.tcl

@@ -1,5 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach library {pulse linearity noise settle loop} {
+foreach library {pulse linearity noise settle loop op} {
     source [file join $root meas $library.tcl]
 }
 set cases [file join $root tests cases]
@@ -150,6 +150,33 @@ expect_near enc_doubled_gain {noise::enc [lrange $frequencies 0 3000] [lrange $w
 expect_error enc_negative_density {noise::enc {1 2 3} {1e-9 -1e-9 1e-9} 0.5 60e-15} "*negative*"
 expect_error enc_zero_gain {noise::enc {1 2 3} {1e-9 1e-9 1e-9} 0.0 60e-15} "*positive*"
 expect_error enc_repeated_frequency {noise::rms {1 2 2 3} {1 1 1 1}} "*monotonic*"
+
+# operating-point margins
+proc read_case {name} {
+    set handle [open [file join $::cases $name]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+set listed [op::transistors [op::read_subcircuits [read_case op_netlist.spice]] top xtop]
+expect_near op_transistor_count {llength $listed} 4 0
+expect_near op_device_name {string equal [dict get [lindex $listed 1] device] m.xtop.xamplifier.xm2.msky130_fd_pr__pfet_01v8} 1 0
+expect_near op_continued_gate {string equal [dict get [lindex $listed 1] gate] bias} 1 0
+expect_near op_signal_path {llength [op::signal_path $listed]} 2 0
+expect_near op_margin_nfet {op::margin 0.5 0.2} 0.3 1e-12
+expect_near op_margin_pfet {op::margin -0.5 -0.2} 0.3 1e-12
+expect_near op_margin_triode {op::margin -0.1 -0.2} -0.1 1e-12
+set op_times {0 1 2 3 4 5}
+expect_near op_idle {lindex [op::margins $op_times {0.5 0.5 0.4 0.3 0.45 0.5} {0.2 0.2 0.2 0.2 0.2 0.2} 1.5 4.5] 0} 0.3 1e-12
+expect_near op_worst_late {lindex [op::margins $op_times {0.5 0.5 0.45 0.3 0.45 0.5} {0.2 0.2 0.2 0.2 0.2 0.2} 1.5 4.5] 1} 0.1 1e-12
+expect_near op_worst_early {lindex [op::margins $op_times {0.5 0.5 0.3 0.45 0.45 0.5} {0.2 0.2 0.2 0.2 0.2 0.2} 1.5 4.5] 1} 0.1 1e-12
+expect_near op_worst_window {lindex [op::margins $op_times {0.5 0.5 0.45 0.45 0.45 0.0} {0.2 0.2 0.2 0.2 0.2 0.2} 1.5 4.5] 1} 0.25 1e-12
+expect_error op_no_idle {op::margins $op_times {0.5 0.5 0.4 0.3 0.45 0.5} {0.2 0.2 0.2 0.2 0.2 0.2} -1 4.5} "*before the injection*"
+expect_error op_garbled_vdsat {op::margins $op_times {0.5 0.5 0.4 0.3 0.45 0.5} {0.2 0.2 x 0.2 0.2 0.2} 1.5 4.5} "*not a number*"
+expect_error op_short_column {op::margins $op_times {0.5 0.5 0.4 0.3 0.45 0.5} {0.2 0.2} 1.5 4.5} "*rows*"
+expect_error op_no_model {op::read_subcircuits [read_case op_netlist_garbled.spice]} "*names no subcircuit*"
+expect_error op_missing_top {op::transistors [op::read_subcircuits [read_case op_netlist.spice]] front_end xchannel} "*no subcircuit*"
+expect_error op_no_signal_path {op::signal_path [lrange $listed 2 3]} "*no signal-path*"
 
 # noise budget by source
 set listing [file join $cases noise_listing.txt]

@@ -1,0 +1,63 @@
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+set runs [file join $root build signoff cowrie_pulse.sim.op spec op]
+set corners {tt slow fast}
+
+proc fail {message} {
+    puts stderr "operating_point: $message"
+    exit 1
+}
+
+# rows of each corner's table, keyed by device
+set devices {}
+foreach corner $corners {
+    set path [file join $runs $corner operating_point.txt]
+    if {[catch {open $path} handle]} { fail "no table at $path; run make op first" }
+    set lines [lrange [split [string trim [read $handle]] \n] 1 end]
+    close $handle
+    if {[llength $lines] == 0} { fail "$path holds no device" }
+    foreach line $lines {
+        lassign $line range device model idle pulse id gm
+        if {![string is double -strict $pulse]} { fail "$path: '$line' is not a table row" }
+        if {$device ni $devices} { lappend devices $device }
+        dict set model_of $device $model
+        foreach {name value} [list idle $idle pulse $pulse] {
+            set key [list $device $corner $name]
+            if {![info exists worst($key)] || $value < $worst($key)} { set worst($key) $value }
+        }
+        if {$corner eq "tt" && $range eq "120f"} {
+            set current($device) $id
+            set transconductance($device) $gm
+        }
+    }
+}
+
+set out [open [file join $root doc operating_point.rst] w]
+puts $out "Operating point"
+puts $out "==============="
+puts $out ""
+puts $out "Vds less Vdsat of every signal-path transistor of the channel, in mV, idle and at the smallest"
+puts $out "point of a full-scale pulse, the lower of the two ranges, at each corner. Current and"
+puts $out "transconductance are idle at tt. The figures come from the schematic through the ``op`` bench"
+puts $out "(\`\`make op\`\`), and this file is written from its run folders by doc/tables/operating_point.tcl."
+puts $out ""
+puts $out ".. list-table::"
+puts $out "   :header-rows: 1"
+puts $out ""
+puts $out "   * - Device"
+foreach heading {Model "Id tt (uA)" "gm tt (mS)" "idle tt" "idle slow" "idle fast" "pulse tt" "pulse slow" "pulse fast"} {
+    puts $out "     - $heading"
+}
+foreach device $devices {
+    puts $out "   * - $device"
+    puts $out "     - [dict get $model_of $device]"
+    puts $out "     - $current($device)"
+    puts $out "     - $transconductance($device)"
+    foreach name {idle pulse} {
+        foreach corner $corners {
+            set key [list $device $corner $name]
+            if {![info exists worst($key)]} { fail "$device has no $name margin at $corner" }
+            puts $out "     - $worst($key)"
+        }
+    }
+}
+close $out
