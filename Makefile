@@ -1,16 +1,18 @@
 CELLS := bias csa_amp csa_network pz_network ota_p sk_network ota_n fda buffer_network power_on_reset
 CONFIG := signoff/cowrie_pulse.toml
+CROSSINGS := crossings/cowrie_pulse_crossings.toml
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 RANGE ?= 120f
 BENCHES := channel pulse_120f pulse_1p inl_120f inl_1p noise ranges wake power sleep loops startup op
 MISMATCH_BENCHES := pulse_120f pulse_1p
+CROSSING_BENCHES := channel pulse_120f pulse_1p noise loops op
 SAMPLES ?= 16
 
 range_select_120f := 0
 range_select_1p := 1
 
-.PHONY: all netlist synth cosim build typ corners mc op test signoff plots clean
+.PHONY: all netlist synth cosim build typ corners mc op crossings test signoff plots clean
 
 all: build
 
@@ -57,6 +59,14 @@ mc: build
 op: build
 	signoff sim $(CONFIG) op
 	tclsh doc/tables/operating_point.tcl
+
+# the shortest bench of each block at the crossings, outside CI; every bench runs
+# even where an earlier one missed, and the log keeps what each printed
+crossings: build
+	@rm -f build/crossings.log; status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	    signoff sim $(CROSSINGS) $$bench >> build/crossings.log 2>&1 || status=1; \
+	done; cat build/crossings.log; exit $$status
 
 test:
 	tclsh tests/run.tcl
