@@ -9,9 +9,6 @@ MISMATCH_BENCHES := pulse_120f pulse_1p
 CROSSING_BENCHES := channel pulse_120f pulse_1p noise loops op
 SAMPLES ?= 16
 
-range_select_120f := 0
-range_select_1p := 1
-
 .PHONY: all netlist synth cosim build typ corners mc op crossings test signoff plots clean
 
 all: build
@@ -44,10 +41,13 @@ build/cosim/wake_sequencer.vvp: benches/cosim/wake_sequencer_cosim.sv rtl/wake_s
 
 build: netlist synth cosim
 
-# the rows of the channel bench are for the 120 fC range, so a 1 pC run only prints its figures
+# the channel bench's rows hold the 120 fC range, so the 1 pC range is read from the ranges bench
+typ_bench_120f := channel
+typ_bench_1p := ranges
+
 typ: build
-	signoff sim $(CONFIG) channel --corner tt --at range_select=$(range_select_$(RANGE)); \
-	status=$$?; [ "$(RANGE)" = 1p ] || exit $$status
+	$(if $(typ_bench_$(RANGE)),,$(error RANGE must be 120f or 1p, not '$(RANGE)'))
+	signoff sim $(CONFIG) $(typ_bench_$(RANGE)) --corner tt
 
 corners: build
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench || exit 1; done
@@ -79,6 +79,7 @@ clean:
 
 # the technique plot, from the full-scale 120 fC pulse at typical
 doc/technique.png: build doc/plots/technique.gp
+	@command -v gnuplot > /dev/null || { echo "make plots needs gnuplot: apt-get install gnuplot-nox" >&2; exit 1; }
 	signoff sim $(CONFIG) pulse_120f --corner tt --samples 0
 	gnuplot -e "data='build/signoff/cowrie_pulse.sim.pulse_120f/spec/pulse_120f/tt/pulse.txt'; output='$@'" doc/plots/technique.gp
 

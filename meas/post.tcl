@@ -132,6 +132,8 @@ proc measure_ranges {} {
     set gain_1p [expr {[pulse_amplitude range_1p.txt $t_inject] / [waveform::scalar $log charge_fc_1p]}]
     figure gain_120f_mv_per_fc [expr {1e3 * $gain_120f}]
     figure gain_1p_mv_per_fc [expr {1e3 * $gain_1p}]
+    figure amplitude_120f_v [expr {60.0 * $gain_120f}]
+    figure amplitude_1p_v [expr {60.0 * $gain_1p}]
     figure gain_ratio [expr {$gain_120f / $gain_1p}]
 }
 
