@@ -97,15 +97,31 @@ The first builds the cell netlists and the sequencer and prints the channel's 60
 typical. The second runs the measurement and sequencer tests, whose last line counts the cases that
 passed and failed. `bash .ci/run` installs the distribution packages and runs the whole check.
 
+`make typ RANGE=120f` prints these figures of the `channel` bench:
+
+| Figure | Meaning |
+|---|---|
+| charge_fc | charge that the test source delivered through Ctest, integrated from its current |
+| measured_amplitude_v | differential peak above the baseline for that charge |
+| amplitude_v | the same peak scaled to exactly 60 fC, which the rows function_typ and function_corners hold |
+| baseline_v | differential output before the pulse; outp idles below outn, so a full-scale pulse swings the outputs symmetrically about their common mode |
+| peaking_ns | from 5 % of the peak to the peak |
+
+`make typ RANGE=1p` runs the `ranges` bench instead, which injects 60 fC in each range, and prints
+amplitude_1p_v and amplitude_120f_v for exactly 60 fC, the gain of each range and their ratio. Any
+other value of RANGE stops with an error that names the two accepted values.
+
 | Target | What it runs |
 |---|---|
 | `make netlist` | xschem netlists of the leaf cells into build/xschem |
 | `make build` | netlists, the synthesised sequencer as a SPICE netlist of kit cells, and its Icarus image |
-| `make typ RANGE=120f` or `RANGE=1p` | the channel bench at typical, 60 fC through Ctest |
+| `make typ RANGE=120f` or `RANGE=1p` | 60 fC through Ctest at typical, in the named range |
+| `make op` | the operating point of every signal-path transistor at the three corners, written to doc/operating_point.rst |
+| `make crossings` | the shortest bench of each block at the crossings of supply, temperature and passives, outside CI |
 | `make corners` | every bench at every corner through `signoff sim` |
 | `make mc` | the pulse benches over the fixed-seed mismatch set |
 | `make test` | measurement and sequencer tests |
-| `make plots` | the technique plot, from the pulse bench at typical |
+| `make plots` | the technique plot, from the pulse bench at typical; needs gnuplot (`apt-get install gnuplot-nox`) |
 | `make signoff` | `signoff run` on the configuration |
 
 Tools: ngspice 45, xschem, Icarus Verilog, Yosys, Tcl 8.6 with tcllib, GNU make, gnuplot for the
