@@ -9,7 +9,7 @@ MISMATCH_BENCHES := pulse_120f pulse_1p
 CROSSING_BENCHES := channel pulse_120f pulse_1p noise loops op
 SAMPLES ?= 16
 
-.PHONY: all netlist synth cosim build typ corners mc op crossings test signoff plots clean
+.PHONY: all netlist synth cosim build typ corners mc op crossings pileup test signoff plots clean
 
 all: build
 
@@ -67,6 +67,10 @@ crossings: build
 	for bench in $(CROSSING_BENCHES); do \
 	    signoff sim $(CROSSINGS) $$bench >> build/crossings.log 2>&1 || status=1; \
 	done; cat build/crossings.log; exit $$status
+
+# a second full-scale pulse 1 us after the first, beyond the specification
+pileup: build
+	signoff sim $(CONFIG) pileup
 
 test:
 	tclsh tests/run.tcl

@@ -203,7 +203,21 @@ proc measure_loops {} {
     }
 }
 
-set modes {channel pulse inl noise ranges wake startup loops}
+# Pile-up: the second pulse against the first, each from the level just before it.
+proc measure_pileup {} {
+    set log [scalars]
+    set t_first [waveform::scalar $log inject_time]
+    set t_second [waveform::scalar $log second_time]
+    set table [waveform::read_table [run_file pileup.txt]]
+    set result [pulse::pileup [waveform::column $table time] [waveform::column $table vdiff] $t_first $t_second]
+    figure first_amplitude_v [dict get $result first]
+    figure second_amplitude_v [dict get $result second]
+    figure pileup_error_pct [dict get $result error]
+    set csa [waveform::column $table csa_out]
+    figure csa_out_peak_v [tcl::mathfunc::max {*}$csa]
+}
+
+set modes {channel pulse inl noise ranges wake startup loops pileup}
 if {[llength $argv] != 1 || [lindex $argv 0] ni $modes} {
     puts stderr "usage: post.tcl [join $modes |]"
     exit 2

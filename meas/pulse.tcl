@@ -97,3 +97,23 @@ proc pulse::undershoot {times values t_inject baseline tail_window} {
     }
     return [expr {100.0 * max($below, $above) / $amplitude}]
 }
+
+# Two pulses injected at t_first and t_second: the amplitude of each from the
+# mean over the 200 ns before it, the first searched up to the second, and the
+# error of the second against the first in percent.
+proc pulse::pileup {times values t_first t_second} {
+    waveform::check_axis $times $values
+    if {$t_second <= $t_first} { waveform::fail "the second pulse at $t_second is not after the first at $t_first" }
+    set first_times {}
+    set first_values {}
+    foreach t $times v $values {
+        if {$t >= $t_second} { break }
+        lappend first_times $t
+        lappend first_values $v
+    }
+    set base [baseline $times $values $t_first 200e-9]
+    set first [dict get [peak $first_times $first_values $t_first $base] amplitude]
+    set level [baseline $times $values $t_second 200e-9]
+    set second [dict get [peak $times $values $t_second $level] amplitude]
+    return [dict create first $first second $second error [expr {100.0 * ($second / $first - 1.0)}]]
+}

@@ -151,6 +151,19 @@ expect_error enc_negative_density {noise::enc {1 2 3} {1e-9 -1e-9 1e-9} 0.5 60e-
 expect_error enc_zero_gain {noise::enc {1 2 3} {1e-9 1e-9 1e-9} 0.0 60e-15} "*positive*"
 expect_error enc_repeated_frequency {noise::rms {1 2 2 3} {1 1 1 1}} "*monotonic*"
 
+# pile-up of two pulses
+lassign [cr_rc 0.5 100e-9 1e-6 -0.5 0.5e-9 5e-6] times first_only
+lassign [cr_rc 0.4 100e-9 3e-6 0.0 0.5e-9 5e-6] times second_only
+set piled [lmap a $first_only b $second_only { expr {$a + $b} }]
+expect_near pileup_first {dict get [pulse::pileup $times $piled 1e-6 3e-6] first} 0.5 1e-3
+expect_near pileup_second {dict get [pulse::pileup $times $piled 1e-6 3e-6] second} 0.4 2e-3
+expect_near pileup_error {dict get [pulse::pileup $times $piled 1e-6 3e-6] error} -20 0.5
+lassign [cr_rc 0.6 100e-9 3e-6 0.0 0.5e-9 5e-6] times larger_second
+set rising [lmap a $first_only b $larger_second { expr {$a + $b} }]
+expect_near pileup_error_rising {dict get [pulse::pileup $times $rising 1e-6 3e-6] error} 20 0.5
+expect_error pileup_order {pulse::pileup $times $piled 3e-6 1e-6} "*not after*"
+expect_error pileup_short {pulse::pileup {0 1e-6} {0 0 0} 1e-7 5e-7} "*abscissae*"
+
 # operating-point margins
 proc read_case {name} {
     set handle [open [file join $::cases $name]]
