@@ -23,10 +23,10 @@ Xrange_b range 0 0 vddd vddd range_b sky130_fd_sc_hd__inv_2
 Xrange range_b 0 0 vddd vddd range_drive sky130_fd_sc_hd__inv_2
 
 Xbias vdda 0 iref en en_b reset_drive reset_b bypass_drive bypass_b vref_in vgf vbl
-+ ib_csa ib_pz ib_sh ib_sk ib_buf ib_ref bias
++ ib_pz ib_sh ib_sk ib_buf ib_ref csa_sink csa_load csa_casn csa_casp bias
 
 * charge amplifier, probe at its output
-Xcsa_amp vdda 0 in csa_amp_out ib_csa bypass_drive bypass_b reset_drive reset_b csa_amp
+Xcsa_amp vdda 0 in csa_amp_out csa_sink csa_load csa_casn csa_casp csa_amp
 Vprobe_csa csa_out csa_amp_out dc 0 ac {voltage_csa}
 Iprobe_csa 0 csa_out dc 0 ac {current_csa}
 Xcsa_network vdda 0 in csa_out test vgf range_drive range_b reset_drive reset_b csa_network

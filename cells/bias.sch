@@ -16,13 +16,16 @@ C {devices/ipin.sym} -400 320 0 0 {name=p9 lab=bypass_b}
 C {devices/opin.sym} -400 360 0 0 {name=p10 lab=vref_in}
 C {devices/opin.sym} -400 400 0 0 {name=p11 lab=vgf}
 C {devices/opin.sym} -400 440 0 0 {name=p12 lab=vbl}
-C {devices/opin.sym} -400 480 0 0 {name=p13 lab=ib_csa}
 C {devices/opin.sym} -400 520 0 0 {name=p14 lab=ib_pz}
 C {devices/opin.sym} -400 560 0 0 {name=p15 lab=ib_sh}
 C {devices/opin.sym} -400 600 0 0 {name=p16 lab=ib_sk}
 C {devices/opin.sym} -400 640 0 0 {name=p17 lab=ib_buf}
 C {devices/opin.sym} -400 680 0 0 {name=p18 lab=ib_ref}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/opin.sym} -400 720 0 0 {name=p19 lab=csa_sink}
+C {devices/opin.sym} -400 760 0 0 {name=p20 lab=csa_load}
+C {devices/opin.sym} -400 800 0 0 {name=p21 lab=csa_casn}
+C {devices/opin.sym} -400 840 0 0 {name=p22 lab=csa_casp}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=20 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=iref}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=nref}
@@ -196,13 +199,13 @@ C {devices/lab_pin.sym} 880 160 0 0 {name=l102 lab=nref}
 C {devices/lab_pin.sym} 920 190 0 0 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 920 160 0 0 {name=l104 lab=vss}
 T {25 uA for the two replicas} 960 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 320 0 0 {name=M27 L=0.5 W=25 nf=2 mult=1 ad=3.625 as=7.25 pd=25.58 ps=51.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 320 0 0 {name=M27 L=0.35 W=14 nf=2 mult=1 ad=2.03 as=4.06 pd=14.58 ps=29.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 350 0 0 {name=l105 lab=vref_raw}
 C {devices/lab_pin.sym} 880 320 0 0 {name=l106 lab=vref_raw}
 C {devices/lab_pin.sym} 920 290 0 0 {name=l107 lab=replica_supply}
 C {devices/lab_pin.sym} 920 320 0 0 {name=l108 lab=vdda}
 T {CSA input replica, 0.20 uA per um, below the input device because its drain sits 0.4 V higher} 960 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 480 0 0 {name=M28 L=0.5 W=100 nf=8 mult=1 ad=14.5 as=18.125 pd=102.32 ps=127.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 480 0 0 {name=M28 L=0.35 W=56 nf=8 mult=1 ad=8.12 as=10.15 pd=58.32 ps=72.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 510 0 0 {name=l109 lab=vbl_raw}
 C {devices/lab_pin.sym} 880 480 0 0 {name=l110 lab=vref_raw}
 C {devices/lab_pin.sym} 920 450 0 0 {name=l111 lab=replica_supply}
@@ -383,3 +386,262 @@ T {500 kOhm, a poly resistor rather than a leaky MOS so that the level holds at 
 C {devices/lab_pin.sym} 2400.0 130.0 0 0 {name=l249 lab=vbl}
 C {devices/lab_pin.sym} 2400.0 190.0 0 0 {name=l250 lab=vbl_raw}
 C {devices/lab_pin.sym} 2380.0 160.0 0 0 {name=l251 lab=vss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 300 2000 0 0 {name=M60 L=2 W=7 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1970 0 0 {name=l1001 lab=ib_csa}
+C {devices/lab_pin.sym} 280 2000 0 0 {name=l1002 lab=ib_csa}
+C {devices/lab_pin.sym} 320 2030 0 0 {name=l1003 lab=sink_diode_source}
+C {devices/lab_pin.sym} 320 2000 0 0 {name=l1004 lab=vss}
+T {sink diode} 360 1940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_nd.sym} 600 2000 0 0 {name=R10 W=1 L=233 model=res_generic_nd spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 1970 0 0 {name=l1005 lab=sink_diode_source}
+C {devices/lab_pin.sym} 600 2030 0 0 {name=l1006 lab=vss}
+C {devices/lab_pin.sym} 580 2000 0 0 {name=l1007 lab=vss}
+T {as R1 of the amplifier, scaled} 660 1940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2160 0 0 {name=M61 L=2 W=7 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2130 0 0 {name=l1008 lab=csa_pbias}
+C {devices/lab_pin.sym} 280 2160 0 0 {name=l1009 lab=ib_csa}
+C {devices/lab_pin.sym} 320 2190 0 0 {name=l1010 lab=load_feed_source}
+C {devices/lab_pin.sym} 320 2160 0 0 {name=l1011 lab=vss}
+T {feeds the load diode} 360 2100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_nd.sym} 600 2160 0 0 {name=R11 W=1 L=233 model=res_generic_nd spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 2130 0 0 {name=l1012 lab=load_feed_source}
+C {devices/lab_pin.sym} 600 2190 0 0 {name=l1013 lab=vss}
+C {devices/lab_pin.sym} 580 2160 0 0 {name=l1014 lab=vss}
+T {as R10} 660 2100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2320 0 0 {name=M62 L=2 W=32 nf=4 mult=1 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2350 0 0 {name=l1015 lab=csa_pbias}
+C {devices/lab_pin.sym} 280 2320 0 0 {name=l1016 lab=csa_pbias}
+C {devices/lab_pin.sym} 320 2290 0 0 {name=l1017 lab=vdda}
+C {devices/lab_pin.sym} 320 2320 0 0 {name=l1018 lab=vdda}
+T {load diode} 360 2260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2480 0 0 {name=M63 L=2 W=32 nf=4 mult=1 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2510 0 0 {name=l1019 lab=casn_diode}
+C {devices/lab_pin.sym} 280 2480 0 0 {name=l1020 lab=csa_pbias}
+C {devices/lab_pin.sym} 320 2450 0 0 {name=l1021 lab=vdda}
+C {devices/lab_pin.sym} 320 2480 0 0 {name=l1022 lab=vdda}
+T {feeds the cascode diode} 360 2420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2640 0 0 {name=M64 L=5 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2610 0 0 {name=l1023 lab=casn_diode}
+C {devices/lab_pin.sym} 280 2640 0 0 {name=l1024 lab=casn_diode}
+C {devices/lab_pin.sym} 320 2670 0 0 {name=l1025 lab=casn_diode_source}
+C {devices/lab_pin.sym} 320 2640 0 0 {name=l1026 lab=vss}
+T {cascode diode} 360 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_nd.sym} 600 2640 0 0 {name=R12 W=1 L=230 model=res_generic_nd spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 2610 0 0 {name=l1027 lab=casn_diode_source}
+C {devices/lab_pin.sym} 600 2670 0 0 {name=l1028 lab=vss}
+C {devices/lab_pin.sym} 580 2640 0 0 {name=l1029 lab=vss}
+T {replica of the sink drop} 660 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2800 0 0 {name=M65 L=2 W=3.5 nf=1 mult=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2770 0 0 {name=l1030 lab=csa_casp}
+C {devices/lab_pin.sym} 280 2800 0 0 {name=l1031 lab=ib_csa}
+C {devices/lab_pin.sym} 320 2830 0 0 {name=l1032 lab=casp_feed_source}
+C {devices/lab_pin.sym} 320 2800 0 0 {name=l1033 lab=vss}
+T {feeds the load cascode diode} 360 2740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_nd.sym} 600 2800 0 0 {name=R13 W=1 L=466 model=res_generic_nd spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 2770 0 0 {name=l1034 lab=casp_feed_source}
+C {devices/lab_pin.sym} 600 2830 0 0 {name=l1035 lab=vss}
+C {devices/lab_pin.sym} 580 2800 0 0 {name=l1036 lab=vss}
+T {as R10, scaled} 660 2740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2960 0 0 {name=M66 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 2990 0 0 {name=l1037 lab=csa_casp}
+C {devices/lab_pin.sym} 280 2960 0 0 {name=l1038 lab=csa_casp}
+C {devices/lab_pin.sym} 320 2930 0 0 {name=l1039 lab=vdda}
+C {devices/lab_pin.sym} 320 2960 0 0 {name=l1040 lab=vdda}
+T {load cascode diode} 360 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 2000 0 0 {name=R14 W=0.35 L=2160 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 1970 0 0 {name=l1041 lab=csa_sink}
+C {devices/lab_pin.sym} 900 2030 0 0 {name=l1042 lab=ib_csa}
+C {devices/lab_pin.sym} 880 2000 0 0 {name=l1043 lab=vss}
+T {sink gate filter} 960 1940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 2160 0 0 {name=R15 W=0.35 L=2160 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 2130 0 0 {name=l1044 lab=csa_load}
+C {devices/lab_pin.sym} 900 2190 0 0 {name=l1045 lab=csa_pbias}
+C {devices/lab_pin.sym} 880 2160 0 0 {name=l1046 lab=vss}
+T {load gate filter} 960 2100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 2320 0 0 {name=R16 W=0.35 L=2160 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 2290 0 0 {name=l1047 lab=csa_casn}
+C {devices/lab_pin.sym} 900 2350 0 0 {name=l1048 lab=casn_diode}
+C {devices/lab_pin.sym} 880 2320 0 0 {name=l1049 lab=vss}
+T {cascode gate filter} 960 2260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 2480 0 0 {name=C10 model=cap_mim_m3_1 W=6.32 L=6.32 MF=240 spiceprefix=X}
+C {devices/lab_pin.sym} 900 2450 0 0 {name=l1050 lab=csa_casn}
+C {devices/lab_pin.sym} 900 2510 0 0 {name=l1051 lab=vss}
+T {cascode gate filter} 960 2420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2000 0 0 {name=M67 L=0.15 W=200 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 2030 0 0 {name=l1052 lab=sink_fast_supply}
+C {devices/lab_pin.sym} 1480 2000 0 0 {name=l1053 lab=reset_b}
+C {devices/lab_pin.sym} 1520 1970 0 0 {name=l1054 lab=vdda}
+C {devices/lab_pin.sym} 1520 2000 0 0 {name=l1055 lab=vdda}
+T {runs the precharge only during reset} 1560 1940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2480 0 0 {name=M70 L=0.15 W=200 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 2510 0 0 {name=l1056 lab=load_fast_supply}
+C {devices/lab_pin.sym} 1480 2480 0 0 {name=l1057 lab=reset_b}
+C {devices/lab_pin.sym} 1520 2450 0 0 {name=l1058 lab=vdda}
+C {devices/lab_pin.sym} 1520 2480 0 0 {name=l1059 lab=vdda}
+T {runs the precharge only during reset} 1560 2420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2960 0 0 {name=M73 L=0.15 W=200 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 2990 0 0 {name=l1060 lab=casn_fast_supply}
+C {devices/lab_pin.sym} 1480 2960 0 0 {name=l1061 lab=reset_b}
+C {devices/lab_pin.sym} 1520 2930 0 0 {name=l1062 lab=vdda}
+C {devices/lab_pin.sym} 1520 2960 0 0 {name=l1063 lab=vdda}
+T {runs the precharge only during reset} 1560 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 2000 0 0 {name=M68 L=2 W=320 nf=40 mult=1 ad=46.4 as=48.72 pd=331.6 ps=348.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 2030 0 0 {name=l1064 lab=sink_fast}
+C {devices/lab_pin.sym} 1780 2000 0 0 {name=l1065 lab=csa_pbias}
+C {devices/lab_pin.sym} 1820 1970 0 0 {name=l1066 lab=sink_fast_supply}
+C {devices/lab_pin.sym} 1820 2000 0 0 {name=l1067 lab=vdda}
+T {ten times M62} 1860 1940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2160 0 0 {name=M69 L=2 W=70 nf=10 mult=1 ad=10.15 as=12.18 pd=72.9 ps=87.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 2130 0 0 {name=l1068 lab=sink_fast}
+C {devices/lab_pin.sym} 1780 2160 0 0 {name=l1069 lab=sink_fast}
+C {devices/lab_pin.sym} 1820 2190 0 0 {name=l1070 lab=sink_fast_source}
+C {devices/lab_pin.sym} 1820 2160 0 0 {name=l1071 lab=vss}
+T {ten of M60} 1860 2100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_nd.sym} 1800 2320 0 0 {name=R17 W=10 L=233 model=res_generic_nd spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 2290 0 0 {name=l1072 lab=sink_fast_source}
+C {devices/lab_pin.sym} 1800 2350 0 0 {name=l1073 lab=vss}
+C {devices/lab_pin.sym} 1780 2320 0 0 {name=l1074 lab=vss}
+T {a tenth of R10} 1860 2260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 2480 0 0 {name=M71 L=2 W=320 nf=40 mult=1 ad=46.4 as=48.72 pd=331.6 ps=348.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 2510 0 0 {name=l1075 lab=load_fast}
+C {devices/lab_pin.sym} 1780 2480 0 0 {name=l1076 lab=load_fast}
+C {devices/lab_pin.sym} 1820 2450 0 0 {name=l1077 lab=load_fast_supply}
+C {devices/lab_pin.sym} 1820 2480 0 0 {name=l1078 lab=vdda}
+T {ten of M62} 1860 2420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2640 0 0 {name=M72 L=2 W=70 nf=10 mult=1 ad=10.15 as=12.18 pd=72.9 ps=87.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 2610 0 0 {name=l1079 lab=load_fast}
+C {devices/lab_pin.sym} 1780 2640 0 0 {name=l1080 lab=ib_csa}
+C {devices/lab_pin.sym} 1820 2670 0 0 {name=l1081 lab=load_fast_source}
+C {devices/lab_pin.sym} 1820 2640 0 0 {name=l1082 lab=vss}
+T {ten of M61} 1860 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_nd.sym} 1800 2800 0 0 {name=R18 W=10 L=233 model=res_generic_nd spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 2770 0 0 {name=l1083 lab=load_fast_source}
+C {devices/lab_pin.sym} 1800 2830 0 0 {name=l1084 lab=vss}
+C {devices/lab_pin.sym} 1780 2800 0 0 {name=l1085 lab=vss}
+T {a tenth of R11} 1860 2740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 2000 0 0 {name=M74 L=2 W=320 nf=40 mult=1 ad=46.4 as=48.72 pd=331.6 ps=348.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 2030 0 0 {name=l1086 lab=casn_fast}
+C {devices/lab_pin.sym} 2080 2000 0 0 {name=l1087 lab=csa_pbias}
+C {devices/lab_pin.sym} 2120 1970 0 0 {name=l1088 lab=casn_fast_supply}
+C {devices/lab_pin.sym} 2120 2000 0 0 {name=l1089 lab=vdda}
+T {ten times M63} 2160 1940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2160 0 0 {name=M75 L=5 W=30 nf=10 mult=1 ad=4.35 as=5.22 pd=32.9 ps=39.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 2130 0 0 {name=l1090 lab=casn_fast}
+C {devices/lab_pin.sym} 2080 2160 0 0 {name=l1091 lab=casn_fast}
+C {devices/lab_pin.sym} 2120 2190 0 0 {name=l1092 lab=casn_fast_source}
+C {devices/lab_pin.sym} 2120 2160 0 0 {name=l1093 lab=vss}
+T {ten of M64} 2160 2100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_nd.sym} 2100 2320 0 0 {name=R19 W=10 L=230 model=res_generic_nd spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2100 2290 0 0 {name=l1094 lab=casn_fast_source}
+C {devices/lab_pin.sym} 2100 2350 0 0 {name=l1095 lab=vss}
+C {devices/lab_pin.sym} 2080 2320 0 0 {name=l1096 lab=vss}
+T {a tenth of R12} 2160 2260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 2000 0 0 {name=M76 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1970 0 0 {name=l1097 lab=csa_sink}
+C {devices/lab_pin.sym} 2380 2000 0 0 {name=l1098 lab=reset}
+C {devices/lab_pin.sym} 2420 2030 0 0 {name=l1099 lab=sink_fast}
+C {devices/lab_pin.sym} 2420 2000 0 0 {name=l1100 lab=vss}
+T {hold switch} 2460 1940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 2000 0 0 {name=M77 L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2720 2030 0 0 {name=l1101 lab=sink_fast}
+C {devices/lab_pin.sym} 2680 2000 0 0 {name=l1102 lab=reset_b}
+C {devices/lab_pin.sym} 2720 1970 0 0 {name=l1103 lab=csa_sink}
+C {devices/lab_pin.sym} 2720 2000 0 0 {name=l1104 lab=vdda}
+T {low-threshold p side} 2760 1940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 2000 0 0 {name=M78 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 1970 0 0 {name=l1105 lab=csa_sink}
+C {devices/lab_pin.sym} 2980 2000 0 0 {name=l1106 lab=bypass}
+C {devices/lab_pin.sym} 3020 2030 0 0 {name=l1107 lab=sink_direct_n}
+C {devices/lab_pin.sym} 3020 2000 0 0 {name=l1108 lab=vss}
+T {bypass} 3060 1940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 2000 0 0 {name=M79 L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3320 2030 0 0 {name=l1109 lab=sink_direct_p}
+C {devices/lab_pin.sym} 3280 2000 0 0 {name=l1110 lab=bypass_b}
+C {devices/lab_pin.sym} 3320 1970 0 0 {name=l1111 lab=csa_sink}
+C {devices/lab_pin.sym} 3320 2000 0 0 {name=l1112 lab=vdda}
+T {low-threshold p side} 3360 1940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 2160 0 0 {name=M80 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 2130 0 0 {name=l1113 lab=sink_direct_n}
+C {devices/lab_pin.sym} 2980 2160 0 0 {name=l1114 lab=reset_b}
+C {devices/lab_pin.sym} 3020 2190 0 0 {name=l1115 lab=ib_csa}
+C {devices/lab_pin.sym} 3020 2160 0 0 {name=l1116 lab=vss}
+T {closes once the reset has released} 3060 2100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 2160 0 0 {name=M81 L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3320 2190 0 0 {name=l1117 lab=ib_csa}
+C {devices/lab_pin.sym} 3280 2160 0 0 {name=l1118 lab=reset}
+C {devices/lab_pin.sym} 3320 2130 0 0 {name=l1119 lab=sink_direct_p}
+C {devices/lab_pin.sym} 3320 2160 0 0 {name=l1120 lab=vdda}
+T {closes once the reset has released} 3360 2100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 2480 0 0 {name=M82 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 2450 0 0 {name=l1121 lab=csa_load}
+C {devices/lab_pin.sym} 2380 2480 0 0 {name=l1122 lab=reset}
+C {devices/lab_pin.sym} 2420 2510 0 0 {name=l1123 lab=load_fast}
+C {devices/lab_pin.sym} 2420 2480 0 0 {name=l1124 lab=vss}
+T {hold switch} 2460 2420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 2480 0 0 {name=M83 L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2720 2510 0 0 {name=l1125 lab=load_fast}
+C {devices/lab_pin.sym} 2680 2480 0 0 {name=l1126 lab=reset_b}
+C {devices/lab_pin.sym} 2720 2450 0 0 {name=l1127 lab=csa_load}
+C {devices/lab_pin.sym} 2720 2480 0 0 {name=l1128 lab=vdda}
+T {low-threshold p side} 2760 2420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 2480 0 0 {name=M84 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 2450 0 0 {name=l1129 lab=csa_load}
+C {devices/lab_pin.sym} 2980 2480 0 0 {name=l1130 lab=bypass}
+C {devices/lab_pin.sym} 3020 2510 0 0 {name=l1131 lab=load_direct_n}
+C {devices/lab_pin.sym} 3020 2480 0 0 {name=l1132 lab=vss}
+T {bypass} 3060 2420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 2480 0 0 {name=M85 L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3320 2510 0 0 {name=l1133 lab=load_direct_p}
+C {devices/lab_pin.sym} 3280 2480 0 0 {name=l1134 lab=bypass_b}
+C {devices/lab_pin.sym} 3320 2450 0 0 {name=l1135 lab=csa_load}
+C {devices/lab_pin.sym} 3320 2480 0 0 {name=l1136 lab=vdda}
+T {low-threshold p side} 3360 2420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 2640 0 0 {name=M86 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 2610 0 0 {name=l1137 lab=load_direct_n}
+C {devices/lab_pin.sym} 2980 2640 0 0 {name=l1138 lab=reset_b}
+C {devices/lab_pin.sym} 3020 2670 0 0 {name=l1139 lab=csa_pbias}
+C {devices/lab_pin.sym} 3020 2640 0 0 {name=l1140 lab=vss}
+T {closes once the reset has released} 3060 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 2640 0 0 {name=M87 L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3320 2670 0 0 {name=l1141 lab=csa_pbias}
+C {devices/lab_pin.sym} 3280 2640 0 0 {name=l1142 lab=reset}
+C {devices/lab_pin.sym} 3320 2610 0 0 {name=l1143 lab=load_direct_p}
+C {devices/lab_pin.sym} 3320 2640 0 0 {name=l1144 lab=vdda}
+T {closes once the reset has released} 3360 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 2960 0 0 {name=M88 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 2930 0 0 {name=l1145 lab=csa_casn}
+C {devices/lab_pin.sym} 2380 2960 0 0 {name=l1146 lab=reset}
+C {devices/lab_pin.sym} 2420 2990 0 0 {name=l1147 lab=casn_fast}
+C {devices/lab_pin.sym} 2420 2960 0 0 {name=l1148 lab=vss}
+T {hold switch} 2460 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 2960 0 0 {name=M89 L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2720 2990 0 0 {name=l1149 lab=casn_fast}
+C {devices/lab_pin.sym} 2680 2960 0 0 {name=l1150 lab=reset_b}
+C {devices/lab_pin.sym} 2720 2930 0 0 {name=l1151 lab=csa_casn}
+C {devices/lab_pin.sym} 2720 2960 0 0 {name=l1152 lab=vdda}
+T {low-threshold p side} 2760 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 2960 0 0 {name=M90 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 2930 0 0 {name=l1153 lab=csa_casn}
+C {devices/lab_pin.sym} 2980 2960 0 0 {name=l1154 lab=bypass}
+C {devices/lab_pin.sym} 3020 2990 0 0 {name=l1155 lab=casn_direct_n}
+C {devices/lab_pin.sym} 3020 2960 0 0 {name=l1156 lab=vss}
+T {bypass} 3060 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 2960 0 0 {name=M91 L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3320 2990 0 0 {name=l1157 lab=casn_direct_p}
+C {devices/lab_pin.sym} 3280 2960 0 0 {name=l1158 lab=bypass_b}
+C {devices/lab_pin.sym} 3320 2930 0 0 {name=l1159 lab=csa_casn}
+C {devices/lab_pin.sym} 3320 2960 0 0 {name=l1160 lab=vdda}
+T {low-threshold p side} 3360 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 3120 0 0 {name=M92 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 3090 0 0 {name=l1161 lab=casn_direct_n}
+C {devices/lab_pin.sym} 2980 3120 0 0 {name=l1162 lab=reset_b}
+C {devices/lab_pin.sym} 3020 3150 0 0 {name=l1163 lab=casn_diode}
+C {devices/lab_pin.sym} 3020 3120 0 0 {name=l1164 lab=vss}
+T {closes once the reset has released} 3060 3060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 3120 0 0 {name=M93 L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3320 3150 0 0 {name=l1165 lab=casn_diode}
+C {devices/lab_pin.sym} 3280 3120 0 0 {name=l1166 lab=reset}
+C {devices/lab_pin.sym} 3320 3090 0 0 {name=l1167 lab=casn_direct_p}
+C {devices/lab_pin.sym} 3320 3120 0 0 {name=l1168 lab=vdda}
+T {closes once the reset has released} 3360 3060 0 0 0.2 0.2 {}

@@ -113,9 +113,9 @@ proc measure_noise {} {
 # noise sources of the channel by group, in the order of the budget
 set noise_groups {
     input {*.xcsa.xamplifier.xm[1-4].*}
-    fold_sink {*.xcsa.xamplifier.xm5.* *.xcsa.xamplifier.xr2.*}
+    fold_sink {*.xcsa.xamplifier.xm5.* *.xcsa.xamplifier.xr1.*}
     csa_load {*.xcsa.xamplifier.xm[78].*}
-    cascode {*.xcsa.xamplifier.xm6.* *.xcsa.xamplifier.xm13.* *.xcsa.xamplifier.xr1.* *.xcsa.xamplifier.xm12.*}
+    cascode {*.xcsa.xamplifier.xm6.* *.xbias.xm6[34].* *.xbias.xr12.* *.xbias.xr16.*}
     bias_lines {*.xbias.* *.xcsa.xamplifier.*}
     feedback {*.xcsa.xnetwork.*}
     pz {*.xpz.*}
