@@ -29,6 +29,11 @@ reset
 
 tran 1n 2.5u 0 5n
 meas tran charge integ i(vtest) from=0.45u to=1.5u
+
+* current through the iref pin, awake, before the injection
+meas tran iref_current avg i(viref) from=0.25u to=0.45u
+let iref_ua = iref_current * 1e6
+echo "iref_ua = $&iref_ua"
 let charge_fc = charge * 1e15
 let inject_time = 0.5e-6
 echo "inject_time = $&inject_time"

@@ -409,13 +409,13 @@ C {devices/lab_pin.sym} 600 2130 0 0 {name=l1012 lab=load_feed_source}
 C {devices/lab_pin.sym} 600 2190 0 0 {name=l1013 lab=vss}
 C {devices/lab_pin.sym} 580 2160 0 0 {name=l1014 lab=vss}
 T {as R10} 660 2100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 2320 0 0 {name=M62 L=2 W=32 nf=4 mult=1 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2320 0 0 {name=M62 L=2 W=64 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 2350 0 0 {name=l1015 lab=csa_pbias}
 C {devices/lab_pin.sym} 280 2320 0 0 {name=l1016 lab=csa_pbias}
 C {devices/lab_pin.sym} 320 2290 0 0 {name=l1017 lab=vdda}
 C {devices/lab_pin.sym} 320 2320 0 0 {name=l1018 lab=vdda}
 T {load diode} 360 2260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 2480 0 0 {name=M63 L=2 W=32 nf=4 mult=1 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2480 0 0 {name=M63 L=2 W=64 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 2510 0 0 {name=l1019 lab=casn_diode}
 C {devices/lab_pin.sym} 280 2480 0 0 {name=l1020 lab=csa_pbias}
 C {devices/lab_pin.sym} 320 2450 0 0 {name=l1021 lab=vdda}
@@ -443,7 +443,7 @@ C {devices/lab_pin.sym} 600 2770 0 0 {name=l1034 lab=casp_feed_source}
 C {devices/lab_pin.sym} 600 2830 0 0 {name=l1035 lab=vss}
 C {devices/lab_pin.sym} 580 2800 0 0 {name=l1036 lab=vss}
 T {as R10, scaled} 660 2740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 2960 0 0 {name=M66 L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2960 0 0 {name=M66 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 2990 0 0 {name=l1037 lab=csa_casp}
 C {devices/lab_pin.sym} 280 2960 0 0 {name=l1038 lab=csa_casp}
 C {devices/lab_pin.sym} 320 2930 0 0 {name=l1039 lab=vdda}
@@ -486,7 +486,7 @@ C {devices/lab_pin.sym} 1480 2960 0 0 {name=l1061 lab=reset_b}
 C {devices/lab_pin.sym} 1520 2930 0 0 {name=l1062 lab=vdda}
 C {devices/lab_pin.sym} 1520 2960 0 0 {name=l1063 lab=vdda}
 T {runs the precharge only during reset} 1560 2900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 2000 0 0 {name=M68 L=2 W=320 nf=40 mult=1 ad=46.4 as=48.72 pd=331.6 ps=348.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 2000 0 0 {name=M68 L=2 W=640 nf=80 mult=1 ad=92.8 as=95.12 pd=663.2 ps=679.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 2030 0 0 {name=l1064 lab=sink_fast}
 C {devices/lab_pin.sym} 1780 2000 0 0 {name=l1065 lab=csa_pbias}
 C {devices/lab_pin.sym} 1820 1970 0 0 {name=l1066 lab=sink_fast_supply}
@@ -503,7 +503,7 @@ C {devices/lab_pin.sym} 1800 2290 0 0 {name=l1072 lab=sink_fast_source}
 C {devices/lab_pin.sym} 1800 2350 0 0 {name=l1073 lab=vss}
 C {devices/lab_pin.sym} 1780 2320 0 0 {name=l1074 lab=vss}
 T {a tenth of R10} 1860 2260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 2480 0 0 {name=M71 L=2 W=320 nf=40 mult=1 ad=46.4 as=48.72 pd=331.6 ps=348.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 2480 0 0 {name=M71 L=2 W=640 nf=80 mult=1 ad=92.8 as=95.12 pd=663.2 ps=679.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 2510 0 0 {name=l1075 lab=load_fast}
 C {devices/lab_pin.sym} 1780 2480 0 0 {name=l1076 lab=load_fast}
 C {devices/lab_pin.sym} 1820 2450 0 0 {name=l1077 lab=load_fast_supply}
@@ -520,7 +520,7 @@ C {devices/lab_pin.sym} 1800 2770 0 0 {name=l1083 lab=load_fast_source}
 C {devices/lab_pin.sym} 1800 2830 0 0 {name=l1084 lab=vss}
 C {devices/lab_pin.sym} 1780 2800 0 0 {name=l1085 lab=vss}
 T {a tenth of R11} 1860 2740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 2000 0 0 {name=M74 L=2 W=320 nf=40 mult=1 ad=46.4 as=48.72 pd=331.6 ps=348.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 2000 0 0 {name=M74 L=2 W=640 nf=80 mult=1 ad=92.8 as=95.12 pd=663.2 ps=679.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 2030 0 0 {name=l1086 lab=casn_fast}
 C {devices/lab_pin.sym} 2080 2000 0 0 {name=l1087 lab=csa_pbias}
 C {devices/lab_pin.sym} 2120 1970 0 0 {name=l1088 lab=casn_fast_supply}

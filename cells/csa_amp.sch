@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} -20 800 0 0 {name=l25 lab=casn}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l26 lab=fold}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l27 lab=vss}
 T {cascode} 60 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=M7 L=2 W=160 nf=16 mult=1 ad=23.2 as=26.1 pd=164.64 ps=185.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=M7 L=2 W=320 nf=32 mult=1 ad=46.4 as=49.3 pd=329.28 ps=349.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 990 0 0 {name=l28 lab=load}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l29 lab=load_gate}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l30 lab=vdda}
