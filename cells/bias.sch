@@ -387,24 +387,24 @@ C {devices/lab_pin.sym} 2400.0 130.0 0 0 {name=l249 lab=vbl}
 C {devices/lab_pin.sym} 2400.0 190.0 0 0 {name=l250 lab=vbl_raw}
 C {devices/lab_pin.sym} 2380.0 160.0 0 0 {name=l251 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 300 2000 0 0 {name=M60 L=2 W=7 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2000 0 0 {name=M60 L=1 W=3.5 nf=1 mult=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1970 0 0 {name=l1001 lab=ib_csa}
 C {devices/lab_pin.sym} 280 2000 0 0 {name=l1002 lab=ib_csa}
 C {devices/lab_pin.sym} 320 2030 0 0 {name=l1003 lab=sink_diode_source}
 C {devices/lab_pin.sym} 320 2000 0 0 {name=l1004 lab=vss}
 T {sink diode} 360 1940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_nd.sym} 600 2000 0 0 {name=R10 W=1 L=233 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_nd.sym} 600 2000 0 0 {name=R10 W=1 L=249 model=res_generic_nd spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 1970 0 0 {name=l1005 lab=sink_diode_source}
 C {devices/lab_pin.sym} 600 2030 0 0 {name=l1006 lab=vss}
 C {devices/lab_pin.sym} 580 2000 0 0 {name=l1007 lab=vss}
 T {as R1 of the amplifier, scaled} 660 1940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 2160 0 0 {name=M61 L=2 W=7 nf=1 mult=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2160 0 0 {name=M61 L=1 W=3.5 nf=1 mult=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 2130 0 0 {name=l1008 lab=csa_pbias}
 C {devices/lab_pin.sym} 280 2160 0 0 {name=l1009 lab=ib_csa}
 C {devices/lab_pin.sym} 320 2190 0 0 {name=l1010 lab=load_feed_source}
 C {devices/lab_pin.sym} 320 2160 0 0 {name=l1011 lab=vss}
 T {feeds the load diode} 360 2100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_nd.sym} 600 2160 0 0 {name=R11 W=1 L=233 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_nd.sym} 600 2160 0 0 {name=R11 W=1 L=249 model=res_generic_nd spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 2130 0 0 {name=l1012 lab=load_feed_source}
 C {devices/lab_pin.sym} 600 2190 0 0 {name=l1013 lab=vss}
 C {devices/lab_pin.sym} 580 2160 0 0 {name=l1014 lab=vss}
@@ -427,7 +427,7 @@ C {devices/lab_pin.sym} 280 2640 0 0 {name=l1024 lab=casn_diode}
 C {devices/lab_pin.sym} 320 2670 0 0 {name=l1025 lab=casn_diode_source}
 C {devices/lab_pin.sym} 320 2640 0 0 {name=l1026 lab=vss}
 T {cascode diode} 360 2580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_nd.sym} 600 2640 0 0 {name=R12 W=1 L=230 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_nd.sym} 600 2640 0 0 {name=R12 W=1 L=249 model=res_generic_nd spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 2610 0 0 {name=l1027 lab=casn_diode_source}
 C {devices/lab_pin.sym} 600 2670 0 0 {name=l1028 lab=vss}
 C {devices/lab_pin.sym} 580 2640 0 0 {name=l1029 lab=vss}
@@ -488,17 +488,17 @@ C {devices/lab_pin.sym} 1520 2960 0 0 {name=l1063 lab=vdda}
 T {runs the precharge only during reset} 1560 2900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 2000 0 0 {name=M68 L=2 W=640 nf=80 mult=1 ad=92.8 as=95.12 pd=663.2 ps=679.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 2030 0 0 {name=l1064 lab=sink_fast}
-C {devices/lab_pin.sym} 1780 2000 0 0 {name=l1065 lab=csa_pbias}
+C {devices/lab_pin.sym} 1780 2000 0 0 {name=l1065 lab=load_fast}
 C {devices/lab_pin.sym} 1820 1970 0 0 {name=l1066 lab=sink_fast_supply}
 C {devices/lab_pin.sym} 1820 2000 0 0 {name=l1067 lab=vdda}
 T {ten times M62} 1860 1940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 2160 0 0 {name=M69 L=2 W=70 nf=10 mult=1 ad=10.15 as=12.18 pd=72.9 ps=87.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2160 0 0 {name=M69 L=1 W=35 nf=10 mult=1 ad=5.075 as=6.09 pd=37.9 ps=45.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 2130 0 0 {name=l1068 lab=sink_fast}
 C {devices/lab_pin.sym} 1780 2160 0 0 {name=l1069 lab=sink_fast}
 C {devices/lab_pin.sym} 1820 2190 0 0 {name=l1070 lab=sink_fast_source}
 C {devices/lab_pin.sym} 1820 2160 0 0 {name=l1071 lab=vss}
 T {ten of M60} 1860 2100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_nd.sym} 1800 2320 0 0 {name=R17 W=10 L=233 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_nd.sym} 1800 2320 0 0 {name=R17 W=10 L=249 model=res_generic_nd spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 2290 0 0 {name=l1072 lab=sink_fast_source}
 C {devices/lab_pin.sym} 1800 2350 0 0 {name=l1073 lab=vss}
 C {devices/lab_pin.sym} 1780 2320 0 0 {name=l1074 lab=vss}
@@ -509,20 +509,20 @@ C {devices/lab_pin.sym} 1780 2480 0 0 {name=l1076 lab=load_fast}
 C {devices/lab_pin.sym} 1820 2450 0 0 {name=l1077 lab=load_fast_supply}
 C {devices/lab_pin.sym} 1820 2480 0 0 {name=l1078 lab=vdda}
 T {ten of M62} 1860 2420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 2640 0 0 {name=M72 L=2 W=70 nf=10 mult=1 ad=10.15 as=12.18 pd=72.9 ps=87.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2640 0 0 {name=M72 L=1 W=35 nf=10 mult=1 ad=5.075 as=6.09 pd=37.9 ps=45.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 2610 0 0 {name=l1079 lab=load_fast}
 C {devices/lab_pin.sym} 1780 2640 0 0 {name=l1080 lab=ib_csa}
 C {devices/lab_pin.sym} 1820 2670 0 0 {name=l1081 lab=load_fast_source}
 C {devices/lab_pin.sym} 1820 2640 0 0 {name=l1082 lab=vss}
 T {ten of M61} 1860 2580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_nd.sym} 1800 2800 0 0 {name=R18 W=10 L=233 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_nd.sym} 1800 2800 0 0 {name=R18 W=10 L=249 model=res_generic_nd spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1800 2770 0 0 {name=l1083 lab=load_fast_source}
 C {devices/lab_pin.sym} 1800 2830 0 0 {name=l1084 lab=vss}
 C {devices/lab_pin.sym} 1780 2800 0 0 {name=l1085 lab=vss}
 T {a tenth of R11} 1860 2740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 2000 0 0 {name=M74 L=2 W=640 nf=80 mult=1 ad=92.8 as=95.12 pd=663.2 ps=679.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 2030 0 0 {name=l1086 lab=casn_fast}
-C {devices/lab_pin.sym} 2080 2000 0 0 {name=l1087 lab=csa_pbias}
+C {devices/lab_pin.sym} 2080 2000 0 0 {name=l1087 lab=load_fast}
 C {devices/lab_pin.sym} 2120 1970 0 0 {name=l1088 lab=casn_fast_supply}
 C {devices/lab_pin.sym} 2120 2000 0 0 {name=l1089 lab=vdda}
 T {ten times M63} 2160 1940 0 0 0.2 0.2 {}
@@ -532,114 +532,114 @@ C {devices/lab_pin.sym} 2080 2160 0 0 {name=l1091 lab=casn_fast}
 C {devices/lab_pin.sym} 2120 2190 0 0 {name=l1092 lab=casn_fast_source}
 C {devices/lab_pin.sym} 2120 2160 0 0 {name=l1093 lab=vss}
 T {ten of M64} 2160 2100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_nd.sym} 2100 2320 0 0 {name=R19 W=10 L=230 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_nd.sym} 2100 2320 0 0 {name=R19 W=10 L=249 model=res_generic_nd spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 2290 0 0 {name=l1094 lab=casn_fast_source}
 C {devices/lab_pin.sym} 2100 2350 0 0 {name=l1095 lab=vss}
 C {devices/lab_pin.sym} 2080 2320 0 0 {name=l1096 lab=vss}
 T {a tenth of R12} 2160 2260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 2000 0 0 {name=M76 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 2000 0 0 {name=M76 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 1970 0 0 {name=l1097 lab=csa_sink}
 C {devices/lab_pin.sym} 2380 2000 0 0 {name=l1098 lab=reset}
 C {devices/lab_pin.sym} 2420 2030 0 0 {name=l1099 lab=sink_fast}
 C {devices/lab_pin.sym} 2420 2000 0 0 {name=l1100 lab=vss}
 T {hold switch} 2460 1940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 2000 0 0 {name=M77 L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 2000 0 0 {name=M77 L=0.35 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2720 2030 0 0 {name=l1101 lab=sink_fast}
 C {devices/lab_pin.sym} 2680 2000 0 0 {name=l1102 lab=reset_b}
 C {devices/lab_pin.sym} 2720 1970 0 0 {name=l1103 lab=csa_sink}
 C {devices/lab_pin.sym} 2720 2000 0 0 {name=l1104 lab=vdda}
 T {low-threshold p side} 2760 1940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 2000 0 0 {name=M78 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 2000 0 0 {name=M78 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 1970 0 0 {name=l1105 lab=csa_sink}
 C {devices/lab_pin.sym} 2980 2000 0 0 {name=l1106 lab=bypass}
 C {devices/lab_pin.sym} 3020 2030 0 0 {name=l1107 lab=sink_direct_n}
 C {devices/lab_pin.sym} 3020 2000 0 0 {name=l1108 lab=vss}
 T {bypass} 3060 1940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 2000 0 0 {name=M79 L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 2000 0 0 {name=M79 L=0.35 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3320 2030 0 0 {name=l1109 lab=sink_direct_p}
 C {devices/lab_pin.sym} 3280 2000 0 0 {name=l1110 lab=bypass_b}
 C {devices/lab_pin.sym} 3320 1970 0 0 {name=l1111 lab=csa_sink}
 C {devices/lab_pin.sym} 3320 2000 0 0 {name=l1112 lab=vdda}
 T {low-threshold p side} 3360 1940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 2160 0 0 {name=M80 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 2160 0 0 {name=M80 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 2130 0 0 {name=l1113 lab=sink_direct_n}
 C {devices/lab_pin.sym} 2980 2160 0 0 {name=l1114 lab=reset_b}
 C {devices/lab_pin.sym} 3020 2190 0 0 {name=l1115 lab=ib_csa}
 C {devices/lab_pin.sym} 3020 2160 0 0 {name=l1116 lab=vss}
 T {closes once the reset has released} 3060 2100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 2160 0 0 {name=M81 L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 2160 0 0 {name=M81 L=0.35 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3320 2190 0 0 {name=l1117 lab=ib_csa}
 C {devices/lab_pin.sym} 3280 2160 0 0 {name=l1118 lab=reset}
 C {devices/lab_pin.sym} 3320 2130 0 0 {name=l1119 lab=sink_direct_p}
 C {devices/lab_pin.sym} 3320 2160 0 0 {name=l1120 lab=vdda}
 T {closes once the reset has released} 3360 2100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 2480 0 0 {name=M82 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 2480 0 0 {name=M82 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 2450 0 0 {name=l1121 lab=csa_load}
 C {devices/lab_pin.sym} 2380 2480 0 0 {name=l1122 lab=reset}
 C {devices/lab_pin.sym} 2420 2510 0 0 {name=l1123 lab=load_fast}
 C {devices/lab_pin.sym} 2420 2480 0 0 {name=l1124 lab=vss}
 T {hold switch} 2460 2420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 2480 0 0 {name=M83 L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 2480 0 0 {name=M83 L=0.35 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2720 2510 0 0 {name=l1125 lab=load_fast}
 C {devices/lab_pin.sym} 2680 2480 0 0 {name=l1126 lab=reset_b}
 C {devices/lab_pin.sym} 2720 2450 0 0 {name=l1127 lab=csa_load}
 C {devices/lab_pin.sym} 2720 2480 0 0 {name=l1128 lab=vdda}
 T {low-threshold p side} 2760 2420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 2480 0 0 {name=M84 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 2480 0 0 {name=M84 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 2450 0 0 {name=l1129 lab=csa_load}
 C {devices/lab_pin.sym} 2980 2480 0 0 {name=l1130 lab=bypass}
 C {devices/lab_pin.sym} 3020 2510 0 0 {name=l1131 lab=load_direct_n}
 C {devices/lab_pin.sym} 3020 2480 0 0 {name=l1132 lab=vss}
 T {bypass} 3060 2420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 2480 0 0 {name=M85 L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 2480 0 0 {name=M85 L=0.35 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3320 2510 0 0 {name=l1133 lab=load_direct_p}
 C {devices/lab_pin.sym} 3280 2480 0 0 {name=l1134 lab=bypass_b}
 C {devices/lab_pin.sym} 3320 2450 0 0 {name=l1135 lab=csa_load}
 C {devices/lab_pin.sym} 3320 2480 0 0 {name=l1136 lab=vdda}
 T {low-threshold p side} 3360 2420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 2640 0 0 {name=M86 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 2640 0 0 {name=M86 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 2610 0 0 {name=l1137 lab=load_direct_n}
 C {devices/lab_pin.sym} 2980 2640 0 0 {name=l1138 lab=reset_b}
 C {devices/lab_pin.sym} 3020 2670 0 0 {name=l1139 lab=csa_pbias}
 C {devices/lab_pin.sym} 3020 2640 0 0 {name=l1140 lab=vss}
 T {closes once the reset has released} 3060 2580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 2640 0 0 {name=M87 L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 2640 0 0 {name=M87 L=0.35 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3320 2670 0 0 {name=l1141 lab=csa_pbias}
 C {devices/lab_pin.sym} 3280 2640 0 0 {name=l1142 lab=reset}
 C {devices/lab_pin.sym} 3320 2610 0 0 {name=l1143 lab=load_direct_p}
 C {devices/lab_pin.sym} 3320 2640 0 0 {name=l1144 lab=vdda}
 T {closes once the reset has released} 3360 2580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 2960 0 0 {name=M88 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 2960 0 0 {name=M88 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 2930 0 0 {name=l1145 lab=csa_casn}
 C {devices/lab_pin.sym} 2380 2960 0 0 {name=l1146 lab=reset}
 C {devices/lab_pin.sym} 2420 2990 0 0 {name=l1147 lab=casn_fast}
 C {devices/lab_pin.sym} 2420 2960 0 0 {name=l1148 lab=vss}
 T {hold switch} 2460 2900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 2960 0 0 {name=M89 L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 2960 0 0 {name=M89 L=0.35 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2720 2990 0 0 {name=l1149 lab=casn_fast}
 C {devices/lab_pin.sym} 2680 2960 0 0 {name=l1150 lab=reset_b}
 C {devices/lab_pin.sym} 2720 2930 0 0 {name=l1151 lab=csa_casn}
 C {devices/lab_pin.sym} 2720 2960 0 0 {name=l1152 lab=vdda}
 T {low-threshold p side} 2760 2900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 2960 0 0 {name=M90 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 2960 0 0 {name=M90 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 2930 0 0 {name=l1153 lab=csa_casn}
 C {devices/lab_pin.sym} 2980 2960 0 0 {name=l1154 lab=bypass}
 C {devices/lab_pin.sym} 3020 2990 0 0 {name=l1155 lab=casn_direct_n}
 C {devices/lab_pin.sym} 3020 2960 0 0 {name=l1156 lab=vss}
 T {bypass} 3060 2900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 2960 0 0 {name=M91 L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 2960 0 0 {name=M91 L=0.35 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3320 2990 0 0 {name=l1157 lab=casn_direct_p}
 C {devices/lab_pin.sym} 3280 2960 0 0 {name=l1158 lab=bypass_b}
 C {devices/lab_pin.sym} 3320 2930 0 0 {name=l1159 lab=csa_casn}
 C {devices/lab_pin.sym} 3320 2960 0 0 {name=l1160 lab=vdda}
 T {low-threshold p side} 3360 2900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 3120 0 0 {name=M92 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 3120 0 0 {name=M92 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 3090 0 0 {name=l1161 lab=casn_direct_n}
 C {devices/lab_pin.sym} 2980 3120 0 0 {name=l1162 lab=reset_b}
 C {devices/lab_pin.sym} 3020 3150 0 0 {name=l1163 lab=casn_diode}
 C {devices/lab_pin.sym} 3020 3120 0 0 {name=l1164 lab=vss}
 T {closes once the reset has released} 3060 3060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 3120 0 0 {name=M93 L=0.35 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 3120 0 0 {name=M93 L=0.35 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3320 3150 0 0 {name=l1165 lab=casn_diode}
 C {devices/lab_pin.sym} 3280 3120 0 0 {name=l1166 lab=reset}
 C {devices/lab_pin.sym} 3320 3090 0 0 {name=l1167 lab=casn_direct_p}

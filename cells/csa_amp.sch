@@ -36,18 +36,18 @@ C {devices/lab_pin.sym} -20 480 0 0 {name=l14 lab=in}
 C {devices/lab_pin.sym} 20 450 0 0 {name=l15 lab=vdda}
 C {devices/lab_pin.sym} 20 480 0 0 {name=l16 lab=vdda}
 T {input quarter} 60 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=M5 L=2 W=630 nf=63 mult=1 ad=89.9 as=92.8 pd=637.98 ps=658.56 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=M5 L=1 W=315 nf=35 mult=1 ad=44.37 as=46.98 pd=315.86 ps=334.44 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 610 0 0 {name=l17 lab=fold}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l18 lab=sink_gate}
 C {devices/lab_pin.sym} 20 670 0 0 {name=l19 lab=sink_source}
 C {devices/lab_pin.sym} 20 640 0 0 {name=l20 lab=vss}
 T {fold sink} 60 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_nd.sym} 300 640 0 0 {name=R1 W=5 L=12.96 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_nd.sym} 300 640 0 0 {name=R1 W=5 L=13.85 model=res_generic_nd spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 610 0 0 {name=l21 lab=sink_source}
 C {devices/lab_pin.sym} 300 670 0 0 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 280 640 0 0 {name=l23 lab=vss}
 T {sink degeneration} 360 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M6 L=1 W=120 nf=12 mult=1 ad=17.4 as=20.3 pd=123.48 ps=144.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M6 L=0.6 W=160 nf=16 mult=1 ad=23.2 as=26.1 pd=164.64 ps=185.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l24 lab=out}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l25 lab=casn}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l26 lab=fold}
