@@ -25,12 +25,12 @@ C {devices/opin.sym} -400 720 0 0 {name=p19 lab=csa_sink}
 C {devices/opin.sym} -400 760 0 0 {name=p20 lab=csa_load}
 C {devices/opin.sym} -400 800 0 0 {name=p21 lab=csa_casn}
 C {devices/opin.sym} -400 840 0 0 {name=p22 lab=csa_casp}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=20 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=30 nf=6 mult=1 ad=4.35 as=5.8 pd=31.74 ps=42.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=iref}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=nref}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {opens iref in sleep} 60 -60 0 0 0.2 0.2 {}
+T {opens iref in sleep, drops 14 mV at slow so that the bench mirror keeps its compliance} 60 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=M2 L=8 W=8 nf=4 mult=1 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l5 lab=nref}
 C {devices/lab_pin.sym} -20 160 0 0 {name=l6 lab=nref}
@@ -204,7 +204,7 @@ C {devices/lab_pin.sym} 920 350 0 0 {name=l105 lab=vref_raw}
 C {devices/lab_pin.sym} 880 320 0 0 {name=l106 lab=vref_raw}
 C {devices/lab_pin.sym} 920 290 0 0 {name=l107 lab=replica_supply}
 C {devices/lab_pin.sym} 920 320 0 0 {name=l108 lab=vdda}
-T {CSA input replica, 0.20 uA per um, below the input device because its drain sits 0.4 V higher} 960 260 0 0 0.2 0.2 {}
+T {CSA input replica at 0.36 uA per um, below the input device because its drain sits 0.3 V higher, VREF_IN within 0.3 mV of the CSA input} 960 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 480 0 0 {name=M28 L=0.35 W=56 nf=8 mult=1 ad=8.12 as=10.15 pd=58.32 ps=72.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 510 0 0 {name=l109 lab=vbl_raw}
 C {devices/lab_pin.sym} 880 480 0 0 {name=l110 lab=vref_raw}
@@ -392,18 +392,18 @@ C {devices/lab_pin.sym} 320 1970 0 0 {name=l1001 lab=ib_csa}
 C {devices/lab_pin.sym} 280 2000 0 0 {name=l1002 lab=ib_csa}
 C {devices/lab_pin.sym} 320 2030 0 0 {name=l1003 lab=sink_diode_source}
 C {devices/lab_pin.sym} 320 2000 0 0 {name=l1004 lab=vss}
-T {sink diode} 360 1940 0 0 0.2 0.2 {}
+T {sink diode 10 uA, a ninetieth of the fold sink} 360 1940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_nd.sym} 600 2000 0 0 {name=R10 W=1 L=249 model=res_generic_nd spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 1970 0 0 {name=l1005 lab=sink_diode_source}
 C {devices/lab_pin.sym} 600 2030 0 0 {name=l1006 lab=vss}
 C {devices/lab_pin.sym} 580 2000 0 0 {name=l1007 lab=vss}
-T {as R1 of the amplifier, scaled} 660 1940 0 0 0.2 0.2 {}
+T {29 kOhm, 0.28 V as R1 of the amplifier} 660 1940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 2160 0 0 {name=M61 L=1 W=3.5 nf=1 mult=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 2130 0 0 {name=l1008 lab=csa_pbias}
 C {devices/lab_pin.sym} 280 2160 0 0 {name=l1009 lab=ib_csa}
 C {devices/lab_pin.sym} 320 2190 0 0 {name=l1010 lab=load_feed_source}
 C {devices/lab_pin.sym} 320 2160 0 0 {name=l1011 lab=vss}
-T {feeds the load diode} 360 2100 0 0 0.2 0.2 {}
+T {10 uA into the load diode} 360 2100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_nd.sym} 600 2160 0 0 {name=R11 W=1 L=249 model=res_generic_nd spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 2130 0 0 {name=l1012 lab=load_feed_source}
 C {devices/lab_pin.sym} 600 2190 0 0 {name=l1013 lab=vss}
@@ -414,60 +414,60 @@ C {devices/lab_pin.sym} 320 2350 0 0 {name=l1015 lab=csa_pbias}
 C {devices/lab_pin.sym} 280 2320 0 0 {name=l1016 lab=csa_pbias}
 C {devices/lab_pin.sym} 320 2290 0 0 {name=l1017 lab=vdda}
 C {devices/lab_pin.sym} 320 2320 0 0 {name=l1018 lab=vdda}
-T {load diode} 360 2260 0 0 0.2 0.2 {}
+T {load diode 10 uA, a fifth of the load} 360 2260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 2480 0 0 {name=M63 L=2 W=64 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 2510 0 0 {name=l1019 lab=casn_diode}
 C {devices/lab_pin.sym} 280 2480 0 0 {name=l1020 lab=csa_pbias}
 C {devices/lab_pin.sym} 320 2450 0 0 {name=l1021 lab=vdda}
 C {devices/lab_pin.sym} 320 2480 0 0 {name=l1022 lab=vdda}
-T {feeds the cascode diode} 360 2420 0 0 0.2 0.2 {}
+T {10 uA into the cascode diode} 360 2420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 2640 0 0 {name=M64 L=5 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 2610 0 0 {name=l1023 lab=casn_diode}
 C {devices/lab_pin.sym} 280 2640 0 0 {name=l1024 lab=casn_diode}
 C {devices/lab_pin.sym} 320 2670 0 0 {name=l1025 lab=casn_diode_source}
 C {devices/lab_pin.sym} 320 2640 0 0 {name=l1026 lab=vss}
-T {cascode diode} 360 2580 0 0 0.2 0.2 {}
+T {cascode diode, fold node 0.52 V at slow and 0.58 V at fast} 360 2580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_nd.sym} 600 2640 0 0 {name=R12 W=1 L=249 model=res_generic_nd spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 2610 0 0 {name=l1027 lab=casn_diode_source}
 C {devices/lab_pin.sym} 600 2670 0 0 {name=l1028 lab=vss}
 C {devices/lab_pin.sym} 580 2640 0 0 {name=l1029 lab=vss}
-T {replica of the sink drop} 660 2580 0 0 0.2 0.2 {}
+T {the sink's 0.28 V at 10 uA, so the fold node follows the resistor corner} 660 2580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 2800 0 0 {name=M65 L=2 W=3.5 nf=1 mult=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 2770 0 0 {name=l1030 lab=csa_casp}
 C {devices/lab_pin.sym} 280 2800 0 0 {name=l1031 lab=ib_csa}
 C {devices/lab_pin.sym} 320 2830 0 0 {name=l1032 lab=casp_feed_source}
 C {devices/lab_pin.sym} 320 2800 0 0 {name=l1033 lab=vss}
-T {feeds the load cascode diode} 360 2740 0 0 0.2 0.2 {}
+T {5 uA into the load cascode diode} 360 2740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_nd.sym} 600 2800 0 0 {name=R13 W=1 L=466 model=res_generic_nd spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 2770 0 0 {name=l1034 lab=casp_feed_source}
 C {devices/lab_pin.sym} 600 2830 0 0 {name=l1035 lab=vss}
 C {devices/lab_pin.sym} 580 2800 0 0 {name=l1036 lab=vss}
-T {as R10, scaled} 660 2740 0 0 0.2 0.2 {}
+T {as R10 at half the current} 660 2740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 2960 0 0 {name=M66 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 2990 0 0 {name=l1037 lab=csa_casp}
 C {devices/lab_pin.sym} 280 2960 0 0 {name=l1038 lab=csa_casp}
 C {devices/lab_pin.sym} 320 2930 0 0 {name=l1039 lab=vdda}
 C {devices/lab_pin.sym} 320 2960 0 0 {name=l1040 lab=vdda}
-T {load cascode diode} 360 2900 0 0 0.2 0.2 {}
+T {load cascode diode at L 0.5 like the load cascode, 0.16 to 0.18 V across the load} 360 2900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 2000 0 0 {name=R14 W=0.35 L=2160 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 1970 0 0 {name=l1041 lab=csa_sink}
 C {devices/lab_pin.sym} 900 2030 0 0 {name=l1042 lab=ib_csa}
 C {devices/lab_pin.sym} 880 2000 0 0 {name=l1043 lab=vss}
-T {sink gate filter} 960 1940 0 0 0.2 0.2 {}
+T {2 MOhm with 20 pF, 4 kHz or 200 Hz per pF} 960 1940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 2160 0 0 {name=R15 W=0.35 L=2160 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 2130 0 0 {name=l1044 lab=csa_load}
 C {devices/lab_pin.sym} 900 2190 0 0 {name=l1045 lab=csa_pbias}
 C {devices/lab_pin.sym} 880 2160 0 0 {name=l1046 lab=vss}
-T {load gate filter} 960 2100 0 0 0.2 0.2 {}
+T {2 MOhm with 20 pF, 4 kHz or 200 Hz per pF} 960 2100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 2320 0 0 {name=R16 W=0.35 L=2160 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 2290 0 0 {name=l1047 lab=csa_casn}
 C {devices/lab_pin.sym} 900 2350 0 0 {name=l1048 lab=casn_diode}
 C {devices/lab_pin.sym} 880 2320 0 0 {name=l1049 lab=vss}
-T {cascode gate filter} 960 2260 0 0 0.2 0.2 {}
+T {2 MOhm with 20 pF, 4 kHz or 200 Hz per pF} 960 2260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 2480 0 0 {name=C10 model=cap_mim_m3_1 W=6.32 L=6.32 MF=240 spiceprefix=X}
 C {devices/lab_pin.sym} 900 2450 0 0 {name=l1050 lab=csa_casn}
 C {devices/lab_pin.sym} 900 2510 0 0 {name=l1051 lab=vss}
-T {cascode gate filter} 960 2420 0 0 0.2 0.2 {}
+T {about 20 pF on the cascode gate} 960 2420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 2000 0 0 {name=M67 L=0.15 W=200 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 2030 0 0 {name=l1052 lab=sink_fast_supply}
 C {devices/lab_pin.sym} 1480 2000 0 0 {name=l1053 lab=reset_b}
@@ -491,7 +491,7 @@ C {devices/lab_pin.sym} 1820 2030 0 0 {name=l1064 lab=sink_fast}
 C {devices/lab_pin.sym} 1780 2000 0 0 {name=l1065 lab=load_fast}
 C {devices/lab_pin.sym} 1820 1970 0 0 {name=l1066 lab=sink_fast_supply}
 C {devices/lab_pin.sym} 1820 2000 0 0 {name=l1067 lab=vdda}
-T {ten times M62} 1860 1940 0 0 0.2 0.2 {}
+T {100 uA during reset, on the load replica line so that the load diode line stays light} 1860 1940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 2160 0 0 {name=M69 L=1 W=35 nf=10 mult=1 ad=5.075 as=6.09 pd=37.9 ps=45.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 2130 0 0 {name=l1068 lab=sink_fast}
 C {devices/lab_pin.sym} 1780 2160 0 0 {name=l1069 lab=sink_fast}
@@ -508,7 +508,7 @@ C {devices/lab_pin.sym} 1820 2510 0 0 {name=l1075 lab=load_fast}
 C {devices/lab_pin.sym} 1780 2480 0 0 {name=l1076 lab=load_fast}
 C {devices/lab_pin.sym} 1820 2450 0 0 {name=l1077 lab=load_fast_supply}
 C {devices/lab_pin.sym} 1820 2480 0 0 {name=l1078 lab=vdda}
-T {ten of M62} 1860 2420 0 0 0.2 0.2 {}
+T {ten of M62, precharges the load gate} 1860 2420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 2640 0 0 {name=M72 L=1 W=35 nf=10 mult=1 ad=5.075 as=6.09 pd=37.9 ps=45.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 2610 0 0 {name=l1079 lab=load_fast}
 C {devices/lab_pin.sym} 1780 2640 0 0 {name=l1080 lab=ib_csa}
@@ -525,7 +525,7 @@ C {devices/lab_pin.sym} 2120 2030 0 0 {name=l1086 lab=casn_fast}
 C {devices/lab_pin.sym} 2080 2000 0 0 {name=l1087 lab=load_fast}
 C {devices/lab_pin.sym} 2120 1970 0 0 {name=l1088 lab=casn_fast_supply}
 C {devices/lab_pin.sym} 2120 2000 0 0 {name=l1089 lab=vdda}
-T {ten times M63} 2160 1940 0 0 0.2 0.2 {}
+T {100 uA during reset, on the load replica line} 2160 1940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 2160 0 0 {name=M75 L=5 W=30 nf=10 mult=1 ad=4.35 as=5.22 pd=32.9 ps=39.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 2130 0 0 {name=l1090 lab=casn_fast}
 C {devices/lab_pin.sym} 2080 2160 0 0 {name=l1091 lab=casn_fast}
@@ -548,7 +548,7 @@ C {devices/lab_pin.sym} 2720 2030 0 0 {name=l1101 lab=sink_fast}
 C {devices/lab_pin.sym} 2680 2000 0 0 {name=l1102 lab=reset_b}
 C {devices/lab_pin.sym} 2720 1970 0 0 {name=l1103 lab=csa_sink}
 C {devices/lab_pin.sym} 2720 2000 0 0 {name=l1104 lab=vdda}
-T {low-threshold p side} 2760 1940 0 0 0.2 0.2 {}
+T {low-threshold p side, wide enough to charge 20 pF within the hold} 2760 1940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 2000 0 0 {name=M78 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 1970 0 0 {name=l1105 lab=csa_sink}
 C {devices/lab_pin.sym} 2980 2000 0 0 {name=l1106 lab=bypass}
@@ -584,7 +584,7 @@ C {devices/lab_pin.sym} 2720 2510 0 0 {name=l1125 lab=load_fast}
 C {devices/lab_pin.sym} 2680 2480 0 0 {name=l1126 lab=reset_b}
 C {devices/lab_pin.sym} 2720 2450 0 0 {name=l1127 lab=csa_load}
 C {devices/lab_pin.sym} 2720 2480 0 0 {name=l1128 lab=vdda}
-T {low-threshold p side} 2760 2420 0 0 0.2 0.2 {}
+T {low-threshold p side, wide enough to charge 20 pF within the hold} 2760 2420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 2480 0 0 {name=M84 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 2450 0 0 {name=l1129 lab=csa_load}
 C {devices/lab_pin.sym} 2980 2480 0 0 {name=l1130 lab=bypass}
@@ -620,7 +620,7 @@ C {devices/lab_pin.sym} 2720 2990 0 0 {name=l1149 lab=casn_fast}
 C {devices/lab_pin.sym} 2680 2960 0 0 {name=l1150 lab=reset_b}
 C {devices/lab_pin.sym} 2720 2930 0 0 {name=l1151 lab=csa_casn}
 C {devices/lab_pin.sym} 2720 2960 0 0 {name=l1152 lab=vdda}
-T {low-threshold p side} 2760 2900 0 0 0.2 0.2 {}
+T {low-threshold p side, wide enough to charge 20 pF within the hold} 2760 2900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 2960 0 0 {name=M90 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3020 2930 0 0 {name=l1153 lab=csa_casn}
 C {devices/lab_pin.sym} 2980 2960 0 0 {name=l1154 lab=bypass}
