@@ -43,6 +43,49 @@ Reset switch too slow to recharge the input
    had not recharged when the reset released, and the CSA sat at its upper rail. The series resistor
    is now 10 kOhm, and the reset loop keeps 86 degrees.
 
+Fold sink in triode at every corner
+   The fold sink (62/2) had -60, -37 and -67 mV of Vds-Vdsat at tt, slow and fast in the noise
+   bench's operating point (schematic). Its Vdsat of 0.36 V was more than the fold node left it, its
+   output conductance held the open-loop gain to about 930, and the input devices ran at 0.44 mA. The
+   sink is now 315/1 at 0.85 mA over a 326 Ohm source resistor (0.28 V at tt), and the cascode diode
+   stands on a replica of that drop. The operating_point bench (schematic) gives the sink 109 to
+   145 mV and the NMOS cascode 97 mV or more at every corner in both ranges.
+
+Input devices above their noise budget
+   At 0.80 mA with L 0.5 the noise bench gave 242 e- for the input devices at tt (schematic) against
+   225 e-. Their gate capacitance grew with the current and took back much of the higher gm. At L 0.35
+   with the same width the figure is 207 e- at tt and 181 e- at slow, and the CSA input idles 55 mV
+   higher.
+
+Load cascode out of saturation at fast
+   With the input at L 0.35 the CSA output idles at 1.044 V at fast and peaks at 1.567 V at full scale,
+   and the load cascode fell to -78 mV (scratch transient of the pulse_120f stimulus, fast,
+   schematic). The load is now 320/2 (Vdsat 0.105 V at fast), and the load cascode diode is at L 0.5
+   like the load cascode, so that the voltage across the load follows its Vdsat over the corners. The
+   operating_point bench gives the load 67 mV or more and the load cascode 65 mV at the fast
+   full-scale peak.
+
+Phase margin in the 1 pC range
+   The faster input moved the CSA crossover in the 1 pC range to 68 MHz, and with a 630/2 sink and a
+   120/1 cascode the fold-node pole left 54.4 deg at slow (loops bench, schematic). A 1.9 pF capacitor
+   on the CSA output gave 58.8 deg but took the reset loop from 90 to 59 deg. The sink at 315/1 and
+   the cascode at 160/0.6 give 62.7 deg at slow.
+
+Filtered gates short of their level at the release
+   With the sink, load and cascode gate filters at 20 pF, the wake bench at slow left the sink gate
+   190 mV and the cascode gate 100 mV low when the reset released, and the CSA stayed at its upper
+   rail to the end of the 10 us record (schematic). The precharge sources hung 30 pF of gate on the
+   load diode line, and the 2 um hold switches could not charge 20 pF within the hold. The precharge
+   sources now sit on the load replica line, and the hold and bypass switches are 8 um on the p side
+   and 2 um on the n side. The wake bench gives 2.5 us at tt and slow.
+
+Channel gain above the function rows
+   The channel bench gives 0.572 V at tt, 0.512 V at slow and 0.637 V at fast for 60 fC (schematic),
+   against 0.520, 0.456 and 0.565 V with the sink in triode, so function_typ misses at tt and
+   function_corners at fast. The CSA now reaches its full 1/Cf gain and rises faster, so less charge
+   is lost to the open-loop gain and to the shaping. With Cf1 and Cf2 fixed, the remedy is a lower
+   gain in the PZ stage.
+
 Bias and references
 -------------------
 
@@ -78,6 +121,26 @@ Filter errors frozen at the bypass release
    The bypass opened on the same edge as the reset, while the reset's replica switched and the
    16 pF VREF_IN filter was still charging, and VREF_IN and VBL kept 3 mV offsets. The bypass now
    opens eight cycles after the reset, and the filters were resized to settle within the hold.
+
+Reference switch that saturated
+   The 2/0.15 iref switch dropped 0.75 V at slow, so the bench mirror left saturation and delivered
+   7.99 uA, and the switch added 466 e- of 1/f noise. At 30/0.15 it drops 14 mV at slow, and the
+   channel bench prints 9.92, 9.95 and 9.98 uA at slow, tt and fast (schematic).
+
+Filter on the reference line
+   A 2 MOhm, 20 pF filter on the PMOS reference line, precharged during the reset, took the bench
+   reference from 81 to 55 e- at tt, but its resistor added 157 e- and the bias lines rose from 225
+   to 231 e- (noise bench, tt, schematic). The noise of the bias tree reaches the output mostly below
+   the filter's corner, so the filter was removed.
+
+Bias noise through the PZ level-shift sink
+   The bias lines give 227 e- at tt and 242 e- at slow against 170 and 180 e- (noise bench,
+   schematic). In a copy of the noise deck at tt with the ib_sh line fed by a noiseless source the
+   share falls to 130 e-, so most of it is mirror noise (M2, M3, M4, M13) that the PZ level-shift
+   sink carries to the PZ output below its 166 kHz gate filter. The bench reference (81 e-) reaches
+   the output both through that line and through the VREF_IN replica current, with opposite signs.
+   With both lines noiseless it is 15 e-. Filter capacitors of 20 pF on VREF_IN and VBL lowered the
+   bias lines to 223 e- but raised the bench share to 97 e-, and were not kept.
 
 Shaper and buffer
 -----------------
@@ -145,4 +208,5 @@ Noise above the limit
    The fold sink (about 200 e-), the CSA load (145 e-), the cascode (125 e-) and the buffer,
    Sallen-Key and follower amplifiers (together about 300 e-) lie beside the input devices' 260 e-.
    The remedies left are a fold sink of lower transconductance, more signal ahead of the buffer and
-   a wider input device.
+   a wider input device. With the saturated, degenerated fold sink the noise bench gives 549, 560 and
+   551 e- at tt, slow and fast (schematic).
