@@ -86,6 +86,14 @@ Channel gain above the function rows
    is lost to the open-loop gain and to the shaping. With Cf1 and Cf2 fixed, the remedy is a lower
    gain in the PZ stage.
 
+INL of the 1 pC range at its limit
+   The inl_1p bench gives 1.010 % at tt, 0.807 % at slow and 1.009 % at fast (schematic), against
+   0.93 % at fast before. The amplitude per nominal step falls smoothly by 2.5 % from the first to the
+   ninth point, and the measured charges step unevenly (320.1 fC for the third point of 1/3 pC at tt).
+   A load of 62 uA instead of 45 uA gave the same amplitudes within 0.1 % but 1.25 % at tt and
+   0.81 % at fast, so the CSA output stage does not slew the figure away, and the load stays at
+   45 uA.
+
 Bias and references
 -------------------
 
