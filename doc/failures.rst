@@ -77,7 +77,7 @@ Filtered gates short of their level at the release
    rail to the end of the 10 us record (schematic). The precharge sources hung 30 pF of gate on the
    load diode line, and the 2 um hold switches could not charge 20 pF within the hold. The precharge
    sources now sit on the load replica line, and the hold and bypass switches are 8 um on the p side
-   and 2 um on the n side. The wake bench gives 2.5 us at tt and slow.
+   and 2 um on the n side. The wake bench gives 2.5 us at tt, slow and fast.
 
 Channel gain above the function rows
    The channel bench gives 0.572 V at tt, 0.512 V at slow and 0.637 V at fast for 60 fC (schematic),
@@ -91,7 +91,7 @@ INL of the 1 pC range at its limit
    0.93 % at fast before. The amplitude per nominal step falls smoothly by 2.5 % from the first to the
    ninth point, and the measured charges step unevenly (320.1 fC for the third point of 1/3 pC at tt).
    A load of 62 uA instead of 45 uA gave the same amplitudes within 0.1 % but 1.25 % at tt and
-   0.81 % at fast, so the CSA output stage does not slew the figure away, and the load stays at
+   0.81 % at fast, so slewing of the CSA output does not set the figure, and the load stays at
    45 uA.
 
 Bias and references
