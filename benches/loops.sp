@@ -23,7 +23,7 @@ Xrange_b range 0 0 vddd vddd range_b sky130_fd_sc_hd__inv_2
 Xrange range_b 0 0 vddd vddd range_drive sky130_fd_sc_hd__inv_2
 
 Xbias vdda 0 iref en en_b reset_drive reset_b bypass_drive bypass_b vref_in vgf vbl
-+ ib_csa ib_pz ib_sh ib_sk ib_buf ib_ref bias
++ ib_csa ib_pz ib_sh ib_sk ib_buf ib_ref pz_sink_diode pz_sink_gate bias
 
 * charge amplifier, probe at its output
 Xcsa_amp vdda 0 in csa_amp_out ib_csa bypass_drive bypass_b reset_drive reset_b csa_amp
@@ -32,7 +32,8 @@ Iprobe_csa 0 csa_out dc 0 ac {current_csa}
 Xcsa_network vdda 0 in csa_out test vgf range_drive range_b reset_drive reset_b csa_network
 
 * pole-zero amplifier, probe at its output
-Xpz_network 0 csa_out vg pz_out vgf ib_sh vdda bypass_drive bypass_b pz_network
+Xpz_network 0 csa_out vg pz_out vgf vdda bypass_drive bypass_b range_drive range_b vref_in en_b
++ pz_sink_diode pz_sink_gate pz_network
 Xota_p vdda 0 vref_in vg pz_amp_out ib_pz ota_p
 Vprobe_pz pz_out pz_amp_out dc 0 ac {voltage_pz}
 Iprobe_pz 0 pz_out dc 0 ac {current_pz}

@@ -12,31 +12,31 @@ C {devices/opin.sym} -400 200 0 0 {name=p5 lab=out}
 C {devices/ipin.sym} -400 240 0 0 {name=p6 lab=ib}
 C {devices/ipin.sym} -400 280 0 0 {name=p7 lab=en}
 C {devices/ipin.sym} -400 320 0 0 {name=p8 lab=en_b}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNB L=2 W=4 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNB L=2 W=12 nf=6 mult=1 ad=1.74 as=2.32 pd=13.74 ps=18.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=ib}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {bias diode 10 uA} 40 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=MNT L=2 W=16 nf=8 mult=1 ad=2.32 as=2.9 pd=18.32 ps=22.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=MNT L=2 W=48 nf=24 mult=1 ad=6.96 as=7.54 pd=54.96 ps=59.54 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -30 0 0 {name=l5 lab=tail}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l6 lab=ib}
 C {devices/lab_pin.sym} 380 30 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l8 lab=vss}
 T {tail 40 uA} 400 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MNL L=2 W=20 nf=10 mult=1 ad=2.9 as=3.48 pd=22.9 ps=27.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MNL L=2 W=60 nf=30 mult=1 ad=8.7 as=9.28 pd=68.7 ps=73.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 -30 0 0 {name=l9 lab=out}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l10 lab=ib}
 C {devices/lab_pin.sym} 740 30 0 0 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 740 0 0 0 {name=l12 lab=vss}
 T {sink 50 uA} 760 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 0 0 0 {name=MN1 L=0.5 W=40 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 0 0 0 {name=MN1 L=1 W=80 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -30 0 0 {name=l13 lab=first_diode}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l14 lab=inn}
 C {devices/lab_pin.sym} 1100 30 0 0 {name=l15 lab=tail}
 C {devices/lab_pin.sym} 1100 0 0 0 {name=l16 lab=vss}
 T {small gate, its Cgb adds to C2} 1120 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 0 0 0 {name=MN2 L=0.5 W=40 nf=4 mult=1 ad=5.8 as=8.7 pd=41.16 ps=61.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 0 0 0 {name=MN2 L=1 W=80 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1460 -30 0 0 {name=l17 lab=first_out}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l18 lab=inp}
 C {devices/lab_pin.sym} 1460 30 0 0 {name=l19 lab=tail}

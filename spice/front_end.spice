@@ -11,9 +11,10 @@ Xrange_b range vss vss vddd vddd range_b sky130_fd_sc_hd__inv_2
 Xrange range_b vss vss vddd vddd range_drive sky130_fd_sc_hd__inv_2
 
 Xbias vdda vss iref en en_b reset_drive reset_b bypass_drive bypass_b vref_in vgf vbl
-+ ib_csa ib_pz ib_sh ib_sk ib_buf ib_ref bias
++ ib_csa ib_pz ib_sh ib_sk ib_buf ib_ref pz_sink_diode pz_sink_gate bias
 Xcsa vdda vss in csa_out test vgf range_drive range_b reset_drive reset_b bypass_drive bypass_b ib_csa csa
-Xpz vdda vss csa_out pz_out vref_in vgf bypass_drive bypass_b ib_pz ib_sh pz
+Xpz vdda vss csa_out pz_out vref_in vgf bypass_drive bypass_b range_drive range_b en_b ib_pz
++ pz_sink_diode pz_sink_gate pz
 Xshaper vdda vss pz_out sk_out en en_b ib_sk shaper
 Xbuffer vdda vss en en_b sk_out vbl outp outn ib_buf ib_ref buffer
 
