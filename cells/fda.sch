@@ -39,25 +39,25 @@ C {devices/lab_pin.sym} 940 0 0 0 {name=l14 lab=inn}
 C {devices/lab_pin.sym} 980 30 0 0 {name=l15 lab=tail}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l16 lab=vss}
 T {fixed fold current 65 uA} 1320 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=M5 L=0.5 W=57 nf=19 mult=1 ad=8.265 as=8.7 pd=62.64 ps=65.61 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=M5 L=0.5 W=34 nf=17 mult=1 ad=4.93 as=5.51 pd=39.02 ps=43.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -30 0 0 {name=l17 lab=vdda}
 C {devices/lab_pin.sym} 1260 0 0 0 {name=l18 lab=vbp}
 C {devices/lab_pin.sym} 1300 30 0 0 {name=l19 lab=fold_n}
 C {devices/lab_pin.sym} 1300 0 0 0 {name=l20 lab=vdda}
 T {fixed fold current 65 uA} 1640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M6 L=0.5 W=57 nf=19 mult=1 ad=8.265 as=8.7 pd=62.64 ps=65.61 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M6 L=0.5 W=34 nf=17 mult=1 ad=4.93 as=5.51 pd=39.02 ps=43.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l21 lab=vdda}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l22 lab=vbp}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l23 lab=fold_p}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l24 lab=vdda}
 T {CMFB share, W 14 centres the CMFB pair} 40 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=M24 L=0.5 W=14 nf=4 mult=1 ad=2.03 as=3.045 pd=15.16 ps=22.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=M24 L=0.5 W=28 nf=8 mult=1 ad=4.06 as=5.075 pd=30.32 ps=37.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 190 0 0 {name=l25 lab=vdda}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l26 lab=cmfb_in}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l27 lab=fold_n}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l28 lab=vdda}
 T {CMFB share, W 14 centres the CMFB pair} 360 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 220 0 0 {name=M25 L=0.5 W=14 nf=4 mult=1 ad=2.03 as=3.045 pd=15.16 ps=22.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 320 220 0 0 {name=M25 L=0.5 W=28 nf=8 mult=1 ad=4.06 as=5.075 pd=30.32 ps=37.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 190 0 0 {name=l29 lab=vdda}
 C {devices/lab_pin.sym} 300 220 0 0 {name=l30 lab=cmfb_in}
 C {devices/lab_pin.sym} 340 250 0 0 {name=l31 lab=fold_p}
