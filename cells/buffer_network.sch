@@ -26,12 +26,12 @@ C {devices/lab_pin.sym} 320 -30 0 0 {name=l4 lab=vbl}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l5 lab=inp}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=vss}
 T {Rf 93 kOhm, gain 4.4 with the loop gain} 680 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 640 0 0 0 {name=R3 W=0.69 L=80 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 640 0 0 0 {name=R3 W=0.69 L=82 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 640 -30 0 0 {name=l7 lab=outn}
 C {devices/lab_pin.sym} 640 30 0 0 {name=l8 lab=inp}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l9 lab=vss}
 T {Rf 93 kOhm, gain 4.4 with the loop gain} 1000 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 960 0 0 0 {name=R4 W=0.69 L=80 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 960 0 0 0 {name=R4 W=0.69 L=82 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 960 -30 0 0 {name=l10 lab=outp}
 C {devices/lab_pin.sym} 960 30 0 0 {name=l11 lab=inn}
 C {devices/lab_pin.sym} 940 0 0 0 {name=l12 lab=vss}

@@ -46,13 +46,13 @@ C {devices/lab_pin.sym} -20 300 0 0 {name=l22 lab=inp}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l23 lab=tail}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l24 lab=tail}
 T {matches MP1} 40 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 300 0 0 {name=MN1 L=12 W=12 nf=2 mult=1 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 300 0 0 {name=MN1 L=6 W=12 nf=2 mult=1 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 270 0 0 {name=l25 lab=first_diode}
 C {devices/lab_pin.sym} 340 300 0 0 {name=l26 lab=first_diode}
 C {devices/lab_pin.sym} 380 330 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l28 lab=vss}
 T {low gm for low noise} 400 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 300 0 0 {name=MN2 L=12 W=12 nf=2 mult=1 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 300 0 0 {name=MN2 L=6 W=12 nf=2 mult=1 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 270 0 0 {name=l29 lab=first_out}
 C {devices/lab_pin.sym} 700 300 0 0 {name=l30 lab=first_diode}
 C {devices/lab_pin.sym} 740 330 0 0 {name=l31 lab=vss}
