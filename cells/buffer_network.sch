@@ -36,10 +36,10 @@ C {devices/lab_pin.sym} 960 -30 0 0 {name=l10 lab=outp}
 C {devices/lab_pin.sym} 960 30 0 0 {name=l11 lab=inn}
 C {devices/lab_pin.sym} 940 0 0 0 {name=l12 lab=vss}
 T {0.4 pF, pole 50 ns with the amplifier, limits the noise band} 1320 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 0 0 0 {name=C1 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 0 0 0 {name=C1 model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -30 0 0 {name=l13 lab=inp}
 C {devices/lab_pin.sym} 1280 30 0 0 {name=l14 lab=outn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=C2 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=C2 model=cap_mim_m3_1 W=23.5 L=23.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -30 0 0 {name=l15 lab=inn}
 C {devices/lab_pin.sym} 1600 30 0 0 {name=l16 lab=outp}
 T {off in sleep} 40 260 0 0 0.2 0.2 {}

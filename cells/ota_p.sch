@@ -28,37 +28,37 @@ C {devices/lab_pin.sym} 700 0 0 0 {name=l10 lab=pbias}
 C {devices/lab_pin.sym} 740 -30 0 0 {name=l11 lab=vdda}
 C {devices/lab_pin.sym} 740 0 0 0 {name=l12 lab=vdda}
 T {5 uA PMOS bias diode} 760 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 0 0 0 {name=MPT L=1 W=48 nf=12 mult=1 ad=6.96 as=8.12 pd=51.48 ps=60.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 0 0 0 {name=MPT L=1 W=72 nf=18 mult=1 ad=10.44 as=11.6 pd=77.22 ps=85.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1100 30 0 0 {name=l13 lab=tail}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l14 lab=pbias}
 C {devices/lab_pin.sym} 1100 -30 0 0 {name=l15 lab=vdda}
 C {devices/lab_pin.sym} 1100 0 0 0 {name=l16 lab=vdda}
 T {tail 30 uA} 1120 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 0 0 0 {name=MP1 L=0.5 W=60 nf=12 mult=1 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 0 0 0 {name=MP1 L=0.5 W=90 nf=18 mult=1 ad=13.05 as=14.5 pd=95.22 ps=105.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1460 30 0 0 {name=l17 lab=first_diode}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l18 lab=inn}
 C {devices/lab_pin.sym} 1460 -30 0 0 {name=l19 lab=tail}
 C {devices/lab_pin.sym} 1460 0 0 0 {name=l20 lab=tail}
 T {weak inversion for gm and noise} 1480 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MP2 L=0.5 W=60 nf=12 mult=1 ad=8.7 as=10.15 pd=63.48 ps=74.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MP2 L=0.5 W=90 nf=18 mult=1 ad=13.05 as=14.5 pd=95.22 ps=105.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l21 lab=first_out}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l22 lab=inp}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l23 lab=tail}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l24 lab=tail}
 T {matches MP1} 40 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 300 0 0 {name=MN1 L=6 W=12 nf=2 mult=1 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 300 0 0 {name=MN1 L=8 W=12 nf=2 mult=1 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 270 0 0 {name=l25 lab=first_diode}
 C {devices/lab_pin.sym} 340 300 0 0 {name=l26 lab=first_diode}
 C {devices/lab_pin.sym} 380 330 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l28 lab=vss}
 T {low gm for low noise} 400 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 300 0 0 {name=MN2 L=6 W=12 nf=2 mult=1 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 300 0 0 {name=MN2 L=8 W=12 nf=2 mult=1 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 270 0 0 {name=l29 lab=first_out}
 C {devices/lab_pin.sym} 700 300 0 0 {name=l30 lab=first_diode}
 C {devices/lab_pin.sym} 740 330 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 740 300 0 0 {name=l32 lab=vss}
 T {matches MN1} 760 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 300 0 0 {name=MN3 L=0.5 W=12 nf=4 mult=1 ad=1.74 as=2.61 pd=13.16 ps=19.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 300 0 0 {name=MN3 L=0.5 W=5.6 nf=2 mult=1 ad=0.812 as=1.624 pd=6.38 ps=12.76 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 270 0 0 {name=l33 lab=out}
 C {devices/lab_pin.sym} 1060 300 0 0 {name=l34 lab=first_out}
 C {devices/lab_pin.sym} 1100 330 0 0 {name=l35 lab=vss}

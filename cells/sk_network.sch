@@ -8,12 +8,12 @@ C {devices/iopin.sym} -400 40 0 0 {name=p1 lab=vss}
 C {devices/ipin.sym} -400 80 0 0 {name=p2 lab=in}
 C {devices/iopin.sym} -400 120 0 0 {name=p3 lab=inp}
 C {devices/iopin.sym} -400 160 0 0 {name=p4 lab=out}
-C {sky130_fd_pr/res_generic_nd.sym} 0 0 0 0 {name=R1 W=1 L=83 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_nd.sym} 0 0 0 0 {name=R1 W=1 L=79 model=res_generic_nd spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=in}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=mid}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
 T {15 kOhm} 40 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_nd.sym} 360 0 0 0 {name=R2 W=1 L=83 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_nd.sym} 360 0 0 0 {name=R2 W=1 L=79 model=res_generic_nd spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 360 -30 0 0 {name=l4 lab=mid}
 C {devices/lab_pin.sym} 360 30 0 0 {name=l5 lab=inp}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l6 lab=vss}

@@ -116,9 +116,9 @@ set noise_groups {
     fold_sink {*.xcsa.xamplifier.xm5.* *.xcsa.xamplifier.xr2.*}
     csa_load {*.xcsa.xamplifier.xm[78].*}
     cascode {*.xcsa.xamplifier.xm6.* *.xcsa.xamplifier.xm13.* *.xcsa.xamplifier.xr1.* *.xcsa.xamplifier.xm12.*}
+    pz {*.xbias.xrsink.* *.xbias.xmsink[np].* *.xpz.*}
     bias_lines {*.xbias.* *.xcsa.xamplifier.*}
     feedback {*.xcsa.xnetwork.*}
-    pz {*.xpz.*}
     shaper {*.xshaper.*}
     buffer {*.xbuffer.*}
     spark {onoise_total_rspark*}
