@@ -78,7 +78,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 720 400 0 0 {name=CSF model=cap_mim_m3_1 W=6.3
 C {devices/lab_pin.sym} 720 370 0 0 {name=l35 lab=sink_gate}
 C {devices/lab_pin.sym} 720 430 0 0 {name=l36 lab=vss}
 T {CSF} 760 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MSW L=0.15 W=40 nf=8 mult=1 ad=5.8 as=7.25 pd=22.32 ps=27.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MSW L=0.5 W=20 nf=4 mult=1 ad=2.9 as=4.35 pd=11.16 ps=16.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l37 lab=supply}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l38 lab=vdda}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l39 lab=en_b}
@@ -106,73 +106,73 @@ C {devices/lab_pin.sym} 1440 770 0 0 {name=l52 lab=diode_source}
 C {devices/lab_pin.sym} 1440 830 0 0 {name=l53 lab=vss}
 C {devices/lab_pin.sym} 1420 800 0 0 {name=l54 lab=vss}
 T {equal to RSO} 1480 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_nd.sym} 0 1200 0 0 {name=RREPF1 W=1 L=577 model=res_generic_nd spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1170 0 0 {name=l55 lab=vdda}
-C {devices/lab_pin.sym} 0 1230 0 0 {name=l56 lab=fast_source}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l57 lab=vss}
-T {four copies of RREP} 40 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_nd.sym} 120 1200 0 0 {name=RREPF2 W=1 L=577 model=res_generic_nd spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 120 1170 0 0 {name=l58 lab=vdda}
-C {devices/lab_pin.sym} 120 1230 0 0 {name=l59 lab=fast_source}
-C {devices/lab_pin.sym} 100 1200 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/res_generic_nd.sym} 240 1200 0 0 {name=RREPF3 W=1 L=577 model=res_generic_nd spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 240 1170 0 0 {name=l61 lab=vdda}
-C {devices/lab_pin.sym} 240 1230 0 0 {name=l62 lab=fast_source}
-C {devices/lab_pin.sym} 220 1200 0 0 {name=l63 lab=vss}
-C {sky130_fd_pr/res_generic_nd.sym} 360 1200 0 0 {name=RREPF4 W=1 L=577 model=res_generic_nd spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 360 1170 0 0 {name=l64 lab=vdda}
-C {devices/lab_pin.sym} 360 1230 0 0 {name=l65 lab=fast_source}
-C {devices/lab_pin.sym} 340 1200 0 0 {name=l66 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 1200 0 0 {name=MFOF L=1 W=320 nf=64 mult=1 ad=46.4 as=47.85 pd=178.56 ps=184.14 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 740 1230 0 0 {name=l67 lab=fast_follower}
-C {devices/lab_pin.sym} 740 1170 0 0 {name=l68 lab=fast_source}
-C {devices/lab_pin.sym} 700 1200 0 0 {name=l69 lab=fast_gate}
-C {devices/lab_pin.sym} 740 1200 0 0 {name=l70 lab=fast_source}
-T {four copies of MFO} 760 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 1200 0 0 {name=MFG L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 1170 0 0 {name=l71 lab=vref_in}
-C {devices/lab_pin.sym} 1100 1230 0 0 {name=l72 lab=fast_gate}
-C {devices/lab_pin.sym} 1060 1200 0 0 {name=l73 lab=bypass}
-C {devices/lab_pin.sym} 1100 1200 0 0 {name=l74 lab=vss}
-T {MFG} 1120 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1440 1200 0 0 {name=MFE L=0.15 W=40 nf=8 mult=1 ad=5.8 as=7.25 pd=22.32 ps=27.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1460 1230 0 0 {name=l75 lab=fast_enabled}
-C {devices/lab_pin.sym} 1460 1170 0 0 {name=l76 lab=fast_follower}
-C {devices/lab_pin.sym} 1420 1200 0 0 {name=l77 lab=en_b}
-C {devices/lab_pin.sym} 1460 1200 0 0 {name=l78 lab=vdda}
-T {off in sleep, while bypass is high} 1480 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1200 0 0 {name=MFB L=0.15 W=40 nf=8 mult=1 ad=5.8 as=7.25 pd=22.32 ps=27.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1230 0 0 {name=l79 lab=sink_diode}
-C {devices/lab_pin.sym} 1820 1170 0 0 {name=l80 lab=fast_enabled}
-C {devices/lab_pin.sym} 1780 1200 0 0 {name=l81 lab=bypass_b}
-C {devices/lab_pin.sym} 1820 1200 0 0 {name=l82 lab=vdda}
-T {hold only} 1840 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MFD L=0.15 W=40 nf=8 mult=1 ad=5.8 as=7.25 pd=22.32 ps=27.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1630 0 0 {name=l83 lab=fast_drain}
-C {devices/lab_pin.sym} 20 1570 0 0 {name=l84 lab=sink_diode}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l85 lab=bypass_b}
-C {devices/lab_pin.sym} 20 1600 0 0 {name=l86 lab=vdda}
-T {hold only} 40 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 1600 0 0 {name=MSDF L=4 W=64 nf=8 mult=1 ad=9.28 as=11.6 pd=34.32 ps=42.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 380 1570 0 0 {name=l87 lab=fast_drain}
-C {devices/lab_pin.sym} 380 1630 0 0 {name=l88 lab=fast_diode_source}
-C {devices/lab_pin.sym} 340 1600 0 0 {name=l89 lab=sink_diode}
-C {devices/lab_pin.sym} 380 1600 0 0 {name=l90 lab=vss}
-T {four copies of MSD} 400 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 1600 0 0 {name=RSDF1 W=0.35 L=61 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 720 1570 0 0 {name=l91 lab=fast_diode_source}
-C {devices/lab_pin.sym} 720 1630 0 0 {name=l92 lab=vss}
-C {devices/lab_pin.sym} 700 1600 0 0 {name=l93 lab=vss}
-T {four copies of RSD} 760 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 1600 0 0 {name=RSDF2 W=0.35 L=61 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 840 1570 0 0 {name=l94 lab=fast_diode_source}
-C {devices/lab_pin.sym} 840 1630 0 0 {name=l95 lab=vss}
-C {devices/lab_pin.sym} 820 1600 0 0 {name=l96 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 960 1600 0 0 {name=RSDF3 W=0.35 L=61 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 960 1570 0 0 {name=l97 lab=fast_diode_source}
-C {devices/lab_pin.sym} 960 1630 0 0 {name=l98 lab=vss}
-C {devices/lab_pin.sym} 940 1600 0 0 {name=l99 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1080 1600 0 0 {name=RSDF4 W=0.35 L=61 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1080 1570 0 0 {name=l100 lab=fast_diode_source}
-C {devices/lab_pin.sym} 1080 1630 0 0 {name=l101 lab=vss}
-C {devices/lab_pin.sym} 1060 1600 0 0 {name=l102 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MFW L=0.5 W=160 nf=32 mult=1 ad=23.2 as=24.65 pd=89.28 ps=94.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1230 0 0 {name=l55 lab=fast_enabled}
+C {devices/lab_pin.sym} 20 1170 0 0 {name=l56 lab=vdda}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l57 lab=en_b}
+C {devices/lab_pin.sym} 20 1200 0 0 {name=l58 lab=vdda}
+T {MFW} 40 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MFX L=0.5 W=160 nf=32 mult=1 ad=23.2 as=24.65 pd=89.28 ps=94.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1630 0 0 {name=l59 lab=fast_supply}
+C {devices/lab_pin.sym} 20 1570 0 0 {name=l60 lab=fast_enabled}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l61 lab=bypass_b}
+C {devices/lab_pin.sym} 20 1600 0 0 {name=l62 lab=vdda}
+T {MFX} 40 1530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_nd.sym} 360 1200 0 0 {name=RREPF1 W=1 L=577 model=res_generic_nd spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 360 1170 0 0 {name=l63 lab=fast_supply}
+C {devices/lab_pin.sym} 360 1230 0 0 {name=l64 lab=fast_source}
+C {devices/lab_pin.sym} 340 1200 0 0 {name=l65 lab=vss}
+T {four copies of RREP} 400 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_nd.sym} 480 1200 0 0 {name=RREPF2 W=1 L=577 model=res_generic_nd spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 480 1170 0 0 {name=l66 lab=fast_supply}
+C {devices/lab_pin.sym} 480 1230 0 0 {name=l67 lab=fast_source}
+C {devices/lab_pin.sym} 460 1200 0 0 {name=l68 lab=vss}
+C {sky130_fd_pr/res_generic_nd.sym} 600 1200 0 0 {name=RREPF3 W=1 L=577 model=res_generic_nd spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 1170 0 0 {name=l69 lab=fast_supply}
+C {devices/lab_pin.sym} 600 1230 0 0 {name=l70 lab=fast_source}
+C {devices/lab_pin.sym} 580 1200 0 0 {name=l71 lab=vss}
+C {sky130_fd_pr/res_generic_nd.sym} 720 1200 0 0 {name=RREPF4 W=1 L=577 model=res_generic_nd spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 720 1170 0 0 {name=l72 lab=fast_supply}
+C {devices/lab_pin.sym} 720 1230 0 0 {name=l73 lab=fast_source}
+C {devices/lab_pin.sym} 700 1200 0 0 {name=l74 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 1200 0 0 {name=MFOF L=1 W=320 nf=64 mult=1 ad=46.4 as=47.85 pd=178.56 ps=184.14 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1100 1230 0 0 {name=l75 lab=sink_diode}
+C {devices/lab_pin.sym} 1100 1170 0 0 {name=l76 lab=fast_source}
+C {devices/lab_pin.sym} 1060 1200 0 0 {name=l77 lab=fast_gate}
+C {devices/lab_pin.sym} 1100 1200 0 0 {name=l78 lab=fast_source}
+T {four copies of MFO} 1120 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 1200 0 0 {name=MFG L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1460 1170 0 0 {name=l79 lab=vref_in}
+C {devices/lab_pin.sym} 1460 1230 0 0 {name=l80 lab=fast_gate}
+C {devices/lab_pin.sym} 1420 1200 0 0 {name=l81 lab=bypass}
+C {devices/lab_pin.sym} 1460 1200 0 0 {name=l82 lab=vss}
+T {MFG} 1480 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 1600 0 0 {name=MFD L=0.15 W=40 nf=8 mult=1 ad=5.8 as=7.25 pd=22.32 ps=27.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 1630 0 0 {name=l83 lab=fast_drain}
+C {devices/lab_pin.sym} 380 1570 0 0 {name=l84 lab=sink_diode}
+C {devices/lab_pin.sym} 340 1600 0 0 {name=l85 lab=bypass_b}
+C {devices/lab_pin.sym} 380 1600 0 0 {name=l86 lab=vdda}
+T {hold only} 400 1530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 1600 0 0 {name=MSDF L=4 W=64 nf=8 mult=1 ad=9.28 as=11.6 pd=34.32 ps=42.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 740 1570 0 0 {name=l87 lab=fast_drain}
+C {devices/lab_pin.sym} 740 1630 0 0 {name=l88 lab=fast_diode_source}
+C {devices/lab_pin.sym} 700 1600 0 0 {name=l89 lab=sink_diode}
+C {devices/lab_pin.sym} 740 1600 0 0 {name=l90 lab=vss}
+T {four copies of MSD} 760 1530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1080 1600 0 0 {name=RSDF1 W=0.35 L=61 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1080 1570 0 0 {name=l91 lab=fast_diode_source}
+C {devices/lab_pin.sym} 1080 1630 0 0 {name=l92 lab=vss}
+C {devices/lab_pin.sym} 1060 1600 0 0 {name=l93 lab=vss}
+T {four copies of RSD} 1120 1530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 1600 0 0 {name=RSDF2 W=0.35 L=61 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 1570 0 0 {name=l94 lab=fast_diode_source}
+C {devices/lab_pin.sym} 1200 1630 0 0 {name=l95 lab=vss}
+C {devices/lab_pin.sym} 1180 1600 0 0 {name=l96 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1320 1600 0 0 {name=RSDF3 W=0.35 L=61 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1320 1570 0 0 {name=l97 lab=fast_diode_source}
+C {devices/lab_pin.sym} 1320 1630 0 0 {name=l98 lab=vss}
+C {devices/lab_pin.sym} 1300 1600 0 0 {name=l99 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1440 1600 0 0 {name=RSDF4 W=0.35 L=61 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1440 1570 0 0 {name=l100 lab=fast_diode_source}
+C {devices/lab_pin.sym} 1440 1630 0 0 {name=l101 lab=vss}
+C {devices/lab_pin.sym} 1420 1600 0 0 {name=l102 lab=vss}
