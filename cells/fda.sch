@@ -20,79 +20,79 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=ib}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {tail 130 uA} 360 40 0 0 0.2 0.2 {}
+T {tail 122 uA} 360 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=M2 L=1 W=52 nf=26 mult=1 ad=7.54 as=8.12 pd=59.54 ps=64.12 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 -30 0 0 {name=l5 lab=tail}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=ib}
 C {devices/lab_pin.sym} 340 30 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l8 lab=vss}
-T {input pair, gm/Id near 18} 680 40 0 0 0.2 0.2 {}
+T {low-Vt input pair, 0.96 mS} 680 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 0 0 0 {name=M3 L=1 W=64 nf=16 mult=1 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 660 -30 0 0 {name=l9 lab=fold_n}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l10 lab=inp}
 C {devices/lab_pin.sym} 660 30 0 0 {name=l11 lab=tail}
 C {devices/lab_pin.sym} 660 0 0 0 {name=l12 lab=vss}
-T {input pair, gm/Id near 18} 1000 40 0 0 0.2 0.2 {}
+T {low-Vt input pair, 0.96 mS} 1000 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 0 0 0 {name=M4 L=1 W=64 nf=16 mult=1 ad=9.28 as=10.44 pd=68.64 ps=77.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 980 -30 0 0 {name=l13 lab=fold_p}
 C {devices/lab_pin.sym} 940 0 0 0 {name=l14 lab=inn}
 C {devices/lab_pin.sym} 980 30 0 0 {name=l15 lab=tail}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l16 lab=vss}
-T {fixed fold current 65 uA} 1320 40 0 0 0.2 0.2 {}
+T {fixed fold current 56 uA} 1320 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=M5 L=0.5 W=34 nf=17 mult=1 ad=4.93 as=5.51 pd=39.02 ps=43.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -30 0 0 {name=l17 lab=vdda}
 C {devices/lab_pin.sym} 1260 0 0 0 {name=l18 lab=vbp}
 C {devices/lab_pin.sym} 1300 30 0 0 {name=l19 lab=fold_n}
 C {devices/lab_pin.sym} 1300 0 0 0 {name=l20 lab=vdda}
-T {fixed fold current 65 uA} 1640 40 0 0 0.2 0.2 {}
+T {fixed fold current 56 uA} 1640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M6 L=0.5 W=34 nf=17 mult=1 ad=4.93 as=5.51 pd=39.02 ps=43.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l21 lab=vdda}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l22 lab=vbp}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l23 lab=fold_p}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l24 lab=vdda}
-T {CMFB share, W 14 centres the CMFB pair} 40 260 0 0 0.2 0.2 {}
+T {CMFB share 31 uA, W 28 centres the CMFB pair} 40 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=M24 L=0.5 W=28 nf=8 mult=1 ad=4.06 as=5.075 pd=30.32 ps=37.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 190 0 0 {name=l25 lab=vdda}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l26 lab=cmfb_in}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l27 lab=fold_n}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l28 lab=vdda}
-T {CMFB share, W 14 centres the CMFB pair} 360 260 0 0 0.2 0.2 {}
+T {CMFB share 31 uA, W 28 centres the CMFB pair} 360 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 220 0 0 {name=M25 L=0.5 W=28 nf=8 mult=1 ad=4.06 as=5.075 pd=30.32 ps=37.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 190 0 0 {name=l29 lab=vdda}
 C {devices/lab_pin.sym} 300 220 0 0 {name=l30 lab=cmfb_in}
 C {devices/lab_pin.sym} 340 250 0 0 {name=l31 lab=fold_p}
 C {devices/lab_pin.sym} 340 220 0 0 {name=l32 lab=vdda}
-T {fold cascode} 680 260 0 0 0.2 0.2 {}
+T {fold cascode, 34 uA} 680 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 220 0 0 {name=M7 L=0.5 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 190 0 0 {name=l33 lab=fold_n}
 C {devices/lab_pin.sym} 620 220 0 0 {name=l34 lab=vbpc}
 C {devices/lab_pin.sym} 660 250 0 0 {name=l35 lab=outn}
 C {devices/lab_pin.sym} 660 220 0 0 {name=l36 lab=vdda}
-T {fold cascode} 1000 260 0 0 0.2 0.2 {}
+T {fold cascode, 34 uA} 1000 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 220 0 0 {name=M8 L=0.5 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 190 0 0 {name=l37 lab=fold_p}
 C {devices/lab_pin.sym} 940 220 0 0 {name=l38 lab=vbpc}
 C {devices/lab_pin.sym} 980 250 0 0 {name=l39 lab=outp}
 C {devices/lab_pin.sym} 980 220 0 0 {name=l40 lab=vdda}
-T {sink cascode} 1320 260 0 0 0.2 0.2 {}
+T {sink cascode, 32 uA} 1320 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 220 0 0 {name=M9 L=0.5 W=7 nf=2 mult=1 ad=1.015 as=2.03 pd=7.58 ps=15.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 190 0 0 {name=l41 lab=outn}
 C {devices/lab_pin.sym} 1260 220 0 0 {name=l42 lab=vbnc}
 C {devices/lab_pin.sym} 1300 250 0 0 {name=l43 lab=sink_n}
 C {devices/lab_pin.sym} 1300 220 0 0 {name=l44 lab=vss}
-T {sink cascode} 1640 260 0 0 0.2 0.2 {}
+T {sink cascode, 32 uA} 1640 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 220 0 0 {name=M10 L=0.5 W=7 nf=2 mult=1 ad=1.015 as=2.03 pd=7.58 ps=15.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 190 0 0 {name=l45 lab=outp}
 C {devices/lab_pin.sym} 1580 220 0 0 {name=l46 lab=vbnc}
 C {devices/lab_pin.sym} 1620 250 0 0 {name=l47 lab=sink_p}
 C {devices/lab_pin.sym} 1620 220 0 0 {name=l48 lab=vss}
-T {sink 20 uA} 40 480 0 0 0.2 0.2 {}
+T {sink 32 uA, 77 mV over Vdsat at slow} 40 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 440 0 0 {name=M11 L=1 W=14 nf=4 mult=1 ad=2.03 as=3.045 pd=15.16 ps=22.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 410 0 0 {name=l49 lab=sink_n}
 C {devices/lab_pin.sym} -20 440 0 0 {name=l50 lab=ib}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 20 440 0 0 {name=l52 lab=vss}
-T {sink 20 uA} 360 480 0 0 0.2 0.2 {}
+T {sink 32 uA, 77 mV over Vdsat at slow} 360 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 440 0 0 {name=M12 L=1 W=14 nf=4 mult=1 ad=2.03 as=3.045 pd=15.16 ps=22.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 410 0 0 {name=l53 lab=sink_p}
 C {devices/lab_pin.sym} 300 440 0 0 {name=l54 lab=ib}

@@ -23,7 +23,7 @@ C {devices/lab_pin.sym} 380 -30 0 0 {name=l5 lab=tail}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l6 lab=ib}
 C {devices/lab_pin.sym} 380 30 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l8 lab=vss}
-T {tail 40 uA} 400 -70 0 0 0.2 0.2 {}
+T {tail 39 uA, 60 mV over Vdsat at slow with 1.12 times full scale} 400 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MNL L=2 W=60 nf=30 mult=1 ad=8.7 as=9.28 pd=68.7 ps=73.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 -30 0 0 {name=l9 lab=out}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l10 lab=ib}
@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} 1100 -30 0 0 {name=l13 lab=first_diode}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l14 lab=inn}
 C {devices/lab_pin.sym} 1100 30 0 0 {name=l15 lab=tail}
 C {devices/lab_pin.sym} 1100 0 0 0 {name=l16 lab=vss}
-T {small gate, its Cgb adds to C2} 1120 -70 0 0 0.2 0.2 {}
+T {low-Vt pair, 447 uS, inputs in the upper half of the supply} 1120 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 0 0 0 {name=MN2 L=1 W=80 nf=8 mult=1 ad=11.6 as=14.5 pd=82.32 ps=102.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1460 -30 0 0 {name=l17 lab=first_out}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l18 lab=inp}
@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} 20 330 0 0 {name=l21 lab=first_diode}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l22 lab=first_diode}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l23 lab=vdda}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l24 lab=vdda}
-T {wide for headroom at 1.56 V} 40 230 0 0 0.2 0.2 {}
+T {wide for headroom, 19 uA} 40 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 300 0 0 {name=MP2 L=1 W=32 nf=4 mult=1 ad=4.64 as=6.96 pd=33.16 ps=49.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 330 0 0 {name=l25 lab=first_out}
 C {devices/lab_pin.sym} 340 300 0 0 {name=l26 lab=first_diode}
@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 740 330 0 0 {name=l29 lab=out}
 C {devices/lab_pin.sym} 700 300 0 0 {name=l30 lab=first_out}
 C {devices/lab_pin.sym} 740 270 0 0 {name=l31 lab=vdda}
 C {devices/lab_pin.sym} 740 300 0 0 {name=l32 lab=vdda}
-T {same density as MP1} 760 230 0 0 0.2 0.2 {}
+T {same density as MP1, 75 mV over Vdsat at fast} 760 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 300 0 0 {name=CC model=cap_mim_m3_1 W=6.32 L=6.32 MF=10 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 270 0 0 {name=l33 lab=out}
 C {devices/lab_pin.sym} 1080 330 0 0 {name=l34 lab=comp}

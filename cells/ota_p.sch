@@ -33,13 +33,13 @@ C {devices/lab_pin.sym} 1100 30 0 0 {name=l13 lab=tail}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l14 lab=pbias}
 C {devices/lab_pin.sym} 1100 -30 0 0 {name=l15 lab=vdda}
 C {devices/lab_pin.sym} 1100 0 0 0 {name=l16 lab=vdda}
-T {tail 30 uA} 1120 -70 0 0 0.2 0.2 {}
+T {tail 44 uA} 1120 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 0 0 0 {name=MP1 L=0.5 W=90 nf=18 mult=1 ad=13.05 as=14.5 pd=95.22 ps=105.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1460 30 0 0 {name=l17 lab=first_diode}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l18 lab=inn}
 C {devices/lab_pin.sym} 1460 -30 0 0 {name=l19 lab=tail}
 C {devices/lab_pin.sym} 1460 0 0 0 {name=l20 lab=tail}
-T {weak inversion for gm and noise} 1480 -70 0 0 0.2 0.2 {}
+T {weak inversion, 331 uS at 22 uA} 1480 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MP2 L=0.5 W=90 nf=18 mult=1 ad=13.05 as=14.5 pd=95.22 ps=105.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l21 lab=first_out}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l22 lab=inp}
@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} 380 270 0 0 {name=l25 lab=first_diode}
 C {devices/lab_pin.sym} 340 300 0 0 {name=l26 lab=first_diode}
 C {devices/lab_pin.sym} 380 330 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l28 lab=vss}
-T {low gm for low noise} 400 230 0 0 0.2 0.2 {}
+T {L 8, 119 uS at 22 uA, low gm for low noise} 400 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 300 0 0 {name=MN2 L=8 W=12 nf=2 mult=1 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 270 0 0 {name=l29 lab=first_out}
 C {devices/lab_pin.sym} 700 300 0 0 {name=l30 lab=first_diode}
@@ -63,13 +63,13 @@ C {devices/lab_pin.sym} 1100 270 0 0 {name=l33 lab=out}
 C {devices/lab_pin.sym} 1060 300 0 0 {name=l34 lab=first_out}
 C {devices/lab_pin.sym} 1100 330 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 1100 300 0 0 {name=l36 lab=vss}
-T {gm2 sets the second pole} 1120 230 0 0 0.2 0.2 {}
+T {87 uA, W 5.6 puts its gate at the mirror diode's level, so the virtual ground sits on VREF_IN} 1120 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 300 0 0 {name=MPL L=1 W=160 nf=40 mult=1 ad=23.2 as=24.36 pd=171.6 ps=180.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1460 330 0 0 {name=l37 lab=out}
 C {devices/lab_pin.sym} 1420 300 0 0 {name=l38 lab=pbias}
 C {devices/lab_pin.sym} 1460 270 0 0 {name=l39 lab=vdda}
 C {devices/lab_pin.sym} 1460 300 0 0 {name=l40 lab=vdda}
-T {load 100 uA} 1480 230 0 0 0.2 0.2 {}
+T {load 95 uA, 60 mV over Vdsat at fast with the baseline at vdda less 0.24 V} 1480 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CC model=cap_mim_m3_1 W=6.32 L=6.32 MF=6 spiceprefix=X}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l41 lab=out}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l42 lab=comp}

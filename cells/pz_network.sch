@@ -22,7 +22,7 @@ C {sky130_fd_pr/res_generic_nd.sym} 0 0 0 0 {name=RSB W=1 L=97 model=res_generic
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=csa_out}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=rs_mid}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
-T {Rs part shorted in the 120 fC range} 40 -70 0 0 0.2 0.2 {}
+T {11.4 kOhm, 44 ns with Cpz, shorted in the 120 fC range so that both ranges have the same pole sum} 40 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=MRN L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -30 0 0 {name=l4 lab=csa_out}
 C {devices/lab_pin.sym} 380 30 0 0 {name=l5 lab=rs_mid}
@@ -33,7 +33,7 @@ C {sky130_fd_pr/res_generic_nd.sym} 1080 0 0 0 {name=RSA W=1 L=25 model=res_gene
 C {devices/lab_pin.sym} 1080 -30 0 0 {name=l8 lab=rs_mid}
 C {devices/lab_pin.sym} 1080 30 0 0 {name=l9 lab=rs_cpz}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l10 lab=vss}
-T {Rs part in both ranges} 1120 -70 0 0 0.2 0.2 {}
+T {2.9 kOhm, 11 ns with Cpz in both ranges, keeps the reset loop at 70 deg} 1120 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 0 0 0 {name=CPZ model=cap_mim_m3_1 W=6.32 L=6.32 MF=48 spiceprefix=X}
 C {devices/lab_pin.sym} 1440 -30 0 0 {name=l11 lab=rs_cpz}
 C {devices/lab_pin.sym} 1440 30 0 0 {name=l12 lab=vg}
@@ -48,11 +48,11 @@ C {sky130_fd_pr/res_generic_nd.sym} 2160 0 0 0 {name=R2 W=1 L=635 model=res_gene
 C {devices/lab_pin.sym} 2160 -30 0 0 {name=l17 lab=vg}
 C {devices/lab_pin.sym} 2160 30 0 0 {name=l18 lab=out}
 C {devices/lab_pin.sym} 2140 0 0 0 {name=l19 lab=vss}
-T {R2} 2200 -70 0 0 0.2 0.2 {}
+T {75 kOhm, R2 C2 96 ns} 2200 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 0 0 0 {name=C2 model=cap_mim_m3_1 W=6.32 L=6.32 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 -30 0 0 {name=l20 lab=vg}
 C {devices/lab_pin.sym} 2520 30 0 0 {name=l21 lab=out}
-T {C2} 2560 -70 0 0 0.2 0.2 {}
+T {16 Cu, 0.61 V at the PZ output for full scale at tt} 2560 -70 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2880 0 0 0 {name=CVG m=1 value=0.1p footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 2880 -30 0 0 {name=l22 lab=vg}
 C {devices/lab_pin.sym} 2880 30 0 0 {name=l23 lab=vss}
@@ -62,45 +62,45 @@ C {devices/lab_pin.sym} 3260 30 0 0 {name=l24 lab=rs_mid}
 C {devices/lab_pin.sym} 3260 -30 0 0 {name=l25 lab=csa_out}
 C {devices/lab_pin.sym} 3220 0 0 0 {name=l26 lab=range}
 C {devices/lab_pin.sym} 3260 0 0 0 {name=l27 lab=vdda}
-T {low-Vt p side of the range switch} 3280 -70 0 0 0.2 0.2 {}
+T {low-Vt p side, passes the CSA output at the fast corner} 3280 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=MSO L=4 W=16 nf=2 mult=1 ad=2.32 as=4.64 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l28 lab=vg}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l29 lab=sink_source}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l30 lab=sink_gate}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l31 lab=vss}
-T {MSO} 40 330 0 0 0.2 0.2 {}
+T {7.5 uA, 131 mV over Vdsat at slow with 1.12 times full scale} 40 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 360 400 0 0 {name=RSO W=0.35 L=61 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 360 370 0 0 {name=l32 lab=sink_source}
 C {devices/lab_pin.sym} 360 430 0 0 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 340 400 0 0 {name=l34 lab=vss}
-T {RSO} 400 330 0 0 0.2 0.2 {}
+T {62 kOhm, 0.46 V of degeneration, the sink's noise is this resistor's} 400 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 720 400 0 0 {name=CSF model=cap_mim_m3_1 W=6.32 L=6.32 MF=150 spiceprefix=X}
 C {devices/lab_pin.sym} 720 370 0 0 {name=l35 lab=sink_gate}
 C {devices/lab_pin.sym} 720 430 0 0 {name=l36 lab=vss}
-T {CSF} 760 330 0 0 0.2 0.2 {}
+T {12 pF, with the 20 MOhm filter resistor in the bias cell a corner of 660 Hz} 760 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MSW L=0.5 W=20 nf=4 mult=1 ad=2.9 as=4.35 pd=11.16 ps=16.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l37 lab=supply}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l38 lab=vdda}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l39 lab=en_b}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l40 lab=vdda}
-T {MSW} 40 730 0 0 0.2 0.2 {}
+T {off in sleep, at the current density of MFW and MFX so that their drops match} 40 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_nd.sym} 360 800 0 0 {name=RREP W=1 L=577 model=res_generic_nd spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 360 770 0 0 {name=l41 lab=supply}
 C {devices/lab_pin.sym} 360 830 0 0 {name=l42 lab=follower_source}
 C {devices/lab_pin.sym} 340 800 0 0 {name=l43 lab=vss}
-T {RREP} 400 730 0 0 0.2 0.2 {}
+T {68 kOhm, 1.1 times the conductance of R2, takes out most of VREF_IN} 400 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 800 0 0 {name=MFO L=1 W=80 nf=16 mult=1 ad=11.6 as=13.05 pd=44.64 ps=50.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 740 830 0 0 {name=l44 lab=sink_diode}
 C {devices/lab_pin.sym} 740 770 0 0 {name=l45 lab=follower_source}
 C {devices/lab_pin.sym} 700 800 0 0 {name=l46 lab=vref_in}
 C {devices/lab_pin.sym} 740 800 0 0 {name=l47 lab=follower_source}
-T {MFO} 760 730 0 0 0.2 0.2 {}
+T {Vsg 0.46 V at tt, the PZ baseline sits at vdda less 0.41 V (0.57 V at slow, 0.24 V at fast)} 760 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 800 0 0 {name=MSD L=4 W=16 nf=2 mult=1 ad=2.32 as=4.64 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1100 770 0 0 {name=l48 lab=sink_diode}
 C {devices/lab_pin.sym} 1100 830 0 0 {name=l49 lab=diode_source}
 C {devices/lab_pin.sym} 1060 800 0 0 {name=l50 lab=sink_diode}
 C {devices/lab_pin.sym} 1100 800 0 0 {name=l51 lab=vss}
-T {MSD} 1120 730 0 0 0.2 0.2 {}
+T {diode of the sink, 7.5 uA} 1120 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1440 800 0 0 {name=RSD W=0.35 L=61 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1440 770 0 0 {name=l52 lab=diode_source}
 C {devices/lab_pin.sym} 1440 830 0 0 {name=l53 lab=vss}
@@ -111,13 +111,13 @@ C {devices/lab_pin.sym} 20 1230 0 0 {name=l55 lab=fast_enabled}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l56 lab=vdda}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l57 lab=en_b}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l58 lab=vdda}
-T {MFW} 40 1130 0 0 0.2 0.2 {}
+T {off in sleep} 40 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MFX L=0.5 W=160 nf=32 mult=1 ad=23.2 as=24.65 pd=89.28 ps=94.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1630 0 0 {name=l59 lab=fast_supply}
 C {devices/lab_pin.sym} 20 1570 0 0 {name=l60 lab=fast_enabled}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l61 lab=bypass_b}
 C {devices/lab_pin.sym} 20 1600 0 0 {name=l62 lab=vdda}
-T {MFX} 40 1530 0 0 0.2 0.2 {}
+T {hold only, four times the current into the sink gate} 40 1530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_nd.sym} 360 1200 0 0 {name=RREPF1 W=1 L=577 model=res_generic_nd spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 360 1170 0 0 {name=l63 lab=fast_supply}
 C {devices/lab_pin.sym} 360 1230 0 0 {name=l64 lab=fast_source}
@@ -146,7 +146,7 @@ C {devices/lab_pin.sym} 1460 1170 0 0 {name=l79 lab=vref_in}
 C {devices/lab_pin.sym} 1460 1230 0 0 {name=l80 lab=fast_gate}
 C {devices/lab_pin.sym} 1420 1200 0 0 {name=l81 lab=bypass}
 C {devices/lab_pin.sym} 1460 1200 0 0 {name=l82 lab=vss}
-T {MFG} 1480 1130 0 0 0.2 0.2 {}
+T {isolates the copy's gate outside the hold, so that its channel charge stays off VREF_IN} 1480 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 1600 0 0 {name=MFD L=0.15 W=40 nf=8 mult=1 ad=5.8 as=7.25 pd=22.32 ps=27.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 1630 0 0 {name=l83 lab=fast_drain}
 C {devices/lab_pin.sym} 380 1570 0 0 {name=l84 lab=sink_diode}

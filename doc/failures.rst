@@ -79,6 +79,48 @@ Filter errors frozen at the bypass release
    16 pF VREF_IN filter was still charging, and VREF_IN and VBL kept 3 mV offsets. The bypass now
    opens eight cycles after the reset, and the filters were resized to settle within the hold.
 
+Pole-zero stage
+---------------
+
+Level-shift sink filter inside the shaping band
+   The sink gate sat behind 500 kOhm and 2 pF, a corner of 160 kHz, and the filter resistor gave
+   about 94 e- of the 224 e- of the PZ group (noise, tt). The resistor and its hold switch are now in
+   the bias cell at 20 MOhm, with 12 pF at the sink gate, a corner of 55 Hz per pF.
+
+Ports dropped from the bias cell
+   xschem wraps a subcircuit line longer than about 130 characters onto a comment line, which the
+   netlist of the sign-off does not restore. The two ports added at the end of the bias cell were
+   dropped without a message, the sink gate floated, and the sink carried 6.2 uA instead of 7.5 uA
+   (pulse_120f, tt). The ports are named pzd and pzg, which keeps the line at 129 characters.
+
+Hold copy of the sink reference off its level
+   The sink gate is precharged during the hold by a copy of the reference branch at four times its
+   current. Its series switches dropped 39 mV, and its gate charge lifted VREF_IN by 20 mV when the
+   hold ended (a one-channel cut of the wake bench, tt). With the switches moved to its drain side
+   at slow the gate was still 9.5 mV low at the release, and the wake bench at slow ended 13 mV
+   off its baseline. The copy is now switched at its top by two PMOS at the current density of the
+   reference branch's own sleep switch, its gate is isolated outside the hold, and its resistors are
+   repeated instances. The hold and awake sink gate agree within 0.12 mV at tt, slow and fast.
+
+Virtual ground off VREF_IN
+   With the ota_p mirror at L 12 for lower noise, the virtual ground sat 5.3 mV below VREF_IN, Mpz
+   ran strong against Mf and the undershoot rose to 0.82 percent (pulse_120f, slow). The output
+   device is 5.6 um wide, which puts its gate at the mirror diode's level and the virtual ground on
+   VREF_IN within 0.1 mV.
+
+Reset loop with less Rs in the 120 fC range
+   With 1.2 kOhm left in series with Cpz in the 120 fC range, pm_csa_reset_deg fell to 61.5 deg
+   (loops, fast). The part of Rs kept in both ranges is 2.9 kOhm, which gives 70.9 deg.
+
+Baseline spread
+   The PZ baseline follows vdda less the source-gate voltage of the follower on VREF_IN, 0.57, 0.41
+   and 0.24 V at slow, tt and fast. That leaves 60 mV of Vds over Vdsat on the Sallen-Key tail at
+   slow and on the ota_p load at fast, with 1.12 times full scale (pulse benches).
+
+PZ noise above its budget
+   The PZ group is 137 e- at tt and 145 e- at slow against 130 and 140 e- (noise). The ota_p mirror,
+   the sink resistor, R2 and the ota_p input pair give 65 to 75 e- each at slow.
+
 Shaper and buffer
 -----------------
 
@@ -106,6 +148,25 @@ Buffer noise band
 Power-on reset that missed a dip
    The timer followed vddd down through its pull-up and kept about 1 V. A hold node in its own well,
    an inverter powered from it and a discharge device reset it now.
+
+Sallen-Key tail at slow
+   With the low-Vt input pair the Sallen-Key output falls to 0.69 V at slow for 1.12 times full
+   scale, and the tail kept 12 mV of Vds over Vdsat (pulse_120f, slow). The tail, the bias diode and
+   the sink are three times wider at the same currents, which gives 60 mV.
+
+Buffer output branches too weak
+   With the feedback resistors at 10 and 20 kOhm the 18 uA output branches of the fda cut off at
+   full scale, and the fold cascode fell to -53 mV of Vds over Vdsat with 1.12 times full scale
+   (pulse_120f, fast). The output branches carry 32 uA and the resistors are 15 and 39 kOhm.
+
+Common-mode loop at its limit
+   With wider fold sources the CMFB pair split 1.35 against 8.06 uA, its loop gain was 0.34 and the
+   loop bench failed at fast. The fold sources are 34 um and the CMFB share 28 um, and the output
+   common mode sits 16 mV (tt) and 37 mV (fast) above vdda/2.
+
+Buffer noise above its budget
+   The buffer group is 161 e- at tt and 171 e- at slow against 150 and 160 e- (noise). The output
+   sinks of the fda, the input resistors and the fda input pair give 60 to 75 e- each.
 
 Sequencer and benches
 ---------------------
