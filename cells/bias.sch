@@ -391,14 +391,14 @@ T {20 MOhm, with the 12 pF at the PZ sink gate a corner of 660 Hz} 6060 -60 0 0 
 C {devices/lab_pin.sym} 6000 -30 0 0 {name=l1001 lab=pzg}
 C {devices/lab_pin.sym} 6000 30 0 0 {name=l1002 lab=pzd}
 C {devices/lab_pin.sym} 5980 0 0 0 {name=l1003 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 6000 160 0 0 {name=MSINKN L=0.15 W=4 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {shorts the PZ sink filter during the hold, wide so that 12 pF settles at slow} 6060 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6000 160 0 0 {name=MSINKN L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {shorts the PZ sink filter during the hold, small for low injection} 6060 100 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 6020 130 0 0 {name=l1004 lab=pzg}
 C {devices/lab_pin.sym} 5980 160 0 0 {name=l1005 lab=bypass}
 C {devices/lab_pin.sym} 6020 190 0 0 {name=l1006 lab=pzd}
 C {devices/lab_pin.sym} 6020 160 0 0 {name=l1007 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 6000 320 0 0 {name=MSINKP L=0.35 W=20 nf=4 mult=1 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {low-Vt p side, passes the sink gate level at the slow corner} 6060 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6000 320 0 0 {name=MSINKP L=0.35 W=10 nf=2 mult=1 ad=1.45 as=2.9 pd=11.16 ps=22.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {low-Vt p side, W 10 settles the 12 pF within the hold at slow} 6060 260 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 6020 290 0 0 {name=l1008 lab=pzd}
 C {devices/lab_pin.sym} 5980 320 0 0 {name=l1009 lab=bypass_b}
 C {devices/lab_pin.sym} 6020 350 0 0 {name=l1010 lab=pzg}
