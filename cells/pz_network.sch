@@ -18,11 +18,11 @@ C {devices/ipin.sym} -400 440 0 0 {name=p11 lab=vref_in}
 C {devices/ipin.sym} -400 480 0 0 {name=p12 lab=en_b}
 C {devices/opin.sym} -400 520 0 0 {name=p13 lab=sink_diode}
 C {devices/iopin.sym} -400 560 0 0 {name=p14 lab=sink_gate}
-C {sky130_fd_pr/res_generic_nd.sym} 0 0 0 0 {name=RSB W=1 L=97 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_nd.sym} 0 0 0 0 {name=RSB W=1 L=102 model=res_generic_nd spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=csa_out}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=rs_mid}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
-T {11.4 kOhm, 44 ns with Cpz, shorted in the 120 fC range so that both ranges have the same pole sum} 40 -70 0 0 0.2 0.2 {}
+T {12.0 kOhm, 46 ns with Cpz, shorted in the 120 fC range so that both ranges have the same pole sum} 40 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 360 0 0 0 {name=MRN L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -30 0 0 {name=l4 lab=csa_out}
 C {devices/lab_pin.sym} 380 30 0 0 {name=l5 lab=rs_mid}

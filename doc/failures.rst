@@ -96,11 +96,16 @@ Ports dropped from the bias cell
 Hold copy of the sink reference off its level
    The sink gate is precharged during the hold by a copy of the reference branch at four times its
    current. Its series switches dropped 39 mV, and its gate charge lifted VREF_IN by 20 mV when the
-   hold ended (a one-channel cut of the wake bench, tt). With the switches moved to its drain side
-   at slow the gate was still 9.5 mV low at the release, and the wake bench at slow ended 13 mV
-   off its baseline. The copy is now switched at its top by two PMOS at the current density of the
-   reference branch's own sleep switch, its gate is isolated outside the hold, and its resistors are
-   repeated instances. The hold and awake sink gate agree within 0.12 mV at tt, slow and fast.
+   hold ended (a one-channel cut of the wake bench, tt). The copy is now switched at its top by two
+   PMOS at the current density of the reference branch's own sleep switch, its gate is isolated
+   outside the hold, and its resistors are repeated instances. The hold and awake levels of the
+   sink gate agree within 0.12 mV at tt, slow and fast.
+
+Sink gate behind its hold switch
+   With the hold switch at 0.42 and 2 um the 12 pF gate was still 10 mV below its diode when the
+   hold ended, and the wake bench at slow ended 13 mV off its baseline. At 4 and 20 um its charge
+   injection lifted the gate by 2.6 mV and the wake bench at tt took 4.06 us. At 1 and 10 um the gate
+   lands within 0.3 mV (tt) and 1.6 mV (slow) of its awake level.
 
 Virtual ground off VREF_IN
    With the ota_p mirror at L 12 for lower noise, the virtual ground sat 5.3 mV below VREF_IN, Mpz
