@@ -23,7 +23,7 @@ C {devices/lab_pin.sym} 380 -30 0 0 {name=l5 lab=tail}
 C {devices/lab_pin.sym} 340 0 0 0 {name=l6 lab=ib}
 C {devices/lab_pin.sym} 380 30 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l8 lab=vss}
-T {tail 39 uA, 60 mV over Vdsat at slow with 1.12 times full scale} 400 -70 0 0 0.2 0.2 {}
+T {tail 39 uA, 58 mV over Vdsat at slow with 1.12 times full scale} 400 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MNL L=2 W=60 nf=30 mult=1 ad=8.7 as=9.28 pd=68.7 ps=73.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 -30 0 0 {name=l9 lab=out}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l10 lab=ib}
@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 740 330 0 0 {name=l29 lab=out}
 C {devices/lab_pin.sym} 700 300 0 0 {name=l30 lab=first_out}
 C {devices/lab_pin.sym} 740 270 0 0 {name=l31 lab=vdda}
 C {devices/lab_pin.sym} 740 300 0 0 {name=l32 lab=vdda}
-T {same density as MP1, 75 mV over Vdsat at fast} 760 230 0 0 0.2 0.2 {}
+T {same density as MP1, 82 mV over Vdsat at fast} 760 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 300 0 0 {name=CC model=cap_mim_m3_1 W=6.32 L=6.32 MF=10 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 270 0 0 {name=l33 lab=out}
 C {devices/lab_pin.sym} 1080 330 0 0 {name=l34 lab=comp}

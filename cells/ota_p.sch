@@ -69,7 +69,7 @@ C {devices/lab_pin.sym} 1460 330 0 0 {name=l37 lab=out}
 C {devices/lab_pin.sym} 1420 300 0 0 {name=l38 lab=pbias}
 C {devices/lab_pin.sym} 1460 270 0 0 {name=l39 lab=vdda}
 C {devices/lab_pin.sym} 1460 300 0 0 {name=l40 lab=vdda}
-T {load 95 uA, 60 mV over Vdsat at fast with the baseline at vdda less 0.24 V} 1480 230 0 0 0.2 0.2 {}
+T {load 95 uA, 66 mV over Vdsat at fast with the baseline at vdda less 0.25 V} 1480 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CC model=cap_mim_m3_1 W=6.32 L=6.32 MF=6 spiceprefix=X}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l41 lab=out}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l42 lab=comp}

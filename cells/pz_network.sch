@@ -68,7 +68,7 @@ C {devices/lab_pin.sym} 20 370 0 0 {name=l28 lab=vg}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l29 lab=sink_source}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l30 lab=sink_gate}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l31 lab=vss}
-T {7.5 uA, 131 mV over Vdsat at slow with 1.12 times full scale} 40 330 0 0 0.2 0.2 {}
+T {7.5 uA, 133 mV over Vdsat at slow with 1.12 times full scale} 40 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 360 400 0 0 {name=RSO W=0.35 L=61 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 360 370 0 0 {name=l32 lab=sink_source}
 C {devices/lab_pin.sym} 360 430 0 0 {name=l33 lab=vss}
@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 740 830 0 0 {name=l44 lab=sink_diode}
 C {devices/lab_pin.sym} 740 770 0 0 {name=l45 lab=follower_source}
 C {devices/lab_pin.sym} 700 800 0 0 {name=l46 lab=vref_in}
 C {devices/lab_pin.sym} 740 800 0 0 {name=l47 lab=follower_source}
-T {Vsg 0.46 V at tt, the PZ baseline sits at vdda less 0.41 V (0.57 V at slow, 0.24 V at fast)} 760 730 0 0 0.2 0.2 {}
+T {Vsg 0.46 V at tt, the PZ baseline sits at vdda less 0.41 V (0.57 V at slow, 0.25 V at fast)} 760 730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 800 0 0 {name=MSD L=4 W=16 nf=2 mult=1 ad=2.32 as=4.64 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1100 770 0 0 {name=l48 lab=sink_diode}
 C {devices/lab_pin.sym} 1100 830 0 0 {name=l49 lab=diode_source}

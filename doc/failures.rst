@@ -119,8 +119,8 @@ Reset loop with less Rs in the 120 fC range
 
 Baseline spread
    The PZ baseline follows vdda less the source-gate voltage of the follower on VREF_IN, 0.57, 0.41
-   and 0.24 V at slow, tt and fast. That leaves 60 mV of Vds over Vdsat on the Sallen-Key tail at
-   slow and on the ota_p load at fast, with 1.12 times full scale (pulse benches).
+   and 0.25 V at slow, tt and fast. That leaves 58 mV of Vds over Vdsat on the Sallen-Key tail at
+   slow and 66 mV on the ota_p load at fast, with 1.12 times full scale (pulse benches).
 
 PZ noise above its budget
    The PZ group is 137 e- at tt and 145 e- at slow against 130 and 140 e- (noise). The ota_p mirror,
@@ -157,7 +157,7 @@ Power-on reset that missed a dip
 Sallen-Key tail at slow
    With the low-Vt input pair the Sallen-Key output falls to 0.69 V at slow for 1.12 times full
    scale, and the tail kept 12 mV of Vds over Vdsat (pulse_120f, slow). The tail, the bias diode and
-   the sink are three times wider at the same currents, which gives 60 mV.
+   the sink are three times wider at the same currents, which gives 58 mV.
 
 Buffer output branches too weak
    With the feedback resistors at 10 and 20 kOhm the 18 uA output branches of the fda cut off at
