@@ -173,6 +173,17 @@ Buffer noise above its budget
    The buffer group is 161 e- at tt and 171 e- at slow against 150 and 160 e- (noise). The output
    sinks of the fda, the input resistors and the fda input pair give 60 to 75 e- each.
 
+INL at fast in the 120 fC range
+   The inl_120f bench gives 1.006 percent at fast, against 0.82 percent before the redesign. The
+   measured charges of points 7 to 9 step by 12.1 to 12.3 fC against 13.2 fC below them, in the
+   first channel as well, and the shortfall is already there 0.3 us after the step. The channel's
+   amplitude steps are 0.1249 V within 0.1 percent, where the first channel's last step was 2
+   percent short and followed the charge. The shortfall sits ahead of the PZ stage and is open.
+
+Full scale of the 1 pC range
+   With 12 kOhm of Rs in series with Cpz in the 1 pC range, full scale there is 0.92 V at tt
+   (pulse_1p) and the gain ratio is 8.95 (ranges, tt), against 1.03 V in the 120 fC range.
+
 Sequencer and benches
 ---------------------
 
