@@ -110,8 +110,8 @@ Sink gate behind its hold switch
 Virtual ground off VREF_IN
    With the ota_p mirror at L 12 for lower noise, the virtual ground sat 5.3 mV below VREF_IN, Mpz
    ran strong against Mf and the undershoot rose to 0.82 percent (pulse_120f, slow). The output
-   device is 5.6 um wide, which puts its gate at the mirror diode's level and the virtual ground on
-   VREF_IN within 0.1 mV.
+   device is 5.6 um wide, which puts its gate at the mirror diode's level and the virtual ground
+   0.5 mV below VREF_IN at tt.
 
 Reset loop with less Rs in the 120 fC range
    With 1.2 kOhm left in series with Cpz in the 120 fC range, pm_csa_reset_deg fell to 61.5 deg
