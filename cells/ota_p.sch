@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 1100 270 0 0 {name=l33 lab=out}
 C {devices/lab_pin.sym} 1060 300 0 0 {name=l34 lab=first_out}
 C {devices/lab_pin.sym} 1100 330 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 1100 300 0 0 {name=l36 lab=vss}
-T {87 uA, W 5.6 puts its gate at the mirror diode's level, so the virtual ground sits on VREF_IN} 1120 230 0 0 0.2 0.2 {}
+T {87 uA, W 5.6 puts its gate at the mirror diode's level, virtual ground 0.5 mV under VREF_IN} 1120 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 300 0 0 {name=MPL L=1 W=160 nf=40 mult=1 ad=23.2 as=24.36 pd=171.6 ps=180.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1460 330 0 0 {name=l37 lab=out}
 C {devices/lab_pin.sym} 1420 300 0 0 {name=l38 lab=pbias}
