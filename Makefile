@@ -15,11 +15,17 @@ all: build
 
 netlist: $(CELLS:%=build/xschem/%.spice)
 
-# xschem exits 1 with no netlist where HOME has no .xschem folder
+# xschem exits 1 with no netlist where HOME has no .xschem folder. It also wraps a
+# long subcircuit line onto a commented continuation, which the sign-off does not
+# read back, so the continuation is joined to the commented subcircuit line.
 build/xschem/%.spice: cells/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem $<
 	@test -s $@
+	@awk 'joining && /^\*\+/ { line = line " " substr($$0, 3); next } \
+	    { if (joining) print line; joining = 0 } \
+	    /^\*\*\.subckt/ { line = $$0; joining = 1; next } { print } \
+	    END { if (joining) print line }' $@ > $@.joined && mv $@.joined $@
 
 synth: build/synth/wake_sequencer.spice
 

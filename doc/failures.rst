@@ -150,6 +150,53 @@ Bias noise through the PZ level-shift sink
    With both lines noiseless it is 15 e-. Filter capacitors of 20 pF on VREF_IN and VBL lowered the
    bias lines to 223 e- but raised the bench share to 97 e-, and were not kept.
 
+Pole-zero stage
+---------------
+
+Level-shift sink filter inside the shaping band
+   The sink gate sat behind 500 kOhm and 2 pF, a corner of 160 kHz, and the filter resistor gave
+   about 94 e- of the 224 e- of the PZ group (noise, tt). The resistor and its hold switch are now in
+   the bias cell at 20 MOhm, with 12 pF at the sink gate, a corner of 55 Hz per pF.
+
+Ports dropped from the bias cell
+   xschem wraps a subcircuit line longer than about 130 characters onto a comment line, which the
+   netlist of the sign-off does not restore. The two ports added at the end of the bias cell were
+   dropped without a message, the sink gate floated, and the sink carried 6.2 uA instead of 7.5 uA
+   (pulse_120f, tt). The ports are named pzd and pzg, which keeps the line at 129 characters.
+
+Hold copy of the sink reference off its level
+   The sink gate is precharged during the hold by a copy of the reference branch at four times its
+   current. Its series switches dropped 39 mV, and its gate charge lifted VREF_IN by 20 mV when the
+   hold ended (a one-channel cut of the wake bench, tt). The copy is now switched at its top by two
+   PMOS at the current density of the reference branch's own sleep switch, its gate is isolated
+   outside the hold, and its resistors are repeated instances. The hold and awake levels of the
+   sink gate agree within 0.12 mV at tt, slow and fast.
+
+Sink gate behind its hold switch
+   With the hold switch at 0.42 and 2 um the 12 pF gate was still 10 mV below its diode when the
+   hold ended, and the wake bench at slow ended 13 mV off its baseline. At 4 and 20 um its charge
+   injection lifted the gate by 2.6 mV and the wake bench at tt took 4.06 us. At 1 and 10 um the gate
+   lands within 0.3 mV (tt) and 1.6 mV (slow) of its awake level.
+
+Virtual ground off VREF_IN
+   With the ota_p mirror at L 12 for lower noise, the virtual ground sat 5.3 mV below VREF_IN, Mpz
+   ran strong against Mf and the undershoot rose to 0.82 percent (pulse_120f, slow). The output
+   device is 5.6 um wide, which puts its gate at the mirror diode's level and the virtual ground
+   0.5 mV below VREF_IN at tt.
+
+Reset loop with less Rs in the 120 fC range
+   With 1.2 kOhm left in series with Cpz in the 120 fC range, pm_csa_reset_deg fell to 61.5 deg
+   (loops, fast). The part of Rs kept in both ranges is 2.9 kOhm, which gives 70.9 deg.
+
+Baseline spread
+   The PZ baseline follows vdda less the source-gate voltage of the follower on VREF_IN, 0.57, 0.41
+   and 0.25 V at slow, tt and fast. That leaves 58 mV of Vds over Vdsat on the Sallen-Key tail at
+   slow and 66 mV on the ota_p load at fast, with 1.12 times full scale (pulse benches).
+
+PZ noise above its budget
+   The PZ group is 137 e- at tt and 145 e- at slow against 130 and 140 e- (noise). The ota_p mirror,
+   the sink resistor, R2 and the ota_p input pair give 65 to 75 e- each at slow.
+
 Shaper and buffer
 -----------------
 
@@ -177,6 +224,36 @@ Buffer noise band
 Power-on reset that missed a dip
    The timer followed vddd down through its pull-up and kept about 1 V. A hold node in its own well,
    an inverter powered from it and a discharge device reset it now.
+
+Sallen-Key tail at slow
+   With the low-Vt input pair the Sallen-Key output falls to 0.69 V at slow for 1.12 times full
+   scale, and the tail kept 12 mV of Vds over Vdsat (pulse_120f, slow). The tail, the bias diode and
+   the sink are three times wider at the same currents, which gives 58 mV.
+
+Buffer output branches too weak
+   With the feedback resistors at 10 and 20 kOhm the 18 uA output branches of the fda cut off at
+   full scale, and the fold cascode fell to -53 mV of Vds over Vdsat with 1.12 times full scale
+   (pulse_120f, fast). The output branches carry 32 uA and the resistors are 15 and 39 kOhm.
+
+Common-mode loop at its limit
+   With wider fold sources the CMFB pair split 1.35 against 8.06 uA, its loop gain was 0.34 and the
+   loop bench failed at fast. The fold sources are 34 um and the CMFB share 28 um, and the output
+   common mode sits 16 mV (tt) and 37 mV (fast) above vdda/2.
+
+Buffer noise above its budget
+   The buffer group is 161 e- at tt and 171 e- at slow against 150 and 160 e- (noise). The output
+   sinks of the fda, the input resistors and the fda input pair give 60 to 75 e- each.
+
+INL at fast in the 120 fC range
+   The inl_120f bench gives 1.006 percent at fast, against 0.82 percent before the redesign. The
+   measured charges of points 7 to 9 step by 12.1 to 12.3 fC against 13.2 fC below them, in the
+   first channel as well, and the shortfall is already there 0.3 us after the step. The channel's
+   amplitude steps are 0.1249 V within 0.1 percent, where the first channel's last step was 2
+   percent short and followed the charge. The shortfall sits ahead of the PZ stage and is open.
+
+Full scale of the 1 pC range
+   With 12 kOhm of Rs in series with Cpz in the 1 pC range, full scale there is 0.92 V at tt
+   (pulse_1p) and the gain ratio is 8.95 (ranges, tt), against 1.03 V in the 120 fC range.
 
 Sequencer and benches
 ---------------------
