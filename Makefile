@@ -3,7 +3,7 @@ CONFIG := signoff/cowrie_pulse.toml
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 RANGE ?= 120f
-BENCHES := channel pulse_120f pulse_1p inl_120f inl_1p noise ranges wake power sleep loops startup
+BENCHES := channel pulse_120f pulse_1p inl_120f inl_1p noise ranges wake range_toggle power sleep loops startup
 MISMATCH_BENCHES := pulse_120f pulse_1p
 SAMPLES ?= 16
 

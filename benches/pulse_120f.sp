@@ -38,6 +38,7 @@ let vref_in = v(xchannel.vref_in)
 let csa_out = v(xchannel.csa_out)
 let pz_out = v(xchannel.pz_out)
 let sk_out = v(xchannel.sk_out)
-wrdata pulse.txt vdiff vref_in csa_out pz_out sk_out
+let vgf = v(xchannel.vgf)
+wrdata pulse.txt vdiff vref_in csa_out pz_out sk_out vgf
 .endc
 .end

@@ -8,7 +8,7 @@ cowrie-pulse power-up with enable high, sequencer at transistor level
 .include build/synth/wake_sequencer.spice
 .include benches/fixture.spice
 
-.param t_inject=100u test_step=0 ramp=5u
+.param t_inject=100u test_step=0 ramp=5u finished_state=0 t_force=4u
 
 * both supplies ramp from zero, enable follows vddd
 Vdda vdda 0 pwl(0 0 {ramp} {vdd})
@@ -20,6 +20,33 @@ Xenable_tie 0 0 vddd vddd enable_high enable_low sky130_fd_sc_hd__conb_1
 Renable enable_high enable 50
 Vrange range 0 0
 Xchannel in test outp outn iref range enable clk ready vdda vddd 0 cowrie_pulse
+
+* With finished_state = 1 the sequencer's flops are held in the finished state
+* (counter at 48, reset and bypass released, ready high) while the supplies ramp,
+* and let go at t_force, before the power-on reset releases. The switches reach
+* the slave latch of each kit flop by its flattened node name.
+Vforce force_control 0 pwl(0 {finished_state} {t_force} {finished_state} {t_force + 1n} 0)
+.model force_switch sw(vt=0.5 vh=0 ron=10 roff=1e12)
+.subckt force_flop_high latch latch_b vddd vss control
+Slatch latch vddd control 0 force_switch
+Slatch_b latch_b vss control 0 force_switch
+.ends force_flop_high
+.subckt force_flop_low latch latch_b vddd vss control
+Slatch latch vss control 0 force_switch
+Slatch_b latch_b vddd control 0 force_switch
+.ends force_flop_low
+Xforce_count_0 xchannel.xsequencer.xflop_count_0.a_1108_47# xchannel.xsequencer.xflop_count_0.a_1283_21# vddd 0 force_control force_flop_low
+Xforce_count_1 xchannel.xsequencer.xflop_count_1.a_1108_47# xchannel.xsequencer.xflop_count_1.a_1283_21# vddd 0 force_control force_flop_low
+Xforce_count_2 xchannel.xsequencer.xflop_count_2.a_1108_47# xchannel.xsequencer.xflop_count_2.a_1283_21# vddd 0 force_control force_flop_low
+Xforce_count_3 xchannel.xsequencer.xflop_count_3.a_1108_47# xchannel.xsequencer.xflop_count_3.a_1283_21# vddd 0 force_control force_flop_low
+Xforce_count_4 xchannel.xsequencer.xflop_count_4.a_1108_47# xchannel.xsequencer.xflop_count_4.a_1283_21# vddd 0 force_control force_flop_high
+Xforce_count_5 xchannel.xsequencer.xflop_count_5.a_1108_47# xchannel.xsequencer.xflop_count_5.a_1283_21# vddd 0 force_control force_flop_high
+Xforce_range xchannel.xsequencer.xflop_range_applied_internal.a_1108_47# xchannel.xsequencer.xflop_range_applied_internal.a_1283_21# vddd 0 force_control force_flop_low
+Xforce_release xchannel.xsequencer.xflop_release_q.a_1108_47# xchannel.xsequencer.xflop_release_q.a_1283_21# vddd 0 force_control force_flop_high
+Xforce_bypass xchannel.xsequencer.xflop_bypass_open_q.a_1108_47# xchannel.xsequencer.xflop_bypass_open_q.a_1283_21# vddd 0 force_control force_flop_high
+Xforce_ready xchannel.xsequencer.xflop_ready_internal.a_1108_47# xchannel.xsequencer.xflop_ready_internal.a_1283_21# vddd 0 force_control force_flop_high
+Xforce_enable_0 xchannel.xsequencer.xflop_enable_sync_0.a_1108_47# xchannel.xsequencer.xflop_enable_sync_0.a_1283_21# vddd 0 force_control force_flop_high
+Xforce_enable_1 xchannel.xsequencer.xflop_enable_sync_1.a_1108_47# xchannel.xsequencer.xflop_enable_sync_1.a_1283_21# vddd 0 force_control force_flop_high
 
 * reference channel powered and awake from t = 0
 Vreference_supply reference_vdda 0 {vdd}

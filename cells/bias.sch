@@ -256,67 +256,31 @@ C {devices/lab_pin.sym} 1220 930 0 0 {name=l146 lab=nano_gate}
 C {devices/lab_pin.sym} 1180 960 0 0 {name=l147 lab=nref}
 C {devices/lab_pin.sym} 1220 990 0 0 {name=l148 lab=vss}
 C {devices/lab_pin.sym} 1220 960 0 0 {name=l149 lab=vss}
-T {0.4 uA} 1260 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1120 0 0 {name=M35 L=1 W=16 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {0.42 uA at tt, 0.30 uA at slow, 0.48 uA at fast, the replica current} 1260 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1120 0 0 {name=M35 L=2 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1150 0 0 {name=l150 lab=nano_gate}
 C {devices/lab_pin.sym} 1180 1120 0 0 {name=l151 lab=nano_gate}
 C {devices/lab_pin.sym} 1220 1090 0 0 {name=l152 lab=vdda}
 C {devices/lab_pin.sym} 1220 1120 0 0 {name=l153 lab=vdda}
-T {divides by about 700} 1260 1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M36 L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {diode of the replica source, one unit} 1260 1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M36 L=2 W=2 nf=2 mult=1 ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l154 lab=vgf}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l155 lab=nano_gate}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l156 lab=vdda}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l157 lab=vdda}
-T {about 1.3 nA} 1560 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 160 0 0 {name=M37 L=4 W=0.84 nf=2 mult=1 ad=0.1218 as=0.2436 pd=1.42 ps=2.84 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {two units of M35, 0.84 uA at tt, 0.60 at slow, 0.93 at fast, 0.15 V over Vdsat at fast} 1560 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 160 0 0 {name=M37 L=4 W=504 nf=1200 mult=1 ad=73.08 as=73.2018 pd=852 ps=853.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 130 0 0 {name=l158 lab=vgf}
 C {devices/lab_pin.sym} 1480 160 0 0 {name=l159 lab=vgf}
 C {devices/lab_pin.sym} 1520 190 0 0 {name=l160 lab=replica_source}
 C {devices/lab_pin.sym} 1520 160 0 0 {name=l161 lab=vss}
-T {Mf replica 2 Mu} 1560 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 320 0 0 {name=M38 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {Mf replica 1200 Mu at 0.7 nA per Mu, Mf1 14.8 MOhm at tt, 21.0 at slow, 13.3 at fast, its gate decouples VGF} 1560 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 320 0 0 {name=M38 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 290 0 0 {name=l162 lab=replica_source}
 C {devices/lab_pin.sym} 1480 320 0 0 {name=l163 lab=en}
 C {devices/lab_pin.sym} 1520 350 0 0 {name=l164 lab=vref_raw}
 C {devices/lab_pin.sym} 1520 320 0 0 {name=l165 lab=vss}
-T {opens the replica in sleep} 1560 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 480 0 0 {name=M39 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 510 0 0 {name=l166 lab=wide_source}
-C {devices/lab_pin.sym} 1480 480 0 0 {name=l167 lab=pref}
-C {devices/lab_pin.sym} 1520 450 0 0 {name=l168 lab=vdda}
-C {devices/lab_pin.sym} 1520 480 0 0 {name=l169 lab=vdda}
-T {0.25 uA while reset, 1.25 nA per Mu} 1560 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 640 0 0 {name=M40 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 670 0 0 {name=l170 lab=vgf_wide}
-C {devices/lab_pin.sym} 1480 640 0 0 {name=l171 lab=reset_b}
-C {devices/lab_pin.sym} 1520 610 0 0 {name=l172 lab=wide_source}
-C {devices/lab_pin.sym} 1520 640 0 0 {name=l173 lab=vdda}
-T {reset only} 1560 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=M41 L=4 W=84 nf=200 mult=1 ad=12.18 as=12.3018 pd=142 ps=143.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 770 0 0 {name=l174 lab=vgf_wide}
-C {devices/lab_pin.sym} 1480 800 0 0 {name=l175 lab=vgf_wide}
-C {devices/lab_pin.sym} 1520 830 0 0 {name=l176 lab=wide_replica_source}
-C {devices/lab_pin.sym} 1520 800 0 0 {name=l177 lab=vss}
-T {Mf replica 200 Mu, fast settling} 1560 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 960 0 0 {name=M42 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 930 0 0 {name=l178 lab=wide_replica_source}
-C {devices/lab_pin.sym} 1480 960 0 0 {name=l179 lab=en}
-C {devices/lab_pin.sym} 1520 990 0 0 {name=l180 lab=vref_raw}
-C {devices/lab_pin.sym} 1520 960 0 0 {name=l181 lab=vss}
-T {opens the replica in sleep, 0.2 mV drop} 1560 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 1120 0 0 {name=M43 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 1150 0 0 {name=l182 lab=vgf}
-C {devices/lab_pin.sym} 1480 1120 0 0 {name=l183 lab=reset_b}
-C {devices/lab_pin.sym} 1520 1090 0 0 {name=l184 lab=vgf_wide}
-C {devices/lab_pin.sym} 1520 1120 0 0 {name=l185 lab=vdda}
-T {minimum size, low injection} 1560 1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M44 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 -30 0 0 {name=l186 lab=vgf_wide}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l187 lab=reset}
-C {devices/lab_pin.sym} 1820 30 0 0 {name=l188 lab=vgf}
-C {devices/lab_pin.sym} 1820 0 0 0 {name=l189 lab=vss}
-T {minimum size, low injection} 1860 -60 0 0 0.2 0.2 {}
+T {opens the replica in sleep, under 1 mV drop} 1560 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 160 0 0 {name=M45 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 130 0 0 {name=l190 lab=vref_raw}
 C {devices/lab_pin.sym} 1780 160 0 0 {name=l191 lab=nref}
@@ -364,13 +328,7 @@ C {devices/lab_pin.sym} 2120 30 0 0 {name=l218 lab=vgf}
 C {devices/lab_pin.sym} 2080 0 0 0 {name=l219 lab=en}
 C {devices/lab_pin.sym} 2120 -30 0 0 {name=l220 lab=vdda}
 C {devices/lab_pin.sym} 2120 0 0 0 {name=l221 lab=vdda}
-T {high in sleep, the replicas discharge it fast} 2160 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 160 0 0 {name=M53 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 190 0 0 {name=l222 lab=vgf_wide}
-C {devices/lab_pin.sym} 2080 160 0 0 {name=l223 lab=en}
-C {devices/lab_pin.sym} 2120 130 0 0 {name=l224 lab=vdda}
-C {devices/lab_pin.sym} 2120 160 0 0 {name=l225 lab=vdda}
-T {high in sleep} 2160 100 0 0 0.2 0.2 {}
+T {high in sleep, the replica discharges it from above on wake} 2160 -60 0 0 0.2 0.2 {}
 
 
 C {sky130_fd_pr/res_high_po.sym} 2400.0 0.0 0 0 {name=R2 W=0.35 L=540 model=res_high_po spiceprefix=X mult=1}
@@ -383,3 +341,9 @@ T {500 kOhm, a poly resistor rather than a leaky MOS so that the level holds at 
 C {devices/lab_pin.sym} 2400.0 130.0 0 0 {name=l249 lab=vbl}
 C {devices/lab_pin.sym} 2400.0 190.0 0 0 {name=l250 lab=vbl_raw}
 C {devices/lab_pin.sym} 2380.0 160.0 0 0 {name=l251 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 0 0 0 {name=MRETURN L=10 W=0.98 nf=2 mult=1 ad=0.1421 as=0.2842 pd=1.56 ps=3.12 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8020 -30 0 0 {name=l300 lab=vref_raw}
+C {devices/lab_pin.sym} 7980 0 0 0 {name=l301 lab=nref}
+C {devices/lab_pin.sym} 8020 30 0 0 {name=l302 lab=vss}
+C {devices/lab_pin.sym} 8020 0 0 0 {name=l303 lab=vss}
+T {two units of M34, takes back the replica current so that the vref_raw diode keeps its own} 8060 -60 0 0 0.2 0.2 {}

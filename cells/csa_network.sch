@@ -99,3 +99,7 @@ C {devices/capa.sym} 300 1120 0 0 {name=C5 m=1 value=200f footprint=1206 device=
 C {devices/lab_pin.sym} 300 1090 0 0 {name=l52 lab=out}
 C {devices/lab_pin.sym} 300 1150 0 0 {name=l53 lab=vss}
 T {estimated wire load} 360 1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1280 0 0 {name=C6 model=cap_mim_m3_1 W=6.32 L=6.32 MF=45 spiceprefix=X}
+C {devices/lab_pin.sym} 300 1250 0 0 {name=l54 lab=vgf}
+C {devices/lab_pin.sym} 300 1310 0 0 {name=l55 lab=vss}
+T {VGF decoupling 3.6 pF, bottom plate on vss} 360 1220 0 0 0.2 0.2 {}

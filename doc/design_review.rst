@@ -64,12 +64,13 @@ the fix as built and the run that covers it. Runs are ``signoff sim signoff/cowr
    * - DR6
      - medium
      - VGF charged by nA would leave Mf off at ready, and a pulse train would pile up.
-     - A 200 Mu replica drives VGF during the reset. The wake run keeps VGF (``wake_vgf.txt``). At
-       tt VGF is still 16 mV above the awake channel's level when the reset releases, because the
-       wide replica settles it with a time constant of about 0.65 us. Mf and Mpz share the line, so
-       the cancellation holds, and the wake row is met at every corner.
-     - wake to 10 us with VGF saved
-     - open, listed: VGF not yet settled at the release
+     - One 1200 Mu replica at 0.84 uA drives VGF at all times, and 2.4 pF on VGF hold a full-scale
+       pulse's kick to about 3 mV. VGF is pulled to vdda in sleep and the replica discharges it from
+       above on wake, with a time constant of about 0.3 us near its level. The wake run keeps VGF
+       (``wake_vgf.txt``) and prints its difference from the awake channel's VGF at the reset
+       release, which the project's row vgf_at_release holds to 5 mV.
+     - wake (vgf_at_release_mv), pulse_120f and pulse_1p (vgf_excursion_mv)
+     - closed
    * - DR7
      - medium
      - With the reset switch closed the CSA is a unity loop into the detector that no bench opened.
@@ -106,8 +107,10 @@ the fix as built and the run that covers it. Runs are ``signoff sim signoff/cowr
      - The input current does not change with range, the sequencer synchronises range, and a change
        restarts the reset and ready sequence.
      - the sequencer test in ``make test`` (cases "range change sets reset and clears ready" and
-       "hold after a range change"); a wake run with a range toggle is not built
-     - closed for the logic, the analog toggle run is listed
+       "hold after a range change"), and range_toggle at every corner, which changes the range to
+       1 pC and back while awake, with the project's rows toggle_ready_low, toggle_full_hold and
+       toggle_pulse
+     - closed
    * - DR12
      - high
      - With enable high at power-up the flops could start in the finished state, and ready would
@@ -117,8 +120,10 @@ the fix as built and the run that covers it. Runs are ``signoff sim signoff/cowr
        power-up. The sequencer test clears the registers from unknown values by the power-on reset.
      - startup at every corner, with the project's own row startup_full_hold (the release of the
        CSA reset comes at least 1.28 us after the power-on reset releases), and the sequencer test
-       in ``make test``; a run with the registers forced to the finished state is not built
-     - fixed, forced-state run listed
+       in ``make test``. The startup bench at ``finished_state=1`` holds the flops in the finished
+       state while the supplies ramp and lets go before the power-on reset releases, with the
+       project's row finished_state_power_up.
+     - fixed
    * - DR13
      - high
      - An undershoot window that opens five peaking times after the peak misses the early undershoot

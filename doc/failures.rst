@@ -79,6 +79,45 @@ Filter errors frozen at the bypass release
    16 pF VREF_IN filter was still charging, and VREF_IN and VBL kept 3 mV offsets. The bypass now
    opens eight cycles after the reset, and the filters were resized to settle within the hold.
 
+Feedback resistor and its gate line
+-----------------------------------
+
+Mf below 10 MOhm
+   Mf1 was 5.0 MOhm at tt (operating point in pulse_120f, schematic), against 10 MOhm or more at
+   every corner. Its 2 Mu replica ran at 4.5 nA from a 0.42 uA diode, a ratio of 94 rather than
+   700, because the W 0.42, L 20 source and the W 16, L 1 diode differ in threshold by about 70 mV
+   and both run in weak inversion. The replica is now 1200 Mu fed by two units of a W 1, L 2
+   diode, so the current density is set by matched devices. Mf1 is 14.8, 21.0 and 13.3 MOhm at
+   tt, slow and fast.
+
+VGF kicked by a full-scale pulse
+   A full-scale 120 fC pulse moved VGF from 1.442 to 1.504 V at tt (pulse_120f, schematic), and
+   the 4.5 nA replica took microseconds to bring it back. The 1200 Mu replica's gate and a 2.4 pF
+   MIM capacitor on VGF in csa_network hold the kick to about 3 mV at every corner.
+
+VGF off at the reset release
+   VGF was 16 mV above the awake channel's level when the reset released at tt (wake, schematic).
+   The 200 Mu reset replica ran at 1.25 nA per Mu against 2.26 nA per Mu in the 2 Mu replica, and
+   settled with a time constant of about 0.65 us. One replica now drives VGF at all times, so
+   there is no switch and no second density. VGF is pulled to vdda in sleep, and on wake the
+   replica discharges it from above, quickly while it is far off and with a time constant of about
+   0.3 us near its level. A precharge driver from below was not built, because approaching from
+   above needs no timing and ends on the same replica time constant.
+
+Decoupling capacitor on VREF_IN
+   With the 2.4 pF capacitor from VGF to VREF_IN, wake at slow rose from 4.09 to 4.44 us (wake,
+   schematic). The baseline kept a tail of about -12 mV that decayed with 6.2 us, because the
+   500 kOhm VREF_IN filter then carried 12.4 pF against 10 pF on VBL, and the errors frozen in
+   the two filters at the bypass release no longer cancelled at the output. The capacitor now goes
+   to vss, and wake at slow is 3.61 us.
+
+Range change judged across the next pulse
+   The first range toggle run gave an error of 700 percent, because the peak search ran on to the
+   pulse of the second range change. Each pulse is now judged within 0.6 us of its injection. With
+   the pulse 1 us after the release the 1 pC range still read 2.5 percent high at tt, from a
+   baseline that was settling by 2.7 mV per microsecond. The pulse now comes 2 us after the
+   release.
+
 Shaper and buffer
 -----------------
 

@@ -1,5 +1,5 @@
 set here [file dirname [file normalize [info script]]]
-foreach library {pulse linearity noise settle loop} {
+foreach library {pulse linearity noise settle loop sequence} {
     source [file join $here $library.tcl]
 }
 
@@ -65,6 +65,9 @@ proc measure_pulse {} {
         if {$t >= $t_inject && abs($v - $level) > $worst} { set worst [expr {abs($v - $level)}] }
     }
     figure vref_in_excursion_mv [expr {1e3 * $worst}]
+
+    set vgf [waveform::column $table vgf]
+    figure vgf_excursion_mv [expr {1e3 * [pulse::excursion $times $vgf $t_inject 200e-9]}]
 }
 
 proc measure_inl {} {
@@ -174,6 +177,59 @@ proc measure_wake {} {
     if {$pulse_settled eq ""} { waveform::fail "the last trial pulse is still more than 2 percent off" }
     figure pulse_settled_us [expr {1e6 * $pulse_settled}]
     figure wake_us [expr {1e6 * max($baseline_settled, $pulse_settled)}]
+
+    # feedback gate line at the reset release, against the awake reference
+    set release [waveform::scalar $log release_time]
+    set gate [waveform::read_table [run_file wake_vgf.txt]]
+    set gate_times [waveform::column $gate time]
+    set offset [settle::difference_at $gate_times [waveform::column $gate vgf] [waveform::column $gate vgf_reference] $release]
+    figure vgf_at_release_signed_mv [expr {1e3 * $offset}]
+    figure vgf_at_release_mv [expr {1e3 * abs($offset)}]
+}
+
+# Range change while awake, to 1 pC and back to 120 fC: ready must fall, the
+# hold must run again, and a 60 fC pulse after ready must match the channel
+# held awake in the new range. The worst of the two changes is printed.
+proc measure_range_toggle {} {
+    set log [scalars]
+    set table [waveform::read_table [run_file range_toggle.txt]]
+    set times [waveform::column $table time]
+    set toggle [waveform::column $table toggle]
+    set reset [waveform::column $table reset_line]
+    set ready [waveform::column $table ready_line]
+    set threshold [expr {0.5 * [tcl::mathfunc::max {*}$reset]}]
+
+    set changes {}
+    set change 1
+    while {[dict exists $log change_time_$change]} {
+        set t_change [waveform::scalar $log change_time_$change]
+        set t_pulse [waveform::scalar $log pulse_time_$change]
+        set fell [sequence::falls_within $times $ready $threshold $t_change $t_pulse]
+        set hold [sequence::hold_after $times $reset $threshold $t_change]
+        set rose [sequence::crossing $times $ready $threshold rise $t_change]
+        if {$fell && ($rose eq "" || $rose > $t_pulse)} {
+            waveform::fail "ready has not risen again before the pulse at $t_pulse"
+        }
+
+        # each pulse is judged up to 0.6 us after its injection, before the next change
+        lassign [sequence::window $times [waveform::column $table reference_$change] [expr {$t_pulse - 300e-9}] [expr {$t_pulse + 0.6e-6}]] window_times reference
+        set reference_base [pulse::baseline $window_times $reference $t_pulse 200e-9]
+        set reference_amplitude [dict get [pulse::peak $window_times $reference $t_pulse $reference_base] amplitude]
+        lassign [sequence::window $times $toggle [expr {$t_pulse - 300e-9}] [expr {$t_pulse + 0.6e-6}]] window_times pulse
+        set base [pulse::baseline $window_times $pulse $t_pulse 200e-9]
+        set amplitude [dict get [pulse::peak $window_times $pulse $t_pulse $base] amplitude]
+        set error [expr {100.0 * abs($amplitude / $reference_amplitude - 1.0)}]
+
+        figure change_${change}_ready_low $fell
+        figure change_${change}_hold_us [expr {1e6 * $hold}]
+        figure change_${change}_error_pct $error
+        lappend changes [dict create ready_low $fell hold $hold error $error]
+        incr change
+    }
+    set worst [sequence::worst_change $changes]
+    figure toggle_ready_low [dict get $worst ready_low]
+    figure toggle_hold_us [expr {1e6 * [dict get $worst hold]}]
+    figure toggle_error_pct [dict get $worst error]
 }
 
 # Start-up: from the supply at 90 percent to both outputs within 10 mV of
@@ -201,7 +257,7 @@ proc measure_loops {} {
     }
 }
 
-set modes {channel pulse inl noise ranges wake startup loops}
+set modes {channel pulse inl noise ranges wake range_toggle startup loops}
 if {[llength $argv] != 1 || [lindex $argv 0] ni $modes} {
     puts stderr "usage: post.tcl [join $modes |]"
     exit 2

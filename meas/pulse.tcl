@@ -97,3 +97,15 @@ proc pulse::undershoot {times values t_inject baseline tail_window} {
     }
     return [expr {100.0 * max($below, $above) / $amplitude}]
 }
+
+# Largest distance from the pre-injection level at or after t_inject, for a
+# reference line that the pulse must not disturb.
+proc pulse::excursion {times values t_inject window} {
+    set level [baseline $times $values $t_inject $window]
+    if {$t_inject > [lindex $times end]} { waveform::fail "the record ends before $t_inject" }
+    set worst 0.0
+    foreach t $times v $values {
+        if {$t >= $t_inject && abs($v - $level) > $worst} { set worst [expr {abs($v - $level)}] }
+    }
+    return $worst
+}

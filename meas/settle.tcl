@@ -30,3 +30,13 @@ proc settle::settled_from {times values reference tolerance t_start} {
     }
     return $settled
 }
+
+# The difference of two records at time t, which must lie inside the record.
+proc settle::difference_at {times values reference t} {
+    waveform::check_axis $times $values
+    waveform::check_axis $times $reference
+    if {![waveform::is_number $t] || $t < [lindex $times 0] || $t > [lindex $times end]} {
+        waveform::fail "time '$t' lies outside the record"
+    }
+    return [expr {[waveform::value_at $times $values $t] - [waveform::value_at $times $reference $t]}]
+}

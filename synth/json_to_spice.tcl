@@ -97,7 +97,12 @@ dict for {instance cell} [dict get $module cells] {
             lappend nodes "open_${count}_$pin"
         }
     }
-    lappend lines "Xcell$count [join $nodes] $type"
+    # flops are named after their output, so that a bench can reach their latches
+    if {[string match sky130_fd_sc_hd__df* $type] && [dict exists $connections Q]} {
+        lappend lines "Xflop_[net_of [lindex [dict get $connections Q] 0]] [join $nodes] $type"
+    } else {
+        lappend lines "Xcell$count [join $nodes] $type"
+    }
 }
 foreach {name bit} $outputs {
     incr count

@@ -1,5 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach library {pulse linearity noise settle loop} {
+foreach library {pulse linearity noise settle loop sequence} {
     source [file join $root meas $library.tcl]
 }
 set cases [file join $root tests cases]
@@ -111,6 +111,14 @@ expect_near undershoot_ignores_early_rise {pulse::undershoot $times $early_rise 
 set short [lrange $times 0 4000]
 expect_error undershoot_short_record {pulse::undershoot $short [lrange $clean 0 4000] 1e-6 0.0 10e-6} "*before the tail window*"
 
+# excursion of a reference line after the injection
+lassign [cr_rc 0.003 100e-9 1e-6 1.4 0.5e-9 4e-6] times kicked
+expect_near excursion_kick {pulse::excursion $times $kicked 1e-6 200e-9} 0.003 1e-6
+lassign [cr_rc -0.006 100e-9 1e-6 1.4 0.5e-9 4e-6] times pulled
+expect_near excursion_downward {pulse::excursion $times $pulled 1e-6 200e-9} 0.006 1e-6
+expect_near excursion_flat {pulse::excursion $times [lrepeat [llength $times] 1.4] 1e-6 200e-9} 0.0 1e-12
+expect_error excursion_after_record {pulse::excursion $times $kicked 5e-6 200e-9} "*outside the record*"
+
 # integral nonlinearity
 set charges {}
 set line {}
@@ -182,6 +190,65 @@ set glitch [add_bump $times $decay 7e-6 50e-9 0.05]
 expect_near settle_late_glitch {expr {[settle::settled_from $times $glitch 0.0 0.01 0.0] > 7e-6}} 1 0
 expect_near settle_tolerance_doubled {settle::settled_from $times $decay 0.0 0.02 0.0} [expr {1e-6 * log(50)}] 2e-9
 expect_error settle_never {settle::settled_from $times $decay 0.5 0.01 0.0} "*outside tolerance at its end*"
+
+# difference of two records at a time
+set ramp {}
+set level {}
+foreach t $times {
+    lappend ramp [expr {1.4 + 1e3 * $t}]
+    lappend level 1.4
+}
+expect_near difference_ramp {settle::difference_at $times $ramp $level 5e-6} 5e-3 1e-9
+expect_near difference_reversed {settle::difference_at $times $level $ramp 5e-6} -5e-3 1e-9
+expect_error difference_outside {settle::difference_at $times $ramp $level 11e-6} "*outside the record*"
+expect_error difference_short_reference {settle::difference_at $times $ramp [lrange $level 0 10] 5e-6} "*abscissae*"
+
+# sequence of a range change: reset closes and releases, ready falls and rises
+proc logic_record {edges stop} {
+    set times {}
+    set values {}
+    set level 1.8
+    for {set k 0} {$k <= 1000} {incr k} {
+        set t [expr {$k * $stop / 1000.0}]
+        set v 0.0
+        foreach {start end} $edges {
+            if {$t >= $start && $t < $end} { set v $level }
+        }
+        lappend times $t
+        lappend values $v
+    }
+    return [list $times $values]
+}
+lassign [logic_record {1e-6 2.3e-6} 10e-6] times reset_line
+expect_near hold_known {sequence::hold_after $times $reset_line 0.9 0.95e-6} 1.35e-6 2e-8
+expect_near hold_from_later_change {sequence::hold_after $times $reset_line 0.9 0.5e-6} 1.8e-6 2e-8
+expect_near hold_never_closed {sequence::hold_after $times $reset_line 0.9 3e-6} 0.0 0
+lassign [logic_record {1e-6 20e-6} 10e-6] times stuck_reset
+expect_error hold_never_released {sequence::hold_after $times $stuck_reset 0.9 0.5e-6} "*never released*"
+lassign [logic_record {0 1e-6 3e-6 20e-6} 10e-6] times ready_line
+expect_near ready_fell {sequence::falls_within $times $ready_line 0.9 0.5e-6 2e-6} 1 0
+expect_near ready_stayed_high {sequence::falls_within $times $ready_line 0.9 4e-6 8e-6} 0 0
+expect_near ready_rose_again {sequence::crossing $times $ready_line 0.9 rise 0.5e-6} 3e-6 2e-8
+expect_error crossing_bad_direction {sequence::crossing $times $ready_line 0.9 up 0.5e-6} "*neither rise nor fall*"
+expect_error falls_after_record {sequence::falls_within $times $ready_line 0.9 4e-6 12e-6} "*ends before*"
+lassign [sequence::window $times $ready_line 2e-6 4e-6] window_times window_values
+expect_near window_start {lindex $window_times 0} 2e-6 1e-12
+expect_near window_end {lindex $window_times end} 4e-6 1e-12
+expect_near window_length {llength $window_values} 201 0
+expect_error window_outside {sequence::window $times $ready_line 2e-6 12e-6} "*outside the record*"
+expect_error window_reversed {sequence::window $times $ready_line 4e-6 2e-6} "*empty window*"
+set to_1p {ready_low 1 hold 1.35e-6 error 0.4}
+set to_120f {ready_low 1 hold 1.30e-6 error 1.1}
+expect_near worst_change_hold {dict get [sequence::worst_change [list $to_1p $to_120f]] hold} 1.30e-6 1e-12
+expect_near worst_change_hold_reversed {dict get [sequence::worst_change [list $to_120f $to_1p]] hold} 1.30e-6 1e-12
+expect_near worst_change_error {dict get [sequence::worst_change [list $to_1p $to_120f]] error} 1.1 1e-12
+expect_near worst_change_error_reversed {dict get [sequence::worst_change [list $to_120f $to_1p]] error} 1.1 1e-12
+set no_fall {ready_low 0 hold 0.0 error 0.2}
+expect_near worst_change_ready {dict get [sequence::worst_change [list $to_1p $no_fall]] ready_low} 0 0
+expect_near worst_change_ready_reversed {dict get [sequence::worst_change [list $no_fall $to_1p]] ready_low} 0 0
+expect_error worst_change_none {sequence::worst_change {}} "*no range change*"
+expect_error worst_change_garbled {sequence::worst_change [list {ready_low 1 hold abc error 0.4}]} "*no number for hold*"
+expect_error worst_change_missing_key {sequence::worst_change [list {ready_low 1 error 0.4}]} "*no number for hold*"
 
 # phase margin of a two-pole loop, frequencies in Hz
 proc two_pole {gain pole1 pole2 sign} {
