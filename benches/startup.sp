@@ -62,12 +62,21 @@ Rreference_test reference_test 0 50
 Creference_p reference_outp 0 2p
 Creference_n reference_outn 0 2p
 
+.csparam finished_state={finished_state}
+
 .control
 set wr_singlescale
 set wr_vecnames
 * the kit flops need steps of 0.1 ns at the fast corner, or ngspice steps over their switching
-tran 0.1n 14u 0 0.1n
-meas tran supply_final find v(vdda) at=13u
+* the forced-state run stops once the hold has run, to stay within the time-out
+if finished_state > 0.5
+  tran 0.1n 8.5u 0 0.1n
+  echo "forced_state_run = 1"
+else
+  tran 0.1n 14u 0 0.1n
+  echo "forced_state_run = 0"
+end
+meas tran supply_final find v(vdda) at=8u
 let supply_90 = 0.9 * supply_final
 meas tran supply_90_time when v(vdda)=$&supply_90 rise=1
 echo "supply_90_time = $&supply_90_time"

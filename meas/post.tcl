@@ -233,9 +233,11 @@ proc measure_range_toggle {} {
 }
 
 # Start-up: from the supply at 90 percent to both outputs within 10 mV of
-# the levels of a channel powered from t = 0.
+# the levels of a channel powered from t = 0. The run with the flops forced
+# to the finished state ends after the hold and prints no settling time.
 proc measure_startup {} {
     set log [scalars]
+    if {[waveform::scalar $log forced_state_run] == 1} { return }
     set supply_time [waveform::scalar $log supply_90_time]
     set table [waveform::read_table [run_file startup.txt]]
     set times [waveform::column $table time]
