@@ -26,7 +26,7 @@ Xchannel in test outp outn iref range enable clk ready vdda vddd 0 cowrie_pulse
 * and let go at t_force, before the power-on reset releases. The switches reach
 * the slave latch of each kit flop by its flattened node name.
 Vforce force_control 0 pwl(0 {finished_state} {t_force} {finished_state} {t_force + 1n} 0)
-.model force_switch sw(vt=0.5 vh=0 ron=10 roff=1e12)
+.model force_switch sw(vt=0.5 vh=0 ron=1k roff=1e12)
 .subckt force_flop_high latch latch_b vddd vss control
 Slatch latch vddd control 0 force_switch
 Slatch_b latch_b vss control 0 force_switch

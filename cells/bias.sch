@@ -269,18 +269,18 @@ C {devices/lab_pin.sym} 1480 0 0 0 {name=l155 lab=nano_gate}
 C {devices/lab_pin.sym} 1520 -30 0 0 {name=l156 lab=vdda}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l157 lab=vdda}
 T {two units of M35, 0.84 uA at tt, 0.60 at slow, 0.93 at fast, 0.15 V over Vdsat at fast} 1560 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 160 0 0 {name=M37 L=4 W=504 nf=1200 mult=1 ad=73.08 as=73.2018 pd=852 ps=853.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 160 0 0 {name=M37 L=4 W=50.4 nf=120 mult=1 ad=7.308 as=7.4298 pd=85.2 ps=86.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 130 0 0 {name=l158 lab=vgf}
 C {devices/lab_pin.sym} 1480 160 0 0 {name=l159 lab=vgf}
 C {devices/lab_pin.sym} 1520 190 0 0 {name=l160 lab=replica_source}
 C {devices/lab_pin.sym} 1520 160 0 0 {name=l161 lab=vss}
-T {Mf replica 1200 Mu at 0.7 nA per Mu, Mf1 14.8 MOhm at tt, 21.0 at slow, 13.3 at fast, its gate decouples VGF} 1560 100 0 0 0.2 0.2 {}
+T {Mf replica, one of ten devices of 120 Mu, 0.7 nA per Mu, Mf1 14.8 MOhm at tt, 21.0 at slow, 13.3 at fast} 1560 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 320 0 0 {name=M38 L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 290 0 0 {name=l162 lab=replica_source}
 C {devices/lab_pin.sym} 1480 320 0 0 {name=l163 lab=en}
 C {devices/lab_pin.sym} 1520 350 0 0 {name=l164 lab=vref_raw}
 C {devices/lab_pin.sym} 1520 320 0 0 {name=l165 lab=vss}
-T {opens the replica in sleep, under 1 mV drop} 1560 260 0 0 0.2 0.2 {}
+T {opens the replica in sleep, 3.6 mV drop at fast} 1560 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 160 0 0 {name=M45 L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 130 0 0 {name=l190 lab=vref_raw}
 C {devices/lab_pin.sym} 1780 160 0 0 {name=l191 lab=nref}
@@ -347,3 +347,49 @@ C {devices/lab_pin.sym} 7980 0 0 0 {name=l301 lab=nref}
 C {devices/lab_pin.sym} 8020 30 0 0 {name=l302 lab=vss}
 C {devices/lab_pin.sym} 8020 0 0 0 {name=l303 lab=vss}
 T {two units of M34, takes back the replica current so that the vref_raw diode keeps its own} 8060 -60 0 0 0.2 0.2 {}
+T {the rest of the Mf replica, 1200 Mu in all; ngspice stops at the fast corner on a single device of 1200 fingers} 8060 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 260 0 0 {name=MREPLICA1 L=4 W=50.4 nf=120 mult=1 ad=7.308 as=7.4298 pd=85.2 ps=86.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8020 230 0 0 {name=l314 lab=vgf}
+C {devices/lab_pin.sym} 7980 260 0 0 {name=l315 lab=vgf}
+C {devices/lab_pin.sym} 8020 290 0 0 {name=l316 lab=replica_source}
+C {devices/lab_pin.sym} 8020 260 0 0 {name=l317 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 420 0 0 {name=MREPLICA2 L=4 W=50.4 nf=120 mult=1 ad=7.308 as=7.4298 pd=85.2 ps=86.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8020 390 0 0 {name=l318 lab=vgf}
+C {devices/lab_pin.sym} 7980 420 0 0 {name=l319 lab=vgf}
+C {devices/lab_pin.sym} 8020 450 0 0 {name=l320 lab=replica_source}
+C {devices/lab_pin.sym} 8020 420 0 0 {name=l321 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 580 0 0 {name=MREPLICA3 L=4 W=50.4 nf=120 mult=1 ad=7.308 as=7.4298 pd=85.2 ps=86.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8020 550 0 0 {name=l322 lab=vgf}
+C {devices/lab_pin.sym} 7980 580 0 0 {name=l323 lab=vgf}
+C {devices/lab_pin.sym} 8020 610 0 0 {name=l324 lab=replica_source}
+C {devices/lab_pin.sym} 8020 580 0 0 {name=l325 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 740 0 0 {name=MREPLICA4 L=4 W=50.4 nf=120 mult=1 ad=7.308 as=7.4298 pd=85.2 ps=86.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8020 710 0 0 {name=l326 lab=vgf}
+C {devices/lab_pin.sym} 7980 740 0 0 {name=l327 lab=vgf}
+C {devices/lab_pin.sym} 8020 770 0 0 {name=l328 lab=replica_source}
+C {devices/lab_pin.sym} 8020 740 0 0 {name=l329 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 900 0 0 {name=MREPLICA5 L=4 W=50.4 nf=120 mult=1 ad=7.308 as=7.4298 pd=85.2 ps=86.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8020 870 0 0 {name=l330 lab=vgf}
+C {devices/lab_pin.sym} 7980 900 0 0 {name=l331 lab=vgf}
+C {devices/lab_pin.sym} 8020 930 0 0 {name=l332 lab=replica_source}
+C {devices/lab_pin.sym} 8020 900 0 0 {name=l333 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 1060 0 0 {name=MREPLICA6 L=4 W=50.4 nf=120 mult=1 ad=7.308 as=7.4298 pd=85.2 ps=86.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8020 1030 0 0 {name=l334 lab=vgf}
+C {devices/lab_pin.sym} 7980 1060 0 0 {name=l335 lab=vgf}
+C {devices/lab_pin.sym} 8020 1090 0 0 {name=l336 lab=replica_source}
+C {devices/lab_pin.sym} 8020 1060 0 0 {name=l337 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 1220 0 0 {name=MREPLICA7 L=4 W=50.4 nf=120 mult=1 ad=7.308 as=7.4298 pd=85.2 ps=86.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8020 1190 0 0 {name=l338 lab=vgf}
+C {devices/lab_pin.sym} 7980 1220 0 0 {name=l339 lab=vgf}
+C {devices/lab_pin.sym} 8020 1250 0 0 {name=l340 lab=replica_source}
+C {devices/lab_pin.sym} 8020 1220 0 0 {name=l341 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 1380 0 0 {name=MREPLICA8 L=4 W=50.4 nf=120 mult=1 ad=7.308 as=7.4298 pd=85.2 ps=86.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8020 1350 0 0 {name=l342 lab=vgf}
+C {devices/lab_pin.sym} 7980 1380 0 0 {name=l343 lab=vgf}
+C {devices/lab_pin.sym} 8020 1410 0 0 {name=l344 lab=replica_source}
+C {devices/lab_pin.sym} 8020 1380 0 0 {name=l345 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 8000 1540 0 0 {name=MREPLICA9 L=4 W=50.4 nf=120 mult=1 ad=7.308 as=7.4298 pd=85.2 ps=86.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 8020 1510 0 0 {name=l346 lab=vgf}
+C {devices/lab_pin.sym} 7980 1540 0 0 {name=l347 lab=vgf}
+C {devices/lab_pin.sym} 8020 1570 0 0 {name=l348 lab=replica_source}
+C {devices/lab_pin.sym} 8020 1540 0 0 {name=l349 lab=vss}

@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} 20 930 0 0 {name=l21 lab=out}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l22 lab=vgf}
 C {devices/lab_pin.sym} 20 990 0 0 {name=l23 lab=in}
 C {devices/lab_pin.sym} 20 960 0 0 {name=l24 lab=vss}
-T {Mf1 3 Mu, 10 MOhm} 60 900 0 0 0.2 0.2 {}
+T {Mf1 3 Mu, 14.8 MOhm at tt, 21.0 at slow, 13.3 at fast, in saturation at the full-scale peak} 60 900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1120 0 0 {name=M6 L=4 W=10.92 nf=26 mult=1 ad=1.5834 as=1.7052 pd=18.46 ps=19.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1090 0 0 {name=l25 lab=out}
 C {devices/lab_pin.sym} -20 1120 0 0 {name=l26 lab=vgf_range}

@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 740 -30 0 0 {name=l6 lab=csa_out}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l7 lab=vgf}
 C {devices/lab_pin.sym} 740 30 0 0 {name=l8 lab=vg}
 C {devices/lab_pin.sym} 740 0 0 0 {name=l9 lab=vss}
-T {48 Mu, 16 times Mf1} 760 -70 0 0 0.2 0.2 {}
+T {48 Mu, 16 times Mf1, 0.92 MOhm at tt} 760 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_nd.sym} 1080 0 0 0 {name=R2 W=1 L=368 model=res_generic_nd spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1080 -30 0 0 {name=l10 lab=vg}
 C {devices/lab_pin.sym} 1080 30 0 0 {name=l11 lab=out}

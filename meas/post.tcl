@@ -119,7 +119,7 @@ set noise_groups {
     fold_sink {*.xcsa.xamplifier.xm5.* *.xcsa.xamplifier.xr2.*}
     csa_load {*.xcsa.xamplifier.xm[78].*}
     cascode {*.xcsa.xamplifier.xm6.* *.xcsa.xamplifier.xm13.* *.xcsa.xamplifier.xr1.* *.xcsa.xamplifier.xm12.*}
-    feedback {*.xcsa.xnetwork.* *.xbias.xm3[4-8].* *.xbias.xmreturn.* *.xbias.xm52.*}
+    feedback {*.xcsa.xnetwork.* *.xbias.xm3[4-8].* *.xbias.xmreplica*.* *.xbias.xmreturn.* *.xbias.xm52.*}
     bias_lines {*.xbias.* *.xcsa.xamplifier.*}
     pz {*.xpz.*}
     shaper {*.xshaper.*}
