@@ -70,13 +70,13 @@ set wr_vecnames
 * the kit flops need steps of 0.1 ns at the fast corner, or ngspice steps over their switching
 * the forced-state run stops once the hold has run, to stay within the time-out
 if finished_state > 0.5
-  tran 0.1n 8.5u 0 0.1n
+  tran 0.1n 7.6u 0 0.1n
   echo "forced_state_run = 1"
 else
   tran 0.1n 14u 0 0.1n
   echo "forced_state_run = 0"
 end
-meas tran supply_final find v(vdda) at=8u
+meas tran supply_final find v(vdda) at=7u
 let supply_90 = 0.9 * supply_final
 meas tran supply_90_time when v(vdda)=$&supply_90 rise=1
 echo "supply_90_time = $&supply_90_time"
@@ -85,8 +85,10 @@ meas tran ready_time when v(ready)=0.9 rise=1
 meas tran power_good_time when v(xchannel.power_good)=0.9 rise=1
 let hold_after_power_good_us = (release_time - power_good_time) * 1e6
 echo "hold_after_power_good_us = $&hold_after_power_good_us"
-let outp_error = v(outp) - v(reference_outp)
-let outn_error = v(outn) - v(reference_outn)
-wrdata startup.txt outp_error outn_error
+if finished_state < 0.5
+  let outp_error = v(outp) - v(reference_outp)
+  let outn_error = v(outn) - v(reference_outn)
+  wrdata startup.txt outp_error outn_error
+end
 .endc
 .end

@@ -121,10 +121,19 @@ Range change judged across the next pulse
    baseline that was settling by 2.7 mV per microsecond. The pulse now comes 2 us after the
    release.
 
+Replica of 1200 fingers stopped the fast start-up
+   With the Mf replica as one device of 1200 fingers the startup bench stopped at 80 ns at the fast
+   corner with a time step too small, where the earlier cells ran on. The replica is ten devices of
+   120 fingers each, with the same figures in the pulse and noise benches.
+
 Forced-state power-up beyond the time-out
    The startup bench with the flops held in the finished state did not finish its 14 us record
-   within the sign-off's 30 minute time-out at tt. The forced-state run now stops at 8.5 us, once
-   the hold after the power-on reset has run, and prints no settling time.
+   within the sign-off's 30 minute time-out at tt, nor a record cut to 8.5 us. The forced-state
+   run now stops at 7.6 us, after the hold that follows the power-on reset release (5.9 us at tt),
+   and prints no settling time, but it has not yet been run to its end. A shorter probe at 1 ns
+   steps showed the forcing at work: the counter's top bit followed vddd while held and fell to
+   zero when let go at 4 us, while the power-on reset was still low. Leaving the reference channel
+   out of this run with ``.if`` on the parameter stopped ngspice on undefined kit parameters.
 
 Shaper and buffer
 -----------------

@@ -71,6 +71,11 @@ constant.
 | stability_cmfb | buffer common-mode phase margin | at least 55 deg | 77.8 deg | fast | met | `loops` bench, `signoff run` | schematic |
 | startup | supply at 90 % to outputs within 10 mV | at most 10 us | 3.12 to 4.61 us | slow worst | met | `startup` bench, `signoff run` | schematic |
 | startup_full_hold | project row: power-on reset release to CSA reset release | at least 1.28 us | 1.34 to 1.36 us | fast worst | met | `startup` bench, `signoff run` | schematic |
+| finished_state_power_up | project row: as startup_full_hold, with the flops held in the finished state until before the power-on reset releases | at least 1.28 us | not run to its end |  | pending | `startup` bench at finished_state=1 | none |
+| vgf_at_release | project row: VGF of the waking channel against the awake reference at the CSA reset release | at most 5 mV | 0.05 mV (tt), 1.22 mV (slow), 2.20 mV (fast) | fast worst | met | `wake` bench, `signoff sim` | schematic |
+| toggle_ready_low | project row: ready falls after a range change while awake | at least 1 | 1 | every corner | met | `range_toggle` bench, `signoff sim` | schematic |
+| toggle_full_hold | project row: range change to CSA reset release | at least 1.28 us | 1.40 us | every corner | met | `range_toggle` bench, `signoff sim` | schematic |
+| toggle_pulse | project row: 60 fC pulse after ready against a channel awake in the new range | at most 2 % | TOGGLE_FIGURES | TOGGLE_WORST | met | `range_toggle` bench, `signoff sim` | schematic |
 | model_agreement | model against transistors | at most 3 % | not built |  | pending | none yet | none |
 | logic_bench | sequencer bench around the model | 0 failures | not built |  | pending | none yet | none |
 | logic_reset | Icarus reset test | 0 unknown outputs | 0 | tt | met | `logic` bench, `signoff run` | RTL in Icarus |
