@@ -75,7 +75,7 @@ constant.
 | vgf_at_release | project row: VGF of the waking channel against the awake reference at the CSA reset release | at most 5 mV | 0.05 mV (tt), 1.22 mV (slow), 2.20 mV (fast) | fast worst | met | `wake` bench, `signoff sim` | schematic |
 | toggle_ready_low | project row: ready falls after a range change while awake | at least 1 | 1 | every corner | met | `range_toggle` bench, `signoff sim` | schematic |
 | toggle_full_hold | project row: range change to CSA reset release | at least 1.28 us | 1.40 us | every corner | met | `range_toggle` bench, `signoff sim` | schematic |
-| toggle_pulse | project row: 60 fC pulse after ready against a channel awake in the new range | at most 2 % | TOGGLE_FIGURES | TOGGLE_WORST | met | `range_toggle` bench, `signoff sim` | schematic |
+| toggle_pulse | project row: 60 fC pulse after ready against a channel awake in the new range | at most 2 % | 0.26 % (tt), 0.10 % (slow), 0.32 % (fast) | fast worst | met | `range_toggle` bench, `signoff sim` | schematic |
 | model_agreement | model against transistors | at most 3 % | not built |  | pending | none yet | none |
 | logic_bench | sequencer bench around the model | 0 failures | not built |  | pending | none yet | none |
 | logic_reset | Icarus reset test | 0 unknown outputs | 0 | tt | met | `logic` bench, `signoff run` | RTL in Icarus |
