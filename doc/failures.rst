@@ -105,14 +105,17 @@ VGF off at the reset release
    there is no switch and no second density. VGF is pulled to vdda in sleep, and on wake the
    replica discharges it from above, quickly while it is far off and with a time constant of about
    0.3 us near its level. A precharge driver from below was not built, because approaching from
-   above needs no timing and ends on the same replica time constant.
+   above needs no timing and ends on the same replica time constant. VGF is now within 0.05, 1.2
+   and 2.2 mV of the awake level at the release at tt, slow and fast (wake, schematic).
 
 Decoupling capacitor on VREF_IN
    With the 2.4 pF capacitor from VGF to VREF_IN, wake at slow rose from 4.09 to 4.44 us (wake,
    schematic). The baseline kept a tail of about -12 mV that decayed with 6.2 us, because the
    500 kOhm VREF_IN filter then carried 12.4 pF against 10 pF on VBL, and the errors frozen in
    the two filters at the bypass release no longer cancelled at the output. The capacitor now goes
-   to vss, and wake at slow is 3.61 us.
+   to vss, and wake at slow was 3.61 us. With 3.6 pF it is 4.00 us, because the baseline's slow
+   tail, which the earlier cells show as well, sits 0.6 mV further out and enters the 10 mV band
+   later. Wake is 2.75 us at tt and 2.50 us at fast.
 
 Range change judged across the next pulse
    The first range toggle run gave an error of 700 percent, because the peak search ran on to the
