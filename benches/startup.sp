@@ -8,7 +8,7 @@ cowrie-pulse power-up with enable high, sequencer at transistor level
 .include build/synth/wake_sequencer.spice
 .include benches/fixture.spice
 
-.param t_inject=100u test_step=0 ramp=5u
+.param t_inject=100u test_step=0 ramp=5u finished_state=0 t_force=4u
 
 * both supplies ramp from zero, enable follows vddd
 Vdda vdda 0 pwl(0 0 {ramp} {vdd})
@@ -20,6 +20,33 @@ Xenable_tie 0 0 vddd vddd enable_high enable_low sky130_fd_sc_hd__conb_1
 Renable enable_high enable 50
 Vrange range 0 0
 Xchannel in test outp outn iref range enable clk ready vdda vddd 0 cowrie_pulse
+
+* With finished_state = 1 the sequencer's flops are held in the finished state
+* (counter at 48, reset and bypass released, ready high) while the supplies ramp,
+* and let go at t_force, before the power-on reset releases. The switches reach
+* the slave latch of each kit flop by its flattened node name.
+Vforce force_control 0 pwl(0 {finished_state} {t_force} {finished_state} {t_force + 1n} 0)
+.model force_switch sw(vt=0.5 vh=0 ron=1k roff=1e12)
+.subckt force_flop_high latch latch_b vddd vss control
+Slatch latch vddd control 0 force_switch
+Slatch_b latch_b vss control 0 force_switch
+.ends force_flop_high
+.subckt force_flop_low latch latch_b vddd vss control
+Slatch latch vss control 0 force_switch
+Slatch_b latch_b vddd control 0 force_switch
+.ends force_flop_low
+Xforce_count_0 xchannel.xsequencer.xflop_count_0.a_1108_47# xchannel.xsequencer.xflop_count_0.a_1283_21# vddd 0 force_control force_flop_low
+Xforce_count_1 xchannel.xsequencer.xflop_count_1.a_1108_47# xchannel.xsequencer.xflop_count_1.a_1283_21# vddd 0 force_control force_flop_low
+Xforce_count_2 xchannel.xsequencer.xflop_count_2.a_1108_47# xchannel.xsequencer.xflop_count_2.a_1283_21# vddd 0 force_control force_flop_low
+Xforce_count_3 xchannel.xsequencer.xflop_count_3.a_1108_47# xchannel.xsequencer.xflop_count_3.a_1283_21# vddd 0 force_control force_flop_low
+Xforce_count_4 xchannel.xsequencer.xflop_count_4.a_1108_47# xchannel.xsequencer.xflop_count_4.a_1283_21# vddd 0 force_control force_flop_high
+Xforce_count_5 xchannel.xsequencer.xflop_count_5.a_1108_47# xchannel.xsequencer.xflop_count_5.a_1283_21# vddd 0 force_control force_flop_high
+Xforce_range xchannel.xsequencer.xflop_range_applied_internal.a_1108_47# xchannel.xsequencer.xflop_range_applied_internal.a_1283_21# vddd 0 force_control force_flop_low
+Xforce_release xchannel.xsequencer.xflop_release_q.a_1108_47# xchannel.xsequencer.xflop_release_q.a_1283_21# vddd 0 force_control force_flop_high
+Xforce_bypass xchannel.xsequencer.xflop_bypass_open_q.a_1108_47# xchannel.xsequencer.xflop_bypass_open_q.a_1283_21# vddd 0 force_control force_flop_high
+Xforce_ready xchannel.xsequencer.xflop_ready_internal.a_1108_47# xchannel.xsequencer.xflop_ready_internal.a_1283_21# vddd 0 force_control force_flop_high
+Xforce_enable_0 xchannel.xsequencer.xflop_enable_sync_0.a_1108_47# xchannel.xsequencer.xflop_enable_sync_0.a_1283_21# vddd 0 force_control force_flop_high
+Xforce_enable_1 xchannel.xsequencer.xflop_enable_sync_1.a_1108_47# xchannel.xsequencer.xflop_enable_sync_1.a_1283_21# vddd 0 force_control force_flop_high
 
 * reference channel powered and awake from t = 0
 Vreference_supply reference_vdda 0 {vdd}
@@ -35,12 +62,21 @@ Rreference_test reference_test 0 50
 Creference_p reference_outp 0 2p
 Creference_n reference_outn 0 2p
 
+.csparam finished_state={finished_state}
+
 .control
 set wr_singlescale
 set wr_vecnames
 * the kit flops need steps of 0.1 ns at the fast corner, or ngspice steps over their switching
-tran 0.1n 14u 0 0.1n
-meas tran supply_final find v(vdda) at=13u
+* the forced-state run stops once the hold has run, to stay within the time-out
+if finished_state > 0.5
+  tran 0.1n 7.6u 0 0.1n
+  echo "forced_state_run = 1"
+else
+  tran 0.1n 14u 0 0.1n
+  echo "forced_state_run = 0"
+end
+meas tran supply_final find v(vdda) at=7u
 let supply_90 = 0.9 * supply_final
 meas tran supply_90_time when v(vdda)=$&supply_90 rise=1
 echo "supply_90_time = $&supply_90_time"
@@ -49,8 +85,10 @@ meas tran ready_time when v(ready)=0.9 rise=1
 meas tran power_good_time when v(xchannel.power_good)=0.9 rise=1
 let hold_after_power_good_us = (release_time - power_good_time) * 1e6
 echo "hold_after_power_good_us = $&hold_after_power_good_us"
-let outp_error = v(outp) - v(reference_outp)
-let outn_error = v(outn) - v(reference_outn)
-wrdata startup.txt outp_error outn_error
+if finished_state < 0.5
+  let outp_error = v(outp) - v(reference_outp)
+  let outn_error = v(outn) - v(reference_outn)
+  wrdata startup.txt outp_error outn_error
+end
 .endc
 .end

@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} 20 930 0 0 {name=l21 lab=out}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l22 lab=vgf}
 C {devices/lab_pin.sym} 20 990 0 0 {name=l23 lab=in}
 C {devices/lab_pin.sym} 20 960 0 0 {name=l24 lab=vss}
-T {Mf1 3 Mu, 10 MOhm} 60 900 0 0 0.2 0.2 {}
+T {Mf1 3 Mu, 14.8 MOhm at tt, 21.0 at slow, 13.3 at fast, in saturation at the full-scale peak} 60 900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1120 0 0 {name=M6 L=4 W=10.92 nf=26 mult=1 ad=1.5834 as=1.7052 pd=18.46 ps=19.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1090 0 0 {name=l25 lab=out}
 C {devices/lab_pin.sym} -20 1120 0 0 {name=l26 lab=vgf_range}
@@ -99,3 +99,7 @@ C {devices/capa.sym} 300 1120 0 0 {name=C5 m=1 value=200f footprint=1206 device=
 C {devices/lab_pin.sym} 300 1090 0 0 {name=l52 lab=out}
 C {devices/lab_pin.sym} 300 1150 0 0 {name=l53 lab=vss}
 T {estimated wire load} 360 1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1280 0 0 {name=C6 model=cap_mim_m3_1 W=6.32 L=6.32 MF=45 spiceprefix=X}
+C {devices/lab_pin.sym} 300 1250 0 0 {name=l54 lab=vgf}
+C {devices/lab_pin.sym} 300 1310 0 0 {name=l55 lab=vss}
+T {VGF decoupling 3.6 pF, bottom plate on vss} 360 1220 0 0 0.2 0.2 {}

@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 740 -30 0 0 {name=l13 lab=csa_out}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l14 lab=vgf}
 C {devices/lab_pin.sym} 740 30 0 0 {name=l15 lab=vg}
 C {devices/lab_pin.sym} 740 0 0 0 {name=l16 lab=vss}
-T {48 Mu, 16 times Mf1} 760 -70 0 0 0.2 0.2 {}
+T {48 Mu, 16 times Mf1, 0.92 MOhm at tt} 760 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_nd.sym} 2160 0 0 0 {name=R2 W=1 L=635 model=res_generic_nd spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2160 -30 0 0 {name=l17 lab=vg}
 C {devices/lab_pin.sym} 2160 30 0 0 {name=l18 lab=out}

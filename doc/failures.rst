@@ -196,6 +196,64 @@ Baseline spread
 PZ noise above its budget
    The PZ group is 137 e- at tt and 145 e- at slow against 130 and 140 e- (noise). The ota_p mirror,
    the sink resistor, R2 and the ota_p input pair give 65 to 75 e- each at slow.
+Feedback resistor and its gate line
+-----------------------------------
+
+Mf below 10 MOhm
+   Mf1 was 5.0 MOhm at tt (operating point in pulse_120f, schematic), against 10 MOhm or more at
+   every corner. Its 2 Mu replica ran at 4.5 nA from a 0.42 uA diode, a ratio of 94 rather than
+   700, because the W 0.42, L 20 source and the W 16, L 1 diode differ in threshold by about 70 mV
+   and both run in weak inversion. The replica is now 1200 Mu fed by two units of a W 1, L 2
+   diode, so the current density is set by matched devices. Mf1 is 14.8, 21.0 and 13.3 MOhm at
+   tt, slow and fast, and the feedback group of the noise bench fell from 106 to 63 e- at tt
+   (54 e- at slow, 68 e- at fast).
+
+VGF kicked by a full-scale pulse
+   A full-scale 120 fC pulse moved VGF from 1.442 to 1.504 V at tt (pulse_120f, schematic), and
+   the 4.5 nA replica took microseconds to bring it back. The 1200 Mu replica's gate and a 2.4 pF
+   MIM capacitor on VGF in csa_network held the kick to 2.6 to 3.3 mV in the 120 fC range, but
+   the 1 pC range, where Mf2 also couples to VGF, gave 5.3 mV at fast (pulse_1p, schematic). The
+   capacitor is now 3.6 pF, and the largest excursion is 4.5 mV, in the 1 pC range at fast.
+
+VGF off at the reset release
+   VGF was 16 mV above the awake channel's level when the reset released at tt (wake, schematic).
+   The 200 Mu reset replica ran at 1.25 nA per Mu against 2.26 nA per Mu in the 2 Mu replica, and
+   settled with a time constant of about 0.65 us. One replica now drives VGF at all times, so
+   there is no switch and no second density. VGF is pulled to vdda in sleep, and on wake the
+   replica discharges it from above, quickly while it is far off and with a time constant of about
+   0.3 us near its level. A precharge driver from below was not built, because approaching from
+   above needs no timing and ends on the same replica time constant. VGF is now within 0.05, 1.2
+   and 2.2 mV of the awake level at the release at tt, slow and fast (wake, schematic).
+
+Decoupling capacitor on VREF_IN
+   With the 2.4 pF capacitor from VGF to VREF_IN, wake at slow rose from 4.09 to 4.44 us (wake,
+   schematic). The baseline kept a tail of about -12 mV that decayed with 6.2 us, because the
+   500 kOhm VREF_IN filter then carried 12.4 pF against 10 pF on VBL, and the errors frozen in
+   the two filters at the bypass release no longer cancelled at the output. The capacitor now goes
+   to vss, and wake at slow was 3.61 us. With 3.6 pF it is 4.00 us, because the baseline's slow
+   tail, which the earlier cells show as well, sits 0.6 mV further out and enters the 10 mV band
+   later. Wake is 2.75 us at tt and 2.50 us at fast.
+
+Range change judged across the next pulse
+   The first range toggle run gave an error of 700 percent, because the peak search ran on to the
+   pulse of the second range change. Each pulse is now judged within 0.6 us of its injection. With
+   the pulse 1 us after the release the 1 pC range still read 2.5 percent high at tt, from a
+   baseline that was settling by 2.7 mV per microsecond. The pulse now comes 2 us after the
+   release.
+
+Replica of 1200 fingers stopped the fast start-up
+   With the Mf replica as one device of 1200 fingers the startup bench stopped at 80 ns at the fast
+   corner with a time step too small, where the earlier cells ran on. The replica is ten devices of
+   120 fingers each, with the same figures in the pulse and noise benches.
+
+Forced-state power-up beyond the time-out
+   The startup bench with the flops held in the finished state did not finish its 14 us record
+   within the sign-off's 30 minute time-out at tt, nor a record cut to 8.5 us. The forced-state
+   run now stops at 7.6 us, after the hold that follows the power-on reset release (5.9 us at tt),
+   and prints no settling time, but it has not yet been run to its end. A shorter probe at 1 ns
+   steps showed the forcing at work: the counter's top bit followed vddd while held and fell to
+   zero when let go at 4 us, while the power-on reset was still low. Leaving the reference channel
+   out of this run with ``.if`` on the parameter stopped ngspice on undefined kit parameters.
 
 Shaper and buffer
 -----------------
