@@ -44,12 +44,12 @@ C {devices/lab_pin.sym} 700 0 0 0 {name=l14 lab=vgf}
 C {devices/lab_pin.sym} 740 30 0 0 {name=l15 lab=vg}
 C {devices/lab_pin.sym} 740 0 0 0 {name=l16 lab=vss}
 T {48 Mu, 16 times Mf1, 0.92 MOhm at tt} 760 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_generic_nd.sym} 2160 0 0 0 {name=R2 W=1 L=635 model=res_generic_nd spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_nd.sym} 2160 0 0 0 {name=R2 W=1 L=564 model=res_generic_nd spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2160 -30 0 0 {name=l17 lab=vg}
 C {devices/lab_pin.sym} 2160 30 0 0 {name=l18 lab=out}
 C {devices/lab_pin.sym} 2140 0 0 0 {name=l19 lab=vss}
-T {75 kOhm, R2 C2 96 ns} 2200 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 0 0 0 {name=C2 model=cap_mim_m3_1 W=6.32 L=6.32 MF=16 spiceprefix=X}
+T {67 kOhm, R2 C2 96 ns} 2200 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 0 0 0 {name=C2 model=cap_mim_m3_1 W=6.32 L=6.32 MF=18 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 -30 0 0 {name=l20 lab=vg}
 C {devices/lab_pin.sym} 2520 30 0 0 {name=l21 lab=out}
 T {16 Cu, 0.61 V at the PZ output for full scale at tt} 2560 -70 0 0 0.2 0.2 {}
