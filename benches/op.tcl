@@ -67,7 +67,9 @@ close $deck
 cd $env(SIGNOFF_DIR)
 if {[catch {exec ngspice -b op.sp > op.log 2>@1} message]} { fail "ngspice failed, see op.log: $message" }
 
-# margins, idle and over the pulse
+# Margins, idle and over the pulse. The pulse window opens 20 ns after the 5 ns
+# edge of the test step, since the input node takes a step of its own until the
+# loop answers; what is held is the margin through the pulse that follows.
 set table [open operating_point.txt w]
 puts $table [format "%-6s %-46s %-14s %9s %9s %9s %9s" range device model idle_mv pulse_mv id_ua gm_ms]
 set worst_idle ""
@@ -83,12 +85,16 @@ foreach range {120f 1p} {
             lappend columns $column
         }
         lassign $columns vds vdsat id gm
-        if {[catch {op::margins $times $vds $vdsat 0.5e-6 3.5e-6} result]} { fail "$device: $result" }
+        if {[catch {op::margins $times $vds $vdsat 0.52e-6 3.5e-6} result]} { fail "$device: $result" }
         lassign $result idle pulse
         set label [string map {m.xchannel. "" .msky130_fd_pr__ " "} $device]
+        set current [expr {abs([lindex $id 0])}]
         puts $table [format "%-6s %-46s %-14s %9.1f %9.1f %9.2f %9.3f" $range [lindex $label 0] \
             [dict get $transistor model] [expr {1e3 * $idle}] [expr {1e3 * $pulse}] \
-            [expr {1e6 * abs([lindex $id 0])}] [expr {1e3 * [lindex $gm 0]}]]
+            [expr {1e6 * $current}] [expr {1e3 * [lindex $gm 0]}]]
+
+        # a copy that conducts only during the hold carries no current awake and has no margin to keep
+        if {$current < 1e-9} { continue }
         if {$worst_idle eq "" || $idle < [lindex $worst_idle 0]} { set worst_idle [list $idle $range $label] }
         if {$worst_pulse eq "" || $pulse < [lindex $worst_pulse 0]} { set worst_pulse [list $pulse $range $label] }
     }

@@ -69,11 +69,14 @@ set wr_singlescale
 set wr_vecnames
 * the kit flops need steps of 0.1 ns at the fast corner, or ngspice steps over their switching
 * the forced-state run stops once the hold has run, to stay within the time-out
+* The plain run ends 6 us after the supply reaches 90 percent. A channel that has not
+* settled by then fails the row, which is stricter than its 10 us limit and keeps the
+* run within the time-out.
 if finished_state > 0.5
   tran 0.1n 7.6u 0 0.1n
   echo "forced_state_run = 1"
 else
-  tran 0.1n 14u 0 0.1n
+  tran 0.1n 10.5u 0 0.1n
   echo "forced_state_run = 0"
 end
 meas tran supply_final find v(vdda) at=7u
