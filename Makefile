@@ -1,4 +1,6 @@
 CELLS := bias csa_amp csa_network pz_network ota_p sk_network ota_n fda buffer_network power_on_reset
+LAYOUT_CELLS := csa_amp csa_network pz_network ota_p
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/cowrie_pulse.toml
 CROSSINGS := crossings/cowrie_pulse_crossings.toml
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -9,7 +11,7 @@ MISMATCH_BENCHES := pulse_120f pulse_1p
 CROSSING_BENCHES := channel pulse_120f pulse_1p noise loops op
 SAMPLES ?= 16
 
-.PHONY: all netlist synth cosim build typ corners mc op crossings pileup test signoff plots clean
+.PHONY: all netlist synth cosim layout build typ corners mc op crossings pileup core test signoff plots clean
 
 all: build
 
@@ -45,7 +47,26 @@ build/cosim/wake_sequencer.vvp: benches/cosim/wake_sequencer_cosim.sv rtl/wake_s
 	@mkdir -p build/cosim
 	iverilog -g2012 -o $@ $^
 
-build: netlist synth cosim
+build: netlist synth cosim layout
+
+# Each cell is drawn in a Magic run of its own, one after the other, since the
+# runs share the generated device cells in build/layout.
+layout: build/layout/.drawn
+
+build/layout/.drawn: layout/core.tcl
+	@mkdir -p build/layout
+	@for cell in $(LAYOUT_CELLS); do \
+	    echo "drawing $$cell"; \
+	    (cd build/layout && CELL=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > $$cell.log 2>&1) \
+	        || { cat build/layout/$$cell.log; exit 1; }; \
+	    test -s build/layout/$$cell.mag || { echo "no layout of $$cell"; exit 1; }; \
+	done
+	@touch $@
+
+# the drawn cells through their own configurations, then the extracted core in the benches that need it
+core: build
+	@for cell in $(LAYOUT_CELLS); do signoff run signoff/$$cell.toml || exit 1; done
+	@for bench in noise pulse_120f pulse_1p; do signoff sim $(CONFIG) $$bench --samples 0 || exit 1; done
 
 # the channel bench's rows hold the 120 fC range, so the 1 pC range is read from the ranges bench
 typ_bench_120f := channel
@@ -93,4 +114,8 @@ doc/technique.png: build doc/plots/technique.gp
 	signoff sim $(CONFIG) pulse_120f --corner tt --samples 0
 	gnuplot -e "data='build/signoff/cowrie_pulse.sim.pulse_120f/spec/pulse_120f/tt/pulse.txt'; output='$@'" doc/plots/technique.gp
 
-plots: doc/technique.png
+# the drawn core, from the GDS that the layout script writes
+doc/layout.png: build/layout/.drawn doc/plots/layout.py
+	klayout -zz -r doc/plots/layout.py -rd folder=build/layout -rd output=$@
+
+plots: doc/technique.png doc/layout.png

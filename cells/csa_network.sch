@@ -91,14 +91,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 800 0 0 {name=C3 model=cap_mim_m3_1 W=22.2
 C {devices/lab_pin.sym} 300 770 0 0 {name=l48 lab=in}
 C {devices/lab_pin.sym} 300 830 0 0 {name=l49 lab=test}
 T {Ctest 1 pF, bottom plate on the driven side} 360 740 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 960 0 0 {name=C4 m=1 value=300f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 930 0 0 {name=l50 lab=in}
-C {devices/lab_pin.sym} 300 990 0 0 {name=l51 lab=vss}
-T {estimated wire load} 360 900 0 0 0.2 0.2 {}
-C {devices/capa.sym} 300 1120 0 0 {name=C5 m=1 value=200f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 1090 0 0 {name=l52 lab=out}
-C {devices/lab_pin.sym} 300 1150 0 0 {name=l53 lab=vss}
-T {estimated wire load} 360 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1280 0 0 {name=C6 model=cap_mim_m3_1 W=6.32 L=6.32 MF=45 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1250 0 0 {name=l54 lab=vgf}
 C {devices/lab_pin.sym} 300 1310 0 0 {name=l55 lab=vss}

@@ -53,10 +53,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 0 0 0 {name=C2 model=cap_mim_m3_1 W=6.32 
 C {devices/lab_pin.sym} 2520 -30 0 0 {name=l20 lab=vg}
 C {devices/lab_pin.sym} 2520 30 0 0 {name=l21 lab=out}
 T {16 Cu, 0.61 V at the PZ output for full scale at tt} 2560 -70 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2880 0 0 0 {name=CVG m=1 value=0.1p footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2880 -30 0 0 {name=l22 lab=vg}
-C {devices/lab_pin.sym} 2880 30 0 0 {name=l23 lab=vss}
-T {wire load} 2920 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3240 0 0 0 {name=MRP L=0.35 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3260 30 0 0 {name=l24 lab=rs_mid}
 C {devices/lab_pin.sym} 3260 -30 0 0 {name=l25 lab=csa_out}
