@@ -54,6 +54,7 @@ build: netlist synth cosim layout
 layout: build/layout/.drawn
 
 build/layout/.drawn: layout/core.tcl
+	@rm -rf build/layout
 	@mkdir -p build/layout
 	@for cell in $(LAYOUT_CELLS); do \
 	    echo "drawing $$cell"; \

@@ -353,3 +353,35 @@ Noise above the limit
    The remedies left are a fold sink of lower transconductance, more signal ahead of the buffer and
    a wider input device. With the saturated, degenerated fold sink the noise bench gives 549, 560 and
    551 e- at tt, slow and fast (schematic).
+
+Core layout
+-----------
+
+Wiring across Cf1
+   The first extraction of csa_network gave 0.347 pF for the 120 fC feedback against 0.253 pF in
+   the schematic (csa_network cell bench, tt), because the rails of in, out and the Cf2 top plate
+   ran side by side across the cell. The rails now run only to their last tap and in the order in,
+   vss, test and the quiet lines before feedback_top and out, which gives 0.283 pF. The rest is the
+   fringe of the MIM units, which Cpz shares, so the PZ ratio holds (2.564 extracted against 2.567),
+   but the 120 fC gain of the extracted core is 12 percent below the schematic's.
+
+Gate contacts of minimum-length fingers
+   The kit's generator alternates the gate contacts of minimum-length fingers between top and
+   bottom, so a row that taps gates upwards shorted them to the diffusion stubs. Such devices are
+   drawn as parallel single fingers, which the LVS merges.
+
+Generated cells of an earlier run
+   The drawing script reads each generated device back from its file, and a file left by an earlier
+   run with other sizes gave an empty terminal list. Every run now starts from an empty build
+   folder and writes each generated cell before reading it.
+
+Snake resistors
+   A folded n-diffusion resistor extracts 0.63 um short at each bend, and a 5 um wide one lost more,
+   so the LVS found 9.4 um for 13.85 um. Folded resistors lengthen their legs by the bend loss, and
+   the wide one is drawn straight.
+
+Start-up run past the time-out
+   With the redesigned bias and the forced-state variant, the start-up runs at 0.1 ns steps did
+   not finish within 30 minutes at any corner (signoff run, schematic). The plain record now ends
+   6 us after the supply reaches 90 percent, which fails a channel that settles later, and the bench
+   has a time-out of an hour.

@@ -22,12 +22,14 @@ proc via {kind x y {size 0}} {
 
 # terminal shapes of a placed generator cell, in um: viali and via3 rectangles
 proc shapes {instance layer} {
-    global build grid
+    global build grid written
     set def [instance list celldef $instance]
     set path [file join $build $def.mag]
-    if {![file exists $path]} {
+    # a generated cell is written once a run, so that no file of an earlier run is read
+    if {![info exists written($def)]} {
         cellname filepath $def $build
         writeall force $def
+        set written($def) 1
     }
     set handle [open $path]
     set text [read $handle]
@@ -166,16 +168,19 @@ proc resistor {name device x y length width top bottom up down {legs 1} args} {
         # each bend of an n-diffusion snake extracts 0.63 um short, so the legs make it up
         set leg [expr {($length + 0.63 * ($legs - 1)) / $legs}]
         set x [place $name $device $x $y l $leg nx $legs snake 1 {*}$size {*}$args]
-        set ends {}
+    } else {
+        set x [place $name $device $x $y l $length {*}$size {*}$args]
+    }
+
+    # the generator leaves the end contacts of a snake on li, so they get metal1 here
+    set ends [shapes $name viali]
+    if {[llength $ends] == 0} {
         foreach layer {ndiffc pdiffc xpolycontact} { lappend ends {*}[shapes $name $layer] }
         foreach r $ends {
             lassign $r x0 y0 x1 y1
             rect viali $x0 $y0 $x1 $y1
             rect metal1 [expr {$x0 - 0.06}] [expr {$y0 - 0.06}] [expr {$x1 + 0.06}] [expr {$y1 + 0.06}]
         }
-    } else {
-        set x [place $name $device $x $y l $length {*}$size {*}$args]
-        set ends [shapes $name viali]
     }
     set ends [lsort -real -index 1 $ends]
     lappend requests [lindex $ends end] $top $up 0 0 [lindex $ends 0] $bottom $down 0 0
@@ -322,7 +327,7 @@ proc draw_csa_amp {} {
         M5 nfet_01v8 315 1 35 fold sink_gate sink_source vss
         M6 nfet_01v8 160 0.6 16 out casn fold vss
     } 1.5 0 ngate low]
-    set x [resistor R1 sky130_fd_pr__res_generic_nd $x 0 13.85 5 sink_source vss ngate low 3]
+    set x [resistor R1 sky130_fd_pr__res_generic_nd $x 0 13.85 5 sink_source vss ngate low]
 
     # input quarters, each in its own guard ring, then the load and load cascode, flipped above
     set x [row {

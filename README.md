@@ -43,53 +43,46 @@ constant.
 
 ## Results
 
-| Row | What | Limit | Figure | Corner | Status | Run | Source |
-|---|---|---|---|---|---|---|---|
-| function_typ | 60 fC amplitude, 120 fC range, tt | 0.45 to 0.55 V | 0.520 V | tt | met | `channel` bench, `signoff run` | schematic |
-| function_corners | 60 fC amplitude, 120 fC range, every corner | 0.425 to 0.575 V | 0.456 to 0.565 V | slow, fast | met | `channel` bench, `signoff run` | schematic |
-| enc | ENC, 120 fC range, 10 pF behind 10 ohm | at most 600 e- | 697 e- (tt), 832 e- (slow), 749 e- (fast) | every corner | missed, pending | `noise` bench, `signoff run` | schematic |
-| enc_stretch | ENC at typical, stretch | at most 450 e- | 697 e- | tt | missed (stretch) | `noise` bench, `signoff run` | schematic |
-| peaking_120f | peaking time, 120 fC range | 150 to 250 ns | 179 to 234 ns | fast, slow | met | `pulse_120f` bench, `signoff run` | schematic |
-| peaking_1p | peaking time, 1 pC range | 150 to 250 ns | 154 to 205 ns | fast, slow | met | `pulse_1p` bench, `signoff run` | schematic |
-| inl_120f | INL, 120 fC range | at most 1 % | 0.82 % | fast | met | `inl_120f` bench, `signoff run` | schematic |
-| inl_1p | INL, 1 pC range | at most 1 % | 0.93 % | fast | met | `inl_1p` bench, `signoff run` | schematic |
-| undershoot_120f | tail after full scale, 120 fC range | at most 1 % | 0.49 % | slow | met | `pulse_120f` bench, `signoff run` | schematic |
-| undershoot_1p | tail after full scale, 1 pC range | at most 1 % | 0.10 % | fast | met | `pulse_1p` bench, `signoff run` | schematic |
-| undershoot_120f_mismatch | tail under mismatch, 120 fC range, 16 samples | at most 1 % | 0.55 % | tt sample 8 | met | `pulse_120f` bench, `signoff run` | schematic |
-| undershoot_1p_mismatch | tail under mismatch, 1 pC range, 16 samples | at most 1 % | 0.42 % | tt sample 6 | met | `pulse_1p` bench, `signoff run` | schematic |
-| gain_ratio | gain of 120 fC over 1 pC range | reported | 7.72 to 8.15 | every corner | reported | `ranges` bench, `signoff run` | schematic |
-| wake | enable to settled baseline and 60 fC pulse within 2 % | at most 5 us | 2.5 to 4.09 us | slow worst | met | `wake` bench, `signoff run` | schematic |
-| wake_stretch | wake-up, stretch | at most 2 us | 4.09 us | slow | missed (stretch) | `wake` bench, `signoff run` | schematic |
-| awake_power | awake power, vdda, vddd and iref | at most 3 mW | 2.07 mW | tt | met | `power` bench, `signoff run` | schematic |
-| sleep_current | sleep current, clock running | at most 5 uA | 1.45 uA | tt | met | `sleep` bench, `signoff run` | schematic |
-| stability_csa_120f | CSA phase margin, 120 fC range | at least 55 deg | 113.7 deg | fast | met | `loops` bench, `signoff run` | schematic |
-| stability_csa_1p | CSA phase margin, 1 pC range | at least 55 deg | 86.4 deg | tt | met | `loops` bench, `signoff run` | schematic |
-| stability_csa_reset | CSA phase margin, reset closed | at least 55 deg | 77.3 deg | fast | met | `loops` bench, `signoff run` | schematic |
-| stability_pz | PZ amplifier phase margin | at least 55 deg | 61.1 deg | fast | met | `loops` bench, `signoff run` | schematic |
-| stability_shaper | Sallen-Key amplifier phase margin | at least 55 deg | 76.9 deg | fast | met | `loops` bench, `signoff run` | schematic |
-| stability_buffer | buffer differential phase margin | at least 55 deg | 100.2 deg | slow | met | `loops` bench, `signoff run` | schematic |
-| stability_cmfb | buffer common-mode phase margin | at least 55 deg | 77.8 deg | fast | met | `loops` bench, `signoff run` | schematic |
-| startup | supply at 90 % to outputs within 10 mV | at most 10 us | 3.12 to 4.61 us | slow worst | met | `startup` bench, `signoff run` | schematic |
-| startup_full_hold | project row: power-on reset release to CSA reset release | at least 1.28 us | 1.34 to 1.36 us | fast worst | met | `startup` bench, `signoff run` | schematic |
-| finished_state_power_up | project row: as startup_full_hold, with the flops held in the finished state until before the power-on reset releases | at least 1.28 us | not run to its end |  | pending | `startup` bench at finished_state=1 | none |
-| vgf_at_release | project row: VGF of the waking channel against the awake reference at the CSA reset release | at most 5 mV | 0.05 mV (tt), 1.22 mV (slow), 2.20 mV (fast) | fast worst | met | `wake` bench, `signoff sim` | schematic |
-| toggle_ready_low | project row: ready falls after a range change while awake | at least 1 | 1 | every corner | met | `range_toggle` bench, `signoff sim` | schematic |
-| toggle_full_hold | project row: range change to CSA reset release | at least 1.28 us | 1.40 us | every corner | met | `range_toggle` bench, `signoff sim` | schematic |
-| toggle_pulse | project row: 60 fC pulse after ready against a channel awake in the new range | at most 2 % | 0.26 % (tt), 0.10 % (slow), 0.32 % (fast) | fast worst | met | `range_toggle` bench, `signoff sim` | schematic |
-| model_agreement | model against transistors | at most 3 % | not built |  | pending | none yet | none |
-| logic_bench | sequencer bench around the model | 0 failures | not built |  | pending | none yet | none |
-| logic_reset | Icarus reset test | 0 unknown outputs | 0 | tt | met | `logic` bench, `signoff run` | RTL in Icarus |
-| flow_violations | OpenROAD flow violations | 0 | not built |  | pending | none yet | none |
-| flow_setup_slack | setup slack, slow and fast | at least 0 ns | not built |  | pending | none yet | none |
-| flow_hold_slack | hold slack, slow and fast | at least 0 ns | not built |  | pending | none yet | none |
+The figures come from `signoff run signoff/cowrie_pulse.toml` on the schematics of the leaf cells,
+with the sequencer in Icarus for the wake and range_toggle benches and as its synthesised kit-cell
+netlist at transistor level for the power, sleep and startup benches. The extracted-core figures come
+from `make core`, which simulates the four drawn cells from their extraction through
+core/cowrie_pulse_core.toml. Rows that miss or are not built are in `signoff/pending` with their
+reasons. The ENC is an estimate from `.noise`, integrated from 100 Hz to 1 GHz at the differential
+output and divided by the gain per electron of a 60 fC pulse of measured charge in the same run.
 
-The figures come from `signoff run signoff/cowrie_pulse.toml` on the schematics of the leaf cells, with
-the sequencer in Icarus for the wake bench and as its synthesised kit-cell netlist at transistor level
-for the power, sleep and startup benches. No layout exists yet, so no figure is from an extracted
-layout, and the real-number model is not built. Rows that miss or are not built are in
-`signoff/pending` with their reasons. The ENC is an estimate from `.noise`, integrated from 100 Hz to
-1 GHz at the differential output and divided by the gain per electron of a 60 fC pulse of measured
-charge in the same run.
+| Row | Limit | tt | slow | fast | Run | Source |
+|---|---|---|---|---|---|---|
+| function_typ, function_corners: 60 fC amplitude | 0.45 to 0.55 V at tt, 0.425 to 0.575 V | 0.504 V | 0.437 V | 0.568 V | `channel` | schematic |
+| enc: ENC, 120 fC range, 10 pF behind 10 ohm | at most 600 e- | 358 e- | 345 e- | 390 e- | `noise` | schematic |
+| enc on the extracted core | at most 600 e- | 392 e- | 371 e- | 429 e- | `noise`, `make core` | extracted core |
+| enc_stretch | at most 450 e- (stretch) | 358 e- | | | `noise` | schematic |
+| peaking_120f | 150 to 250 ns | 181 ns | 210 ns | 159 ns | `pulse_120f` | schematic |
+| peaking_1p | 150 to 250 ns | 194 ns | 224 ns | 167 ns | `pulse_1p` | schematic |
+| inl_120f | at most 1 % | 0.24 % | 0.56 % | 0.93 % | `inl_120f` | schematic |
+| inl_1p | at most 1 % | 0.50 % | 0.47 % | 0.86 % | `inl_1p` | schematic |
+| undershoot_120f | at most 1 % | 0.019 % | 0.061 % | 0.037 % | `pulse_120f` | schematic |
+| undershoot_1p | at most 1 % | 0.011 % | 0.007 % | 0.023 % | `pulse_1p` | schematic |
+| undershoot under mismatch, 16 samples at tt | at most 1 % | 0.068 % (120 fC), 0.035 % (1 pC) | | | `pulse_120f`, `pulse_1p` | schematic |
+| gain_ratio | reported | 10.02 | 9.92 | 9.93 | `ranges` | schematic |
+| wake | at most 5 us | 2.5 us | 2.5 us | 2.5 us | `wake` | schematic |
+| wake_stretch | at most 2 us (stretch) | 2.5 us | 2.5 us | 2.5 us | `wake` | schematic |
+| awake_power | at most 3 mW | 2.71 mW | | | `power` | schematic |
+| sleep_current | at most 5 uA | 1.45 uA | | | `sleep` | schematic |
+| stability rows, worst loop | at least 55 deg | 60.1 deg (CSA, 1 pC) | 59.9 deg (CSA, 1 pC) | 62.7 deg (PZ) | `loops` | schematic |
+| logic_reset | 0 unknown outputs | 0 | | | `logic` | RTL in Icarus |
+| reference_current (project) | 9.8 to 10.2 uA | 9.95 uA | 9.92 uA | 9.98 uA | `channel` | schematic |
+| vgf_at_release (project) | at most 5 mV | 0.43 mV | 0.97 mV | 3.72 mV | `wake` | schematic |
+| toggle_ready_low, toggle_full_hold, toggle_pulse (project) | ready falls, at least 1.28 us, at most 2 % | 1, 1.40 us, 0.26 % | 1, 1.40 us, 0.34 % | 1, 1.40 us, 0.28 % | `range_toggle` | schematic |
+| drawn cells, each in its own configuration | DRC, LVS and one row | met | met | met | `signoff run signoff/CELL.toml` | extracted cell |
+
+The startup, startup_full_hold and finished_state_power_up rows come from the `startup` bench in the
+same sign-off run; model_agreement, logic_bench and the flow rows are not built. The operating point
+of every signal-path transistor is in doc/operating_point.rst (`make op`), the crossings of supply,
+temperature and passives in doc/crossings.rst (`make crossings`), and the core layout in
+doc/layout.png (`make plots`).
+
+![the drawn core: csa_amp, csa_network, pz_network and ota_p](doc/layout.png)
 
 ## Set-up
 
@@ -126,10 +119,13 @@ other value of RANGE stops with an error that names the two accepted values.
 | `make corners` | every bench at every corner through `signoff sim` |
 | `make mc` | the pulse benches over the fixed-seed mismatch set |
 | `make test` | measurement and sequencer tests |
-| `make plots` | the technique plot, from the pulse bench at typical; needs gnuplot (`apt-get install gnuplot-nox`) |
+| `make layout` | the core drawn by layout/core.tcl into build/layout, one Magic run for each cell |
+| `make core` | each drawn cell through its own configuration, then the noise and pulse benches on the extracted core |
+| `make pileup` | a second full-scale pulse 1 us after the first, beyond the specification |
+| `make plots` | the technique and layout plots; needs gnuplot (`apt-get install gnuplot-nox`) and KLayout |
 | `make signoff` | `signoff run` on the configuration |
 
-Tools: ngspice 45, xschem, Icarus Verilog, Yosys, Tcl 8.6 with tcllib, GNU make, gnuplot for the
+Tools: ngspice 45, xschem, Magic, Icarus Verilog, Yosys, Tcl 8.6 with tcllib, GNU make, gnuplot and KLayout for the
 plots, the sky130A kit under `PDK_ROOT`, and `signoff`, the project's sign-off. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that all that failed is on the
 pending list.
@@ -145,5 +141,7 @@ pending list.
 | benches | ngspice decks, one per bench, and their fixture |
 | meas | measurements in Tcl: pulse, linearity, noise, settling, loop gain |
 | tests | measurement and sequencer tests, and their inputs in tests/cases |
-| signoff | the configuration, its copy of the locked limits and the pending list |
+| signoff | the configuration, its copy of the locked limits, the configurations of the drawn cells and the pending list |
+| layout | the Magic script that draws the core |
+| core, crossings | configurations kept outside signoff/: the extracted core, and the crossing corners |
 | doc | design review, failures note and plots |
