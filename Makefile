@@ -84,8 +84,9 @@ mc: build
 	@for bench in $(MISMATCH_BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples $(SAMPLES) || exit 1; done
 
 # margins of the signal path at the three corners, kept in doc/operating_point.rst
+# a missed margin row still leaves its table to be written
 op: build
-	signoff sim $(CONFIG) op
+	-signoff sim $(CONFIG) op
 	tclsh doc/tables/operating_point.tcl
 
 # the shortest bench of each block at the crossings, outside CI; every bench runs

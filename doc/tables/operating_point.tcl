@@ -39,6 +39,8 @@ puts $out "Vds less Vdsat of every signal-path transistor of the channel, in mV,
 puts $out "point of a full-scale pulse, the lower of the two ranges, at each corner. Current and"
 puts $out "transconductance are idle at tt. The figures come from the schematic through the ``op`` bench"
 puts $out "(\`\`make op\`\`), and this file is written from its run folders by doc/tables/operating_point.tcl."
+puts $out "Devices with no current at tt are copies that conduct only during the hold, and the bench"
+puts $out "holds no margin for them."
 puts $out ""
 puts $out ".. list-table::"
 puts $out "   :header-rows: 1"
