@@ -57,6 +57,8 @@ output and divided by the gain per electron of a 60 fC pulse of measured charge 
 | enc: ENC, 120 fC range, 10 pF behind 10 ohm | at most 600 e- | 358 e- | 345 e- | 390 e- | `noise` | schematic |
 | enc on the extracted core | at most 600 e- | 392 e- | 371 e- | 429 e- | `noise`, `make core` | extracted core |
 | enc_stretch | at most 450 e- (stretch) | 358 e- | | | `noise` | schematic |
+| undershoot on the extracted core, 120 fC and 1 pC | at most 1 % | 0.047 %, 0.028 % | 0.032 %, 0.022 % | 0.062 %, 0.038 % | `pulse_120f`, `pulse_1p`, `make core` | extracted core |
+| peaking on the extracted core, 120 fC and 1 pC | 150 to 250 ns | 188 ns, 203 ns | 218 ns, 233 ns | 164 ns, 176 ns | `pulse_120f`, `pulse_1p`, `make core` | extracted core |
 | peaking_120f | 150 to 250 ns | 181 ns | 210 ns | 159 ns | `pulse_120f` | schematic |
 | peaking_1p | 150 to 250 ns | 194 ns | 224 ns | 167 ns | `pulse_1p` | schematic |
 | inl_120f | at most 1 % | 0.24 % | 0.56 % | 0.93 % | `inl_120f` | schematic |
