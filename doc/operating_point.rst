@@ -25,92 +25,92 @@ holds no margin for them.
      - pfet_01v8
      - 201.79
      - 3.183
-     - 89.9
-     - 65.2
-     - 70.0
-     - 332.8
-     - 315.9
-     - 269.6
+     - 64.6
+     - 45.9
+     - 65.8
+     - 295.0
+     - 281.7
+     - 269.2
    * - xcsa.xamplifier.xm2
      - pfet_01v8
      - 201.79
      - 3.183
-     - 89.9
-     - 65.2
-     - 70.0
-     - 332.8
-     - 315.9
-     - 269.6
+     - 64.6
+     - 45.9
+     - 65.8
+     - 295.0
+     - 281.7
+     - 269.2
    * - xcsa.xamplifier.xm3
      - pfet_01v8
      - 201.79
      - 3.183
-     - 89.9
-     - 65.2
-     - 70.0
-     - 332.8
-     - 315.9
-     - 269.6
+     - 64.6
+     - 45.9
+     - 65.8
+     - 295.0
+     - 281.7
+     - 269.2
    * - xcsa.xamplifier.xm4
      - pfet_01v8
      - 201.79
      - 3.183
-     - 89.9
-     - 65.2
-     - 70.0
-     - 332.8
-     - 315.9
-     - 269.6
+     - 64.6
+     - 45.9
+     - 65.8
+     - 295.0
+     - 281.7
+     - 269.2
    * - xcsa.xamplifier.xm5
      - nfet_01v8
      - 852.29
      - 10.677
-     - 164.3
-     - 139.5
-     - 188.7
-     - 127.8
-     - 108.4
-     - 140.6
+     - 164.4
+     - 139.2
+     - 194.4
+     - 124.3
+     - 104.5
+     - 139.7
    * - xcsa.xamplifier.xm6
      - nfet_01v8
      - 45.13
      - 1.017
-     - 494.6
-     - 355.1
-     - 405.5
-     - 188.2
-     - 97.0
-     - 134.5
+     - 491.8
+     - 355.2
+     - 418.5
+     - 199.7
+     - 15.4
+     - 141.2
    * - xcsa.xamplifier.xm7
      - pfet_01v8
      - 45.13
      - 0.670
-     - 65.8
-     - 64.8
+     - 66.2
+     - 65.1
+     - 65.7
      - 66.0
-     - 65.6
-     - 64.6
      - 64.8
+     - 65.1
    * - xcsa.xamplifier.xm8
      - pfet_01v8
      - 45.13
      - 0.762
-     - 423.7
-     - 537.1
-     - 296.0
-     - 239.4
-     - 407.8
-     - 47.0
+     - 426.6
+     - 537.6
+     - 313.4
+     - 239.5
+     - 407.9
+     - 47.3
    * - xpz.xnetwork.xmso
      - nfet_01v8_lvt
      - 7.22
      - 0.103
-     - 308.6
-     - 163.0
-     - 481.2
-     - 279.9
-     - 138.8
-     - 450.3
+     - 306.9
+     - 161.6
+     - 479.9
+     - 280.0
+     - 138.9
+     - 450.5
    * - xpz.xnetwork.xmfo
      - pfet_01v8_lvt
      - 7.23
@@ -167,7 +167,7 @@ holds no margin for them.
      - 0.047
      - 1035.5
      - 823.8
-     - 1252.5
+     - 1252.7
      - 1035.2
      - 823.6
      - 1252.1
@@ -185,68 +185,68 @@ holds no margin for them.
      - pfet_01v8_lvt
      - 43.78
      - 0.467
-     - 361.2
-     - 314.7
-     - 398.3
-     - 367.7
-     - 319.7
-     - 406.0
+     - 361.6
+     - 315.1
+     - 398.5
+     - 368.4
+     - 319.5
+     - 404.3
    * - xpz.xamplifier.xmp1
      - pfet_01v8_lvt
      - 21.89
      - 0.329
-     - 340.5
-     - 326.4
-     - 348.4
-     - 297.0
-     - 291.0
-     - 302.6
+     - 337.8
+     - 324.3
+     - 346.8
+     - 297.2
+     - 291.1
+     - 303.0
    * - xpz.xamplifier.xmp2
      - pfet_01v8_lvt
      - 21.89
      - 0.329
-     - 229.6
-     - 216.0
-     - 259.8
-     - 215.2
-     - 200.1
-     - 235.5
+     - 231.3
+     - 217.2
+     - 270.3
+     - 216.1
+     - 200.9
+     - 237.5
    * - xpz.xamplifier.xmn1
      - nfet_01v8
      - 21.89
      - 0.119
-     - 565.3
-     - 612.7
+     - 565.8
+     - 613.2
+     - 516.7
+     - 567.0
+     - 613.2
      - 515.1
-     - 566.4
-     - 612.9
-     - 514.9
    * - xpz.xamplifier.xmn2
      - nfet_01v8
      - 21.89
      - 0.119
-     - 616.8
-     - 678.4
-     - 534.6
-     - 551.5
-     - 625.7
-     - 471.1
+     - 612.6
+     - 675.2
+     - 532.8
+     - 551.9
+     - 625.9
+     - 471.7
    * - xpz.xamplifier.xmn3
      - nfet_01v8
      - 88.83
      - 0.660
-     - 880.1
-     - 742.6
-     - 1113.3
-     - 433.5
-     - 308.3
-     - 575.4
+     - 884.8
+     - 745.9
+     - 1162.0
+     - 439.6
+     - 312.2
+     - 587.4
    * - xpz.xamplifier.xmpl
      - pfet_01v8_lvt
      - 96.05
      - 1.026
-     - 353.2
-     - 515.9
+     - 348.7
+     - 513.0
      - 160.1
      - 321.5
      - 494.2
@@ -265,29 +265,29 @@ holds no margin for them.
      - nfet_01v8
      - 38.60
      - 0.576
-     - 626.1
-     - 389.2
-     - 875.7
-     - 215.0
-     - 36.7
-     - 406.2
+     - 626.2
+     - 389.3
+     - 876.8
+     - 217.0
+     - 37.7
+     - 409.6
    * - xshaper.xamplifier.xmnl
      - nfet_01v8
      - 50.35
      - 0.742
-     - 1208.7
-     - 983.1
-     - 1442.3
-     - 735.0
-     - 569.6
-     - 908.3
+     - 1209.0
+     - 983.4
+     - 1444.1
+     - 737.3
+     - 571.0
+     - 911.7
    * - xshaper.xamplifier.xmn1
      - nfet_01v8_lvt
      - 19.36
      - 0.444
-     - 392.4
-     - 424.7
-     - 351.3
+     - 392.0
+     - 424.5
+     - 351.2
      - 389.5
      - 422.9
      - 348.3
@@ -295,19 +295,19 @@ holds no margin for them.
      - nfet_01v8_lvt
      - 19.24
      - 0.442
-     - 410.0
-     - 450.0
-     - 367.3
-     - 404.0
-     - 441.7
-     - 357.5
+     - 410.6
+     - 450.3
+     - 371.2
+     - 404.6
+     - 442.2
+     - 359.3
    * - xshaper.xamplifier.xmp1
      - pfet_01v8_lvt
      - 19.36
      - 0.215
-     - 449.5
-     - 610.9
-     - 278.1
+     - 449.7
+     - 611.0
+     - 278.6
      - 449.5
      - 610.1
      - 278.2
@@ -315,22 +315,22 @@ holds no margin for them.
      - pfet_01v8_lvt
      - 19.24
      - 0.214
-     - 419.7
-     - 578.0
+     - 419.1
+     - 577.6
      - 251.5
-     - 333.2
-     - 510.2
-     - 147.6
+     - 334.5
+     - 510.9
+     - 149.5
    * - xshaper.xamplifier.xmpo
      - pfet_01v8_lvt
      - 61.33
      - 0.770
-     - 341.9
-     - 516.0
-     - 159.2
-     - 337.0
-     - 510.3
-     - 150.5
+     - 342.0
+     - 515.9
+     - 160.6
+     - 337.3
+     - 510.7
+     - 151.2
    * - xbuffer.xreference.xmnb
      - nfet_01v8
      - 9.59
@@ -376,11 +376,11 @@ holds no margin for them.
      - 19.00
      - 0.433
      - 580.0
-     - 573.7
+     - 573.6
      - 571.3
-     - 566.1
+     - 566.2
      - 563.2
-     - 553.1
+     - 553.2
    * - xbuffer.xreference.xmp1
      - pfet_01v8_lvt
      - 19.17
@@ -427,10 +427,10 @@ holds no margin for them.
      - 1.558
      - 400.8
      - 225.9
-     - 586.9
-     - 253.5
-     - 100.1
-     - 418.0
+     - 587.3
+     - 254.3
+     - 100.5
+     - 419.1
    * - xbuffer.xamplifier.xm3
      - nfet_01v8_lvt
      - 55.26
@@ -445,7 +445,7 @@ holds no margin for them.
      - nfet_01v8_lvt
      - 66.93
      - 1.161
-     - 830.2
+     - 830.1
      - 979.2
      - 660.3
      - 829.6
@@ -465,17 +465,17 @@ holds no margin for them.
      - pfet_01v8
      - 55.99
      - 0.603
-     - 176.6
+     - 176.7
      - 152.1
-     - 206.5
-     - 122.4
-     - 113.6
-     - 125.5
+     - 207.4
+     - 122.7
+     - 113.8
+     - 126.0
    * - xbuffer.xamplifier.xm24
      - pfet_01v8
      - 31.10
      - 0.385
-     - 175.1
+     - 175.0
      - 150.2
      - 201.2
      - 174.8
@@ -485,12 +485,12 @@ holds no margin for them.
      - pfet_01v8
      - 31.27
      - 0.388
-     - 201.1
+     - 201.2
      - 166.1
-     - 245.0
-     - 140.9
-     - 124.4
-     - 154.8
+     - 245.9
+     - 141.1
+     - 124.5
+     - 155.4
    * - xbuffer.xamplifier.xm7
      - pfet_01v8
      - 31.54
@@ -508,19 +508,19 @@ holds no margin for them.
      - 619.4
      - 578.9
      - 641.6
-     - 129.5
-     - 145.2
-     - 104.5
+     - 131.5
+     - 146.4
+     - 108.2
    * - xbuffer.xamplifier.xm9
      - nfet_01v8
      - 32.17
      - 0.419
      - 743.5
      - 661.4
-     - 820.1
-     - 235.0
-     - 219.8
-     - 245.0
+     - 820.5
+     - 236.8
+     - 220.9
+     - 248.3
    * - xbuffer.xamplifier.xm10
      - nfet_01v8
      - 32.14
@@ -560,7 +560,7 @@ holds no margin for them.
      - 363.2
      - 219.3
      - 92.4
-     - 362.0
+     - 362.1
    * - xbuffer.xamplifier.xm14
      - pfet_01v8
      - 4.57
@@ -600,7 +600,7 @@ holds no margin for them.
      - 737.4
      - 628.4
      - 522.4
-     - 736.9
+     - 737.0
    * - xbuffer.xamplifier.xm18
      - nfet_01v8
      - 4.65
@@ -617,8 +617,8 @@ holds no margin for them.
      - 0.116
      - 206.9
      - 131.7
-     - 287.5
-     - 202.8
+     - 287.6
+     - 202.9
      - 129.5
      - 280.5
    * - xbuffer.xamplifier.xm20
@@ -627,8 +627,8 @@ holds no margin for them.
      - 0.086
      - 328.6
      - 243.2
-     - 426.9
-     - 322.4
+     - 427.0
+     - 322.5
      - 239.6
      - 417.5
    * - xbuffer.xamplifier.xm21
@@ -657,7 +657,7 @@ holds no margin for them.
      - 0.057
      - 938.3
      - 1018.9
-     - 846.1
+     - 846.2
      - 936.2
      - 1017.4
      - 843.5
