@@ -47,7 +47,8 @@ The figures come from `signoff run signoff/cowrie_pulse.toml` on the schematics 
 with the sequencer in Icarus for the wake and range_toggle benches and as its synthesised kit-cell
 netlist at transistor level for the power, sleep and startup benches. The extracted-core figures come
 from `make core`, which simulates the four drawn cells from their extraction through
-core/cowrie_pulse_core.toml. Rows that miss or are not built are in `signoff/pending` with their
+core/cowrie_pulse_core.toml; that run had no estimated wire loads at the SPICE level, which
+`make core` now adds on top of the extraction. Rows that miss or are not built are in `signoff/pending` with their
 reasons. The ENC is an estimate from `.noise`, integrated from 100 Hz to 1 GHz at the differential
 output and divided by the gain per electron of a 60 fC pulse of measured charge in the same run.
 
