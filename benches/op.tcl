@@ -85,7 +85,7 @@ foreach range {120f 1p} {
             lappend columns $column
         }
         lassign $columns vds vdsat id gm
-        if {[catch {op::margins $times $vds $vdsat 0.52e-6 3.5e-6} result]} { fail "$device: $result" }
+        if {[catch {op::margins $times $vds $vdsat 0.5e-6 0.52e-6 3.5e-6} result]} { fail "$device: $result" }
         lassign $result idle pulse
         set label [string map {m.xchannel. "" .msky130_fd_pr__ " "} $device]
         set current [expr {abs([lindex $id 0])}]

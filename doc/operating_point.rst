@@ -25,9 +25,9 @@ holds no margin for them.
      - pfet_01v8
      - 201.79
      - 3.183
-     - 64.6
-     - 45.9
-     - 65.8
+     - 1171.2
+     - 1120.5
+     - 1221.6
      - 295.0
      - 281.7
      - 269.2
@@ -35,9 +35,9 @@ holds no margin for them.
      - pfet_01v8
      - 201.79
      - 3.183
-     - 64.6
-     - 45.9
-     - 65.8
+     - 1171.2
+     - 1120.5
+     - 1221.6
      - 295.0
      - 281.7
      - 269.2
@@ -45,9 +45,9 @@ holds no margin for them.
      - pfet_01v8
      - 201.79
      - 3.183
-     - 64.6
-     - 45.9
-     - 65.8
+     - 1171.2
+     - 1120.5
+     - 1221.6
      - 295.0
      - 281.7
      - 269.2
@@ -55,9 +55,9 @@ holds no margin for them.
      - pfet_01v8
      - 201.79
      - 3.183
-     - 64.6
-     - 45.9
-     - 65.8
+     - 1171.2
+     - 1120.5
+     - 1221.6
      - 295.0
      - 281.7
      - 269.2
@@ -65,9 +65,9 @@ holds no margin for them.
      - nfet_01v8
      - 852.29
      - 10.677
-     - 164.4
-     - 139.2
-     - 194.4
+     - 124.2
+     - 108.9
+     - 138.9
      - 124.3
      - 104.5
      - 139.7
@@ -75,9 +75,9 @@ holds no margin for them.
      - nfet_01v8
      - 45.13
      - 1.017
-     - 491.8
-     - 355.2
-     - 418.5
+     - 239.5
+     - 96.8
+     - 394.4
      - 199.7
      - 15.4
      - 141.2
@@ -85,9 +85,9 @@ holds no margin for them.
      - pfet_01v8
      - 45.13
      - 0.670
-     - 66.2
-     - 65.1
-     - 65.7
+     - 72.3
+     - 70.0
+     - 73.7
      - 66.0
      - 64.8
      - 65.1
@@ -95,9 +95,9 @@ holds no margin for them.
      - pfet_01v8
      - 45.13
      - 0.762
-     - 426.6
-     - 537.6
-     - 313.4
+     - 706.6
+     - 815.2
+     - 584.7
      - 239.5
      - 407.9
      - 47.3
@@ -105,9 +105,9 @@ holds no margin for them.
      - nfet_01v8_lvt
      - 7.22
      - 0.103
-     - 306.9
-     - 161.6
-     - 479.9
+     - 286.3
+     - 144.2
+     - 457.3
      - 280.0
      - 138.9
      - 450.5
@@ -115,9 +115,9 @@ holds no margin for them.
      - pfet_01v8_lvt
      - 7.23
      - 0.117
-     - 165.1
-     - 142.0
-     - 213.1
+     - 165.0
+     - 141.9
+     - 212.9
      - 164.9
      - 141.9
      - 212.9
@@ -165,9 +165,9 @@ holds no margin for them.
      - nfet_01v8
      - 4.91
      - 0.047
-     - 1035.5
-     - 823.8
-     - 1252.7
+     - 1036.0
+     - 824.1
+     - 1253.1
      - 1035.2
      - 823.6
      - 1252.1
@@ -175,9 +175,9 @@ holds no margin for them.
      - pfet_01v8_lvt
      - 4.91
      - 0.052
-     - 436.1
-     - 600.0
-     - 261.7
+     - 436.0
+     - 599.9
+     - 261.6
      - 436.0
      - 599.9
      - 261.6
@@ -185,9 +185,9 @@ holds no margin for them.
      - pfet_01v8_lvt
      - 43.78
      - 0.467
-     - 361.6
-     - 315.1
-     - 398.5
+     - 384.2
+     - 335.4
+     - 426.3
      - 368.4
      - 319.5
      - 404.3
@@ -195,9 +195,9 @@ holds no margin for them.
      - pfet_01v8_lvt
      - 21.89
      - 0.329
-     - 337.8
-     - 324.3
-     - 346.8
+     - 309.6
+     - 301.1
+     - 317.1
      - 297.2
      - 291.1
      - 303.0
@@ -205,9 +205,9 @@ holds no margin for them.
      - pfet_01v8_lvt
      - 21.89
      - 0.329
-     - 231.3
-     - 217.2
-     - 270.3
+     - 314.7
+     - 281.2
+     - 353.4
      - 216.1
      - 200.9
      - 237.5
@@ -215,9 +215,9 @@ holds no margin for them.
      - nfet_01v8
      - 21.89
      - 0.119
-     - 565.8
-     - 613.2
-     - 516.7
+     - 577.0
+     - 623.0
+     - 526.6
      - 567.0
      - 613.2
      - 515.1
@@ -225,9 +225,9 @@ holds no margin for them.
      - nfet_01v8
      - 21.89
      - 0.119
-     - 612.6
-     - 675.2
-     - 532.8
+     - 572.1
+     - 642.4
+     - 491.1
      - 551.9
      - 625.9
      - 471.7
@@ -235,9 +235,9 @@ holds no margin for them.
      - nfet_01v8
      - 88.83
      - 0.660
-     - 884.8
-     - 745.9
-     - 1162.0
+     - 1123.6
+     - 905.4
+     - 1349.7
      - 439.6
      - 312.2
      - 587.4
@@ -245,9 +245,9 @@ holds no margin for them.
      - pfet_01v8_lvt
      - 96.05
      - 1.026
-     - 348.7
-     - 513.0
-     - 160.1
+     - 321.5
+     - 494.1
+     - 136.4
      - 321.5
      - 494.2
      - 136.3
@@ -255,9 +255,9 @@ holds no margin for them.
      - nfet_01v8
      - 9.59
      - 0.143
-     - 556.3
+     - 556.4
      - 604.4
-     - 504.7
+     - 504.8
      - 556.1
      - 604.1
      - 504.4
@@ -265,9 +265,9 @@ holds no margin for them.
      - nfet_01v8
      - 38.60
      - 0.576
-     - 626.2
-     - 389.3
-     - 876.8
+     - 630.7
+     - 392.1
+     - 881.2
      - 217.0
      - 37.7
      - 409.6
@@ -275,9 +275,9 @@ holds no margin for them.
      - nfet_01v8
      - 50.35
      - 0.742
-     - 1209.0
-     - 983.4
-     - 1444.1
+     - 1217.3
+     - 989.1
+     - 1453.2
      - 737.3
      - 571.0
      - 911.7
@@ -285,9 +285,9 @@ holds no margin for them.
      - nfet_01v8_lvt
      - 19.36
      - 0.444
-     - 392.0
-     - 424.5
-     - 351.2
+     - 389.5
+     - 422.8
+     - 348.4
      - 389.5
      - 422.9
      - 348.3
@@ -295,9 +295,9 @@ holds no margin for them.
      - nfet_01v8_lvt
      - 19.24
      - 0.442
-     - 410.6
-     - 450.3
-     - 371.2
+     - 426.2
+     - 460.6
+     - 381.3
      - 404.6
      - 442.2
      - 359.3
@@ -305,9 +305,9 @@ holds no margin for them.
      - pfet_01v8_lvt
      - 19.36
      - 0.215
-     - 449.7
-     - 611.0
-     - 278.6
+     - 451.8
+     - 612.5
+     - 280.7
      - 449.5
      - 610.1
      - 278.2
@@ -315,9 +315,9 @@ holds no margin for them.
      - pfet_01v8_lvt
      - 19.24
      - 0.214
-     - 419.1
-     - 577.6
-     - 251.5
+     - 415.3
+     - 575.0
+     - 248.1
      - 334.5
      - 510.9
      - 149.5
@@ -325,9 +325,9 @@ holds no margin for them.
      - pfet_01v8_lvt
      - 61.33
      - 0.770
-     - 342.0
-     - 515.9
-     - 160.6
+     - 345.9
+     - 517.7
+     - 160.4
      - 337.3
      - 510.7
      - 151.2
@@ -345,7 +345,7 @@ holds no margin for them.
      - nfet_01v8
      - 38.17
      - 0.571
-     - 495.7
+     - 495.8
      - 291.7
      - 717.7
      - 495.4
@@ -357,7 +357,7 @@ holds no margin for them.
      - 0.736
      - 1062.0
      - 872.1
-     - 1266.9
+     - 1267.0
      - 1061.4
      - 871.7
      - 1266.1
@@ -375,9 +375,9 @@ holds no margin for them.
      - nfet_01v8_lvt
      - 19.00
      - 0.433
-     - 580.0
-     - 573.6
-     - 571.3
+     - 580.1
+     - 573.7
+     - 571.4
      - 566.2
      - 563.2
      - 553.2
@@ -425,9 +425,9 @@ holds no margin for them.
      - nfet_01v8
      - 122.19
      - 1.558
-     - 400.8
-     - 225.9
-     - 587.3
+     - 402.0
+     - 226.6
+     - 588.4
      - 254.3
      - 100.5
      - 419.1
@@ -445,9 +445,9 @@ holds no margin for them.
      - nfet_01v8_lvt
      - 66.93
      - 1.161
-     - 830.1
-     - 979.2
-     - 660.3
+     - 829.6
+     - 978.9
+     - 659.5
      - 829.6
      - 978.9
      - 659.5
@@ -455,9 +455,9 @@ holds no margin for them.
      - pfet_01v8
      - 55.69
      - 0.600
-     - 150.4
-     - 136.1
-     - 162.6
+     - 150.2
+     - 136.0
+     - 162.4
      - 150.2
      - 136.0
      - 162.2
@@ -465,9 +465,9 @@ holds no margin for them.
      - pfet_01v8
      - 55.99
      - 0.603
-     - 176.7
-     - 152.1
-     - 207.4
+     - 178.7
+     - 153.0
+     - 210.1
      - 122.7
      - 113.8
      - 126.0
@@ -477,7 +477,7 @@ holds no margin for them.
      - 0.385
      - 175.0
      - 150.2
-     - 201.2
+     - 201.0
      - 174.8
      - 150.2
      - 200.6
@@ -485,9 +485,9 @@ holds no margin for them.
      - pfet_01v8
      - 31.27
      - 0.388
-     - 201.2
-     - 166.1
-     - 245.9
+     - 203.4
+     - 167.1
+     - 248.7
      - 141.1
      - 124.5
      - 155.4
@@ -495,9 +495,9 @@ holds no margin for them.
      - pfet_01v8
      - 31.54
      - 0.414
-     - 264.9
-     - 306.4
-     - 232.1
+     - 264.7
+     - 306.3
+     - 231.9
      - 264.7
      - 306.3
      - 231.7
@@ -505,9 +505,9 @@ holds no margin for them.
      - pfet_01v8
      - 20.33
      - 0.300
-     - 619.4
-     - 578.9
-     - 641.6
+     - 619.2
+     - 578.8
+     - 641.3
      - 131.5
      - 146.4
      - 108.2
@@ -515,9 +515,9 @@ holds no margin for them.
      - nfet_01v8
      - 32.17
      - 0.419
-     - 743.5
-     - 661.4
-     - 820.5
+     - 744.5
+     - 661.9
+     - 821.1
      - 236.8
      - 220.9
      - 248.3
@@ -527,7 +527,7 @@ holds no margin for them.
      - 0.415
      - 384.0
      - 386.7
-     - 397.2
+     - 397.3
      - 383.9
      - 386.7
      - 397.1
@@ -537,7 +537,7 @@ holds no margin for them.
      - 0.407
      - 92.6
      - 96.0
-     - 86.6
+     - 86.7
      - 88.4
      - 92.4
      - 81.8
@@ -545,7 +545,7 @@ holds no margin for them.
      - nfet_01v8
      - 32.14
      - 0.407
-     - 89.9
+     - 90.0
      - 94.1
      - 83.4
      - 90.0
@@ -555,9 +555,9 @@ holds no margin for them.
      - nfet_01v8
      - 4.57
      - 0.058
-     - 220.1
-     - 93.0
-     - 363.2
+     - 220.0
+     - 92.9
+     - 363.1
      - 219.3
      - 92.4
      - 362.1
@@ -567,7 +567,7 @@ holds no margin for them.
      - 0.016
      - 963.0
      - 1034.2
-     - 882.2
+     - 882.3
      - 962.8
      - 1034.1
      - 881.9
@@ -577,7 +577,7 @@ holds no margin for them.
      - 0.061
      - 576.1
      - 427.7
-     - 735.3
+     - 735.2
      - 576.0
      - 427.6
      - 735.1
@@ -615,9 +615,9 @@ holds no margin for them.
      - nfet_01v8
      - 9.11
      - 0.116
-     - 206.9
-     - 131.7
-     - 287.6
+     - 207.1
+     - 131.8
+     - 287.8
      - 202.9
      - 129.5
      - 280.5
@@ -625,9 +625,9 @@ holds no margin for them.
      - nfet_01v8_lvt
      - 3.84
      - 0.086
-     - 328.6
+     - 328.7
      - 243.2
-     - 427.0
+     - 426.9
      - 322.5
      - 239.6
      - 417.5
@@ -635,9 +635,9 @@ holds no margin for them.
      - nfet_01v8_lvt
      - 5.28
      - 0.115
-     - 296.4
-     - 244.0
-     - 350.8
+     - 296.3
+     - 243.9
+     - 350.7
      - 296.3
      - 243.9
      - 350.7
@@ -655,7 +655,7 @@ holds no margin for them.
      - pfet_01v8
      - 5.28
      - 0.057
-     - 938.3
+     - 938.4
      - 1018.9
      - 846.2
      - 936.2

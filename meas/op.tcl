@@ -93,9 +93,9 @@ proc op::margin {vds vdsat} {
     return [expr {abs($vds) - abs($vdsat)}]
 }
 
-# The idle margin (the last row before the injection) and the smallest margin
-# from the injection to the end of the window, for one device's columns.
-proc op::margins {times vds vdsat t_inject t_end} {
+# The idle margin (the last row before t_idle) and the smallest margin from
+# t_start to the end of the window, for one device's columns.
+proc op::margins {times vds vdsat t_idle t_start t_end} {
     waveform::check_axis $times $vds
     if {[llength $vdsat] != [llength $times]} { waveform::fail "vdsat has [llength $vdsat] rows for [llength $times] times" }
     set idle ""
@@ -103,13 +103,14 @@ proc op::margins {times vds vdsat t_inject t_end} {
     foreach t $times d $vds s $vdsat {
         if {![waveform::is_number $s]} { waveform::fail "'$s' is not a number" }
         set value [margin $d $s]
-        if {$t < $t_inject} {
+        if {$t < $t_idle} {
             set idle $value
-        } elseif {$t <= $t_end && ($worst eq "" || $value < $worst)} {
+        }
+        if {$t >= $t_start && $t <= $t_end && ($worst eq "" || $value < $worst)} {
             set worst $value
         }
     }
-    if {$idle eq ""} { waveform::fail "no row before the injection at $t_inject" }
-    if {$worst eq ""} { waveform::fail "no row between $t_inject and $t_end" }
+    if {$idle eq ""} { waveform::fail "no row before the injection at $t_idle" }
+    if {$worst eq ""} { waveform::fail "no row between $t_start and $t_end" }
     return [list $idle $worst]
 }

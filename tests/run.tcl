@@ -188,13 +188,15 @@ expect_near op_margin_nfet {op::margin 0.5 0.2} 0.3 1e-12
 expect_near op_margin_pfet {op::margin -0.5 -0.2} 0.3 1e-12
 expect_near op_margin_triode {op::margin -0.1 -0.2} -0.1 1e-12
 set op_times {0 1 2 3 4 5}
-expect_near op_idle {lindex [op::margins $op_times {0.5 0.5 0.4 0.3 0.45 0.5} {0.2 0.2 0.2 0.2 0.2 0.2} 1.5 4.5] 0} 0.3 1e-12
-expect_near op_worst_late {lindex [op::margins $op_times {0.5 0.5 0.45 0.3 0.45 0.5} {0.2 0.2 0.2 0.2 0.2 0.2} 1.5 4.5] 1} 0.1 1e-12
-expect_near op_worst_early {lindex [op::margins $op_times {0.5 0.5 0.3 0.45 0.45 0.5} {0.2 0.2 0.2 0.2 0.2 0.2} 1.5 4.5] 1} 0.1 1e-12
-expect_near op_worst_window {lindex [op::margins $op_times {0.5 0.5 0.45 0.45 0.45 0.0} {0.2 0.2 0.2 0.2 0.2 0.2} 1.5 4.5] 1} 0.25 1e-12
-expect_error op_no_idle {op::margins $op_times {0.5 0.5 0.4 0.3 0.45 0.5} {0.2 0.2 0.2 0.2 0.2 0.2} -1 4.5} "*before the injection*"
-expect_error op_garbled_vdsat {op::margins $op_times {0.5 0.5 0.4 0.3 0.45 0.5} {0.2 0.2 x 0.2 0.2 0.2} 1.5 4.5} "*not a number*"
-expect_error op_short_column {op::margins $op_times {0.5 0.5 0.4 0.3 0.45 0.5} {0.2 0.2} 1.5 4.5} "*rows*"
+expect_near op_idle {lindex [op::margins $op_times {0.5 0.5 0.4 0.3 0.45 0.5} {0.2 0.2 0.2 0.2 0.2 0.2} 1.5 1.5 4.5] 0} 0.3 1e-12
+expect_near op_worst_late {lindex [op::margins $op_times {0.5 0.5 0.45 0.3 0.45 0.5} {0.2 0.2 0.2 0.2 0.2 0.2} 1.5 1.5 4.5] 1} 0.1 1e-12
+expect_near op_worst_early {lindex [op::margins $op_times {0.5 0.5 0.3 0.45 0.45 0.5} {0.2 0.2 0.2 0.2 0.2 0.2} 1.5 1.5 4.5] 1} 0.1 1e-12
+expect_near op_worst_window {lindex [op::margins $op_times {0.5 0.5 0.45 0.45 0.45 0.0} {0.2 0.2 0.2 0.2 0.2 0.2} 1.5 1.5 4.5] 1} 0.25 1e-12
+expect_near op_idle_before_window {lindex [op::margins $op_times {0.5 0.45 0.25 0.3 0.45 0.5} {0.2 0.2 0.2 0.2 0.2 0.2} 1.5 2.5 4.5] 0} 0.25 1e-12
+expect_near op_window_after_idle {lindex [op::margins $op_times {0.5 0.45 0.25 0.3 0.45 0.5} {0.2 0.2 0.2 0.2 0.2 0.2} 1.5 2.5 4.5] 1} 0.1 1e-12
+expect_error op_no_idle {op::margins $op_times {0.5 0.5 0.4 0.3 0.45 0.5} {0.2 0.2 0.2 0.2 0.2 0.2} -1 -1 4.5} "*before the injection*"
+expect_error op_garbled_vdsat {op::margins $op_times {0.5 0.5 0.4 0.3 0.45 0.5} {0.2 0.2 x 0.2 0.2 0.2} 1.5 1.5 4.5} "*not a number*"
+expect_error op_short_column {op::margins $op_times {0.5 0.5 0.4 0.3 0.45 0.5} {0.2 0.2} 1.5 1.5 4.5} "*rows*"
 expect_error op_no_model {op::read_subcircuits [read_case op_netlist_garbled.spice]} "*names no subcircuit*"
 expect_error op_missing_top {op::transistors [op::read_subcircuits [read_case op_netlist.spice]] front_end xchannel} "*no subcircuit*"
 expect_error op_no_signal_path {op::signal_path [lrange $listed 2 3]} "*no signal-path*"
