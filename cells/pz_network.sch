@@ -52,7 +52,7 @@ T {67 kOhm, R2 C2 96 ns} 2200 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 0 0 0 {name=C2 model=cap_mim_m3_1 W=6.32 L=6.32 MF=18 spiceprefix=X}
 C {devices/lab_pin.sym} 2520 -30 0 0 {name=l20 lab=vg}
 C {devices/lab_pin.sym} 2520 30 0 0 {name=l21 lab=out}
-T {16 Cu, 0.61 V at the PZ output for full scale at tt} 2560 -70 0 0 0.2 0.2 {}
+T {18 Cu, sets the 60 fC amplitude at 0.504 V at tt (channel bench)} 2560 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3240 0 0 0 {name=MRP L=0.35 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3260 30 0 0 {name=l24 lab=rs_mid}
 C {devices/lab_pin.sym} 3260 -30 0 0 {name=l25 lab=csa_out}

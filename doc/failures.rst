@@ -385,3 +385,8 @@ Start-up run past the time-out
    not finish within 30 minutes at any corner (signoff run, schematic). The plain record now ends
    6 us after the supply reaches 90 percent, which fails a channel that settles later, and the bench
    has a time-out of an hour.
+
+Wire loads taken out with the drawn cells
+   The estimated wire loads on the CSA input and output sat in csa_network, and they had to leave it
+   for its LVS. Without them inl_1p read 1.54 percent at fast (signoff run, schematic). The loads now
+   sit at the SPICE level of the CSA and PZ stages, and inl_1p reads 0.865 percent at fast again.
