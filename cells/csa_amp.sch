@@ -12,31 +12,31 @@ C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=sink_gate}
 C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=load_gate}
 C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=casn}
 C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=casp}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.35 W=500 nf=50 mult=1 ad=72.5 as=75.4 pd=514.5 ps=535.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.35 W=500 nf=25 mult=1 ad=75.4 as=75.4 pd=527.54 ps=527.54 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=fold}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdda}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdda}
 T {input quarter, 0.20 mA and 3.2 mS at tt, 0.81 mA and 12.7 mS in all, gate capacitance near Cdet/2.5} 60 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=M2 L=0.35 W=500 nf=50 mult=1 ad=72.5 as=75.4 pd=514.5 ps=535.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=M2 L=0.35 W=500 nf=25 mult=1 ad=75.4 as=75.4 pd=527.54 ps=527.54 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 190 0 0 {name=l5 lab=fold}
 C {devices/lab_pin.sym} -20 160 0 0 {name=l6 lab=in}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l7 lab=vdda}
 C {devices/lab_pin.sym} 20 160 0 0 {name=l8 lab=vdda}
 T {input quarter} 60 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 320 0 0 {name=M3 L=0.35 W=500 nf=50 mult=1 ad=72.5 as=75.4 pd=514.5 ps=535.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 320 0 0 {name=M3 L=0.35 W=500 nf=25 mult=1 ad=75.4 as=75.4 pd=527.54 ps=527.54 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 350 0 0 {name=l9 lab=fold}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l10 lab=in}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l11 lab=vdda}
 C {devices/lab_pin.sym} 20 320 0 0 {name=l12 lab=vdda}
 T {input quarter} 60 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=M4 L=0.35 W=500 nf=50 mult=1 ad=72.5 as=75.4 pd=514.5 ps=535.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=M4 L=0.35 W=500 nf=25 mult=1 ad=75.4 as=75.4 pd=527.54 ps=527.54 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 510 0 0 {name=l13 lab=fold}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l14 lab=in}
 C {devices/lab_pin.sym} 20 450 0 0 {name=l15 lab=vdda}
 C {devices/lab_pin.sym} 20 480 0 0 {name=l16 lab=vdda}
 T {input quarter} 60 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=M5 L=1 W=315 nf=35 mult=1 ad=44.37 as=46.98 pd=315.86 ps=334.44 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=M5 L=1 W=315 nf=21 mult=1 ad=47.85 as=47.85 pd=336.38 ps=336.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 610 0 0 {name=l17 lab=fold}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l18 lab=sink_gate}
 C {devices/lab_pin.sym} 20 670 0 0 {name=l19 lab=sink_source}
@@ -47,19 +47,19 @@ C {devices/lab_pin.sym} 300 610 0 0 {name=l21 lab=sink_source}
 C {devices/lab_pin.sym} 300 670 0 0 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 280 640 0 0 {name=l23 lab=vss}
 T {326 Ohm, 0.28 V at tt, lowers the sink's gm from 10.7 to 2.4 mS} 360 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M6 L=0.6 W=160 nf=16 mult=1 ad=23.2 as=26.1 pd=164.64 ps=185.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M6 L=0.6 W=160 nf=10 mult=1 ad=23.2 as=27.84 pd=162.9 ps=195.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l24 lab=out}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l25 lab=casn}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l26 lab=fold}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l27 lab=vss}
 T {fold cascode 45 uA and 1.0 mS, 97 mV above Vdsat at slow idle, short for the fold-node pole} 60 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=M7 L=2 W=320 nf=32 mult=1 ad=46.4 as=49.3 pd=329.28 ps=349.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=M7 L=2 W=320 nf=16 mult=1 ad=46.4 as=52.2 pd=324.64 ps=365.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 990 0 0 {name=l28 lab=load}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l29 lab=load_gate}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l30 lab=vdda}
 C {devices/lab_pin.sym} 20 960 0 0 {name=l31 lab=vdda}
 T {load 45 uA and 0.67 mS, 67 to 74 mV above Vdsat at every corner} 60 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1120 0 0 {name=M8 L=0.5 W=200 nf=20 mult=1 ad=29 as=31.9 pd=205.8 ps=226.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1120 0 0 {name=M8 L=0.5 W=200 nf=10 mult=1 ad=29 as=34.8 pd=202.9 ps=243.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1150 0 0 {name=l32 lab=out}
 C {devices/lab_pin.sym} -20 1120 0 0 {name=l33 lab=casp}
 C {devices/lab_pin.sym} 20 1090 0 0 {name=l34 lab=load}

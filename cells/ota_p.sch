@@ -22,25 +22,25 @@ C {devices/lab_pin.sym} 340 0 0 0 {name=l6 lab=ib}
 C {devices/lab_pin.sym} 380 30 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l8 lab=vss}
 T {5 uA to PMOS diode} 400 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 0 0 0 {name=MPB L=1 W=8 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 0 0 0 {name=MPB L=1 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 740 30 0 0 {name=l9 lab=pbias}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l10 lab=pbias}
 C {devices/lab_pin.sym} 740 -30 0 0 {name=l11 lab=vdda}
 C {devices/lab_pin.sym} 740 0 0 0 {name=l12 lab=vdda}
 T {5 uA PMOS bias diode} 760 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 0 0 0 {name=MPT L=1 W=72 nf=18 mult=1 ad=10.44 as=11.6 pd=77.22 ps=85.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 0 0 0 {name=MPT L=1 W=72 nf=9 mult=1 ad=11.6 as=11.6 pd=82.9 ps=82.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1100 30 0 0 {name=l13 lab=tail}
 C {devices/lab_pin.sym} 1060 0 0 0 {name=l14 lab=pbias}
 C {devices/lab_pin.sym} 1100 -30 0 0 {name=l15 lab=vdda}
 C {devices/lab_pin.sym} 1100 0 0 0 {name=l16 lab=vdda}
 T {tail 44 uA} 1120 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 0 0 0 {name=MP1 L=0.5 W=90 nf=18 mult=1 ad=13.05 as=14.5 pd=95.22 ps=105.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 0 0 0 {name=MP1 L=0.5 W=90 nf=6 mult=1 ad=13.05 as=17.4 pd=91.74 ps=122.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1460 30 0 0 {name=l17 lab=first_diode}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l18 lab=inn}
 C {devices/lab_pin.sym} 1460 -30 0 0 {name=l19 lab=tail}
 C {devices/lab_pin.sym} 1460 0 0 0 {name=l20 lab=tail}
 T {weak inversion, 331 uS at 22 uA} 1480 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MP2 L=0.5 W=90 nf=18 mult=1 ad=13.05 as=14.5 pd=95.22 ps=105.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MP2 L=0.5 W=90 nf=6 mult=1 ad=13.05 as=17.4 pd=91.74 ps=122.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l21 lab=first_out}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l22 lab=inp}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l23 lab=tail}
@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} 1060 300 0 0 {name=l34 lab=first_out}
 C {devices/lab_pin.sym} 1100 330 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 1100 300 0 0 {name=l36 lab=vss}
 T {87 uA, W 5.6 puts its gate at the mirror diode's level, virtual ground 0.5 mV under VREF_IN} 1120 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 300 0 0 {name=MPL L=1 W=160 nf=40 mult=1 ad=23.2 as=24.36 pd=171.6 ps=180.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 300 0 0 {name=MPL L=1 W=160 nf=20 mult=1 ad=23.2 as=25.52 pd=165.8 ps=182.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1460 330 0 0 {name=l37 lab=out}
 C {devices/lab_pin.sym} 1420 300 0 0 {name=l38 lab=pbias}
 C {devices/lab_pin.sym} 1460 270 0 0 {name=l39 lab=vdda}

@@ -74,7 +74,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 720 400 0 0 {name=CSF model=cap_mim_m3_1 W=6.3
 C {devices/lab_pin.sym} 720 370 0 0 {name=l35 lab=sink_gate}
 C {devices/lab_pin.sym} 720 430 0 0 {name=l36 lab=vss}
 T {12 pF, with the 20 MOhm filter resistor in the bias cell a corner of 660 Hz} 760 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MSW L=0.5 W=20 nf=4 mult=1 ad=2.9 as=4.35 pd=11.16 ps=16.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MSW L=0.5 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l37 lab=supply}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l38 lab=vdda}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l39 lab=en_b}
@@ -85,7 +85,7 @@ C {devices/lab_pin.sym} 360 770 0 0 {name=l41 lab=supply}
 C {devices/lab_pin.sym} 360 830 0 0 {name=l42 lab=follower_source}
 C {devices/lab_pin.sym} 340 800 0 0 {name=l43 lab=vss}
 T {68 kOhm, 1.1 times the conductance of R2, takes out most of VREF_IN} 400 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 800 0 0 {name=MFO L=1 W=80 nf=16 mult=1 ad=11.6 as=13.05 pd=44.64 ps=50.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 800 0 0 {name=MFO L=1 W=80 nf=4 mult=1 ad=11.6 as=17.4 pd=81.16 ps=121.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 740 830 0 0 {name=l44 lab=sink_diode}
 C {devices/lab_pin.sym} 740 770 0 0 {name=l45 lab=follower_source}
 C {devices/lab_pin.sym} 700 800 0 0 {name=l46 lab=vref_in}
@@ -102,13 +102,13 @@ C {devices/lab_pin.sym} 1440 770 0 0 {name=l52 lab=diode_source}
 C {devices/lab_pin.sym} 1440 830 0 0 {name=l53 lab=vss}
 C {devices/lab_pin.sym} 1420 800 0 0 {name=l54 lab=vss}
 T {equal to RSO} 1480 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MFW L=0.5 W=160 nf=32 mult=1 ad=23.2 as=24.65 pd=89.28 ps=94.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MFW L=0.5 W=160 nf=8 mult=1 ad=23.2 as=29 pd=162.32 ps=202.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l55 lab=fast_enabled}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l56 lab=vdda}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l57 lab=en_b}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l58 lab=vdda}
 T {off in sleep} 40 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MFX L=0.5 W=160 nf=32 mult=1 ad=23.2 as=24.65 pd=89.28 ps=94.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MFX L=0.5 W=160 nf=8 mult=1 ad=23.2 as=29 pd=162.32 ps=202.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1630 0 0 {name=l59 lab=fast_supply}
 C {devices/lab_pin.sym} 20 1570 0 0 {name=l60 lab=fast_enabled}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l61 lab=bypass_b}
@@ -131,7 +131,7 @@ C {sky130_fd_pr/res_generic_nd.sym} 720 1200 0 0 {name=RREPF4 W=1 L=577 model=re
 C {devices/lab_pin.sym} 720 1170 0 0 {name=l72 lab=fast_supply}
 C {devices/lab_pin.sym} 720 1230 0 0 {name=l73 lab=fast_source}
 C {devices/lab_pin.sym} 700 1200 0 0 {name=l74 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 1200 0 0 {name=MFOF L=1 W=320 nf=64 mult=1 ad=46.4 as=47.85 pd=178.56 ps=184.14 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 1200 0 0 {name=MFOF L=1 W=320 nf=16 mult=1 ad=46.4 as=52.2 pd=324.64 ps=365.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1230 0 0 {name=l75 lab=sink_diode}
 C {devices/lab_pin.sym} 1100 1170 0 0 {name=l76 lab=fast_source}
 C {devices/lab_pin.sym} 1060 1200 0 0 {name=l77 lab=fast_gate}
@@ -143,7 +143,7 @@ C {devices/lab_pin.sym} 1460 1230 0 0 {name=l80 lab=fast_gate}
 C {devices/lab_pin.sym} 1420 1200 0 0 {name=l81 lab=bypass}
 C {devices/lab_pin.sym} 1460 1200 0 0 {name=l82 lab=vss}
 T {isolates the copy's gate outside the hold, so that its channel charge stays off VREF_IN} 1480 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 1600 0 0 {name=MFD L=0.15 W=40 nf=8 mult=1 ad=5.8 as=7.25 pd=22.32 ps=27.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 360 1600 0 0 {name=MFD L=0.15 W=40 nf=2 mult=1 ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 1630 0 0 {name=l83 lab=fast_drain}
 C {devices/lab_pin.sym} 380 1570 0 0 {name=l84 lab=sink_diode}
 C {devices/lab_pin.sym} 340 1600 0 0 {name=l85 lab=bypass_b}

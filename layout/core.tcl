@@ -322,27 +322,41 @@ proc via4_at {x y} {
 proc draw_csa_amp {} {
     global requests risers
 
+    # The rows and rails stand on the tallest finger of each row, 16 um of nfet
+    # and 20 um of pfet.
+    set n_half 8.0
+    set p_half 10.0
+    set ngate_top [expr {$n_half + 6.6}]
+    set low_top [expr {-$n_half - 4.0}]
+    set pgate_top [expr {$ngate_top + 8.4}]
+    set p_row [expr {$pgate_top + 5.0 + $p_half}]
+    set high_top [expr {$p_row + $p_half + 10.0}]
+    set mim_top [expr {$low_top - 21.0}]
+
     # fold sink, its degeneration resistor and the fold cascode
     set x [row {
-        M5 nfet_01v8 315 1 35 fold sink_gate sink_source vss
-        M6 nfet_01v8 160 0.6 16 out casn fold vss
+        M5 nfet_01v8 315 1 21 fold sink_gate sink_source vss
+        M6 nfet_01v8 160 0.6 10 out casn fold vss
     } 1.5 0 ngate low]
     set x [resistor R1 sky130_fd_pr__res_generic_nd $x 0 13.85 5 sink_source vss ngate low]
 
-    # input quarters, each in its own guard ring, then the load and load cascode, flipped above
+    # Input quarters, each in its own guard ring, then the load and load cascode,
+    # flipped above. The input gate poly, contacted on one side at 48 ohm per
+    # square, is 9.2 ohm over the 100 fingers of 20 um; the sink gate poly is 11 ohm
+    # over 21 fingers and the load gate poly 10 ohm over 16 fingers.
     set x [row {
-        M1 pfet_01v8 500 0.35 50 fold in vdda vdda
-        M2 pfet_01v8 500 0.35 50 fold in vdda vdda
-        M3 pfet_01v8 500 0.35 50 fold in vdda vdda
-        M4 pfet_01v8 500 0.35 50 fold in vdda vdda
-        M7 pfet_01v8 320 2 32 load load_gate vdda vdda
-        M8 pfet_01v8 200 0.5 20 out casp load vdda
-    } 1.5 30 pgate high 1 2.5]
+        M1 pfet_01v8 500 0.35 25 fold in vdda vdda
+        M2 pfet_01v8 500 0.35 25 fold in vdda vdda
+        M3 pfet_01v8 500 0.35 25 fold in vdda vdda
+        M4 pfet_01v8 500 0.35 25 fold in vdda vdda
+        M7 pfet_01v8 320 2 16 load load_gate vdda vdda
+        M8 pfet_01v8 200 0.5 10 out casp load vdda
+    } 1.5 $p_row pgate high 1 2.5]
     set width [expr {max($x, 200) + 2.0}]
 
     # gate filter capacitors below, their risers 2 um of metal4 straight up to the gate rails
-    set x [mim_block C1 4.0 -30.0 16 15 sink_gate vss ngate low 2.0]
-    set x [mim_block C2 [expr {$x + 6.0}] -30.0 16 15 load_gate vdda pgate high 2.0]
+    set x [mim_block C1 4.0 $mim_top 16 15 sink_gate vss ngate low 2.0]
+    set x [mim_block C2 [expr {$x + 6.0}] $mim_top 16 15 load_gate vdda pgate high 2.0]
     set width [expr {max($width, $x + 3.0)}]
 
     # Strap resistance, metal3 and metal4 at 0.047 ohm per square over the 321 um
@@ -350,12 +364,12 @@ proc draw_csa_amp {} {
     # about 2.5 ohm as seen by the distributed input quarters. The sink gate
     # reaches M5 through 2 ohm of riser and 3 ohm of 2 um rail, about 5 ohm; the
     # load gate reaches M7 through 2 ohm of riser and up to 4 ohm of rail, about 6 ohm.
-    route {
-        high 45 {fold out load vdda/4.0}
-        pgate 20 {in/4.0 load_gate/2.0 casp}
-        ngate 11.6 {sink_gate/2.0 casn sink_source}
-        low -9 {fold out sink_source vss/2.0}
-    } 0 {vdda high vss low in pgate out low sink_gate ngate load_gate pgate casn ngate casp pgate}
+    route [list \
+        high $high_top {fold out load vdda/4.0} \
+        pgate $pgate_top {in/4.0 load_gate/2.0 casp} \
+        ngate $ngate_top {sink_gate/2.0 casn sink_source} \
+        low $low_top {fold out sink_source vss/2.0} \
+    ] 0 {vdda high vss low in pgate out low sink_gate ngate load_gate pgate casn ngate casp pgate}
 }
 
 proc draw_csa_network {} {
@@ -486,16 +500,18 @@ proc draw_pz_network {} {
     }
     set width [expr {$x + 2.0}]
 
-    # range switch p side, the reference follower and its precharge copy, flipped above
+    # range switch p side, the reference follower and its precharge copy, flipped
+    # above on 20 um fingers
+    set p_row 73.5
     set x [row {
         MRP pfet_01v8_lvt 4 0.35 1 rs_mid range csa_out vdda
-        MSW pfet_01v8 20 0.5 4 supply en_b vdda vdda
-        MFO pfet_01v8_lvt 80 1 16 sink_diode vref_in follower_source follower_source
-        MFW pfet_01v8 160 0.5 32 fast_enabled en_b vdda vdda
-        MFX pfet_01v8 160 0.5 32 fast_supply bypass_b fast_enabled vdda
-        MFOF pfet_01v8_lvt 320 1 64 sink_diode fast_gate fast_source fast_source
-        MFD pfet_01v8 40 0.15 8 fast_drain bypass_b sink_diode vdda
-    } 1.5 66 pgate high 1 2.5]
+        MSW pfet_01v8 20 0.5 1 supply en_b vdda vdda
+        MFO pfet_01v8_lvt 80 1 4 sink_diode vref_in follower_source follower_source
+        MFW pfet_01v8 160 0.5 8 fast_enabled en_b vdda vdda
+        MFX pfet_01v8 160 0.5 8 fast_supply bypass_b fast_enabled vdda
+        MFOF pfet_01v8_lvt 320 1 16 sink_diode fast_gate fast_source fast_source
+        MFD pfet_01v8 40 0.15 2 fast_drain bypass_b sink_diode vdda
+    } 1.5 $p_row pgate high 1 2.5]
     set width [expr {max($width, $x + 2.0)}]
 
     # sink gate filter, its riser 2 um of metal4 straight up to the sink gate rail
@@ -556,7 +572,7 @@ proc draw_pz_network {} {
     # Strap resistance, metal3 and metal4 at 0.047 ohm per square: the sink gate
     # reaches MSO through 2.6 ohm of riser and 2.4 ohm of 2 um rail, about 5 ohm.
     route {
-        high 82 {csa_out rs_mid supply sink_diode follower_source fast_enabled fast_supply fast_source fast_drain vdda/2.0}
+        high 97 {csa_out rs_mid supply sink_diode follower_source fast_enabled fast_supply fast_source fast_drain vdda/2.0}
         pgate 58 {range en_b vref_in bypass_b fast_gate}
         ngate 50 {range_b vgf sink_gate/2.0 sink_diode bypass rs_mid rs_cpz out sink_source diode_source fast_diode_source follower_source fast_source}
         low -44 {csa_out rs_mid vg sink_source sink_diode diode_source vref_in fast_gate fast_drain fast_diode_source supply fast_supply out rs_cpz vss/2.0}
@@ -576,16 +592,17 @@ proc draw_ota_p {} {
     } 1.5 0 ngate low]
     set x [resistor RZ sky130_fd_pr__res_generic_nd $x 0 8.5 1 first_out comp ngate low]
 
-    # input pair in halves, ABBA, with the tail, bias and load, flipped above
+    # input pair in halves, ABBA, with the tail, bias and load, flipped above on
+    # fingers of up to 15 um
     set x [row {
-        MPB pfet_01v8_lvt 8 1 2 pbias pbias vdda vdda
-        MPT pfet_01v8_lvt 72 1 18 tail pbias vdda vdda
-        MP1A pfet_01v8_lvt 45 0.5 9 first_diode inn tail tail
-        MP2A pfet_01v8_lvt 45 0.5 9 first_out inp tail tail
-        MP2B pfet_01v8_lvt 45 0.5 9 first_out inp tail tail
-        MP1B pfet_01v8_lvt 45 0.5 9 first_diode inn tail tail
-        MPL pfet_01v8_lvt 160 1 40 out pbias vdda vdda
-    } 1.5 20 pgate high 1 2.5]
+        MPB pfet_01v8_lvt 8 1 1 pbias pbias vdda vdda
+        MPT pfet_01v8_lvt 72 1 9 tail pbias vdda vdda
+        MP1A pfet_01v8_lvt 45 0.5 3 first_diode inn tail tail
+        MP2A pfet_01v8_lvt 45 0.5 3 first_out inp tail tail
+        MP2B pfet_01v8_lvt 45 0.5 3 first_out inp tail tail
+        MP1B pfet_01v8_lvt 45 0.5 3 first_diode inn tail tail
+        MPL pfet_01v8_lvt 160 1 20 out pbias vdda vdda
+    } 1.5 25.5 pgate high 1 2.5]
     set width [expr {$x + 2.0}]
 
     # compensation capacitor below
@@ -593,7 +610,7 @@ proc draw_ota_p {} {
     set width [expr {max($width, $x + 3.0)}]
 
     route {
-        high 30 {tail first_diode first_out out pbias vdda/2.0}
+        high 40.5 {tail first_diode first_out out pbias vdda/2.0}
         pgate 13 {pbias inp/1.0 inn/1.0}
         ngate 9 {ib first_diode first_out}
         low -6 {ib pbias first_diode first_out out vss/2.0 comp}
