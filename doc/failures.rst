@@ -365,6 +365,19 @@ Wiring across Cf1
    fringe of the MIM units, which Cpz shares, so the PZ ratio holds (2.564 extracted against 2.567),
    but the 120 fC gain of the extracted core is 12 percent below the schematic's.
 
+Input stubs and the Cf1 strap beside the output
+   The extraction of csa_network still gave 26 fF from in to out and 7.4 fF from in to feedback_top,
+   which feedback_top passes to out in the 120 fC range. Each unit's own top to bottom plate
+   capacitance in the extraction makes up 12.1 fF of it, and the contacts of the switches and the
+   Mf units and the neighbours of Cf1 in the array another 5 fF. The rest was wiring. The out stubs
+   of the Mf units crossed the in rail below the nfet row, the Cf1 strap left the array over two
+   dummies on out, and the in stubs of M1 and M2 ran beside their feedback_top stubs. The Mf
+   sources now tap the in rail above the row, and the in rail below it runs last, behind vss. The
+   in stubs of M1 and M2 leave their contacts past the body stub, the dummy columns at the ends of
+   the Cf1 row sit on vss, and the Cf2 units beside the Cf1 row join the rows beyond it. The
+   wiring fell from 16.5 to 4.5 fF, and the cell bench gives 0.270 pF for the 120 fC feedback
+   (csa_network cell bench, tt, extracted).
+
 Gate contacts of minimum-length fingers
    The kit's generator alternates the gate contacts of minimum-length fingers between top and
    bottom, so a row that taps gates upwards shorted them to the diffusion stubs. Such devices are

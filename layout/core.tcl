@@ -363,30 +363,61 @@ proc draw_csa_network {} {
 
     # nfet row: range and reset switches, then the feedback units with the three
     # Mf1 units in the middle of the 26 Mf2 units
-    set devices {
-        M1 nfet_01v8 4 0.15 1 feedback_top range in vss
+    set x [row {
+        M1 nfet_01v8 4 0.15 1 in range feedback_top vss
         M3 nfet_01v8 4 0.15 1 feedback_top range_b out vss
         M7 nfet_01v8 0.42 0.15 1 vgf range vgf_range vss
         M9 nfet_01v8 0.42 0.15 1 vgf_range range_b vss vss
         M10 nfet_01v8 0.42 0.15 1 out reset reset_mid vss
-    }
+    } 1.5 0 gate low]
+    set first_unit [llength $requests]
+    set units {}
     for {set unit 0} {$unit < 29} {incr unit} {
-        lappend devices U$unit nfet_01v8 0.42 4 1 out [expr {$unit in {12 14 16} ? "vgf" : "vgf_range"}] in vss
+        lappend units U$unit nfet_01v8 0.42 4 1 out [expr {$unit in {12 14 16} ? "vgf" : "vgf_range"}] in vss
     }
-    set x [row $devices 1.5 0 gate low]
+    set x [row $units $x 0 gate low]
     set x [resistor R1 sky130_fd_pr__res_high_po_0p35 $x 0 10 "" in reset_mid gate low 1 guard 0]
     set width [expr {$x + 2.0}]
 
     # pfet halves of the range switches, flipped above
+    set first_pfet [llength $requests]
     row {
         M2 pfet_01v8 8 0.15 1 in range_b feedback_top vdda
         M4 pfet_01v8 8 0.15 1 out range feedback_top vdda
         M8 pfet_01v8 0.42 0.15 1 vgf_range range_b vgf vdda
     } 1.5 22 pgate high 1 2.5
 
+    # The Mf sources tap up to the gate block, so that no out stub crosses an in
+    # rail. M1 and M2 have in beside feedback_top, so their in stubs leave the
+    # contact to the left, past the body stub, which then runs between the two
+    # stubs. M1 is drawn with in as its drain for this, and M2 taps the in rail of
+    # the gate block rather than one among the pfet rails.
+    set retapped {}
+    set index 0
+    foreach {r net block lift shift} $requests {
+        if {$net eq "in" && ($index < $first_unit || $index >= $first_pfet)} {
+            set shift -1.6
+        }
+        if {$net eq "in" && $index >= $first_unit} {
+            set block gate
+        }
+        lappend retapped $r $net $block $lift $shift
+        incr index 5
+    }
+    set requests $retapped
+
+    # test capacitor, left of the feedback array so that the in rail below the
+    # nfet row ends short of the array's risers
+    place CT sky130_fd_pr__cap_mim_m3_1 4.0 -40 w 22.2 l 22.2
+    set plate [lindex [shapes CT mimcapcontact] 0]
+    set strip [lindex [shapes CT via3] 0]
+    lassign [centre $plate] px py
+    riser $px [lindex $plate 3] in low
+    riser [expr {([lindex $strip 0] + [lindex $strip 2]) / 2.0}] [lindex $strip 3] test low
+
     # feedback capacitors: Cf1 in the middle of the centre row, Cf2 around it, dummies
-    # on the ring and the corners, all on one bottom plate
-    set cf [mim_array CF 4.0 -26.0 7 9 0]
+    # on the ring and the corners, all units on one bottom plate
+    set cf [mim_array CF [expr {[lindex $strip 2] + 11.0}] -26.0 7 9 0]
     for {set column 0} {$column < 7} {incr column} {
         for {set row 0} {$row < 9} {incr row} {
             set inner [expr {$column > 0 && $column < 6 && $row > 0 && $row < 8}]
@@ -412,12 +443,20 @@ proc draw_csa_network {} {
     set cf_left [expr {[lindex [dict get $cf plate,0,0] 0] - 3.0}]
     set cf_right [expr {[lindex [dict get $cf strip,6,0] 2] + 3.0}]
     set cf_top [lindex [dict get $cf plate,0,0] 3]
-    foreach {x y} [dict get $members cf2] {
-        rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$cf_right + 0.8}] [expr {$y + 0.8}]
-    }
+    set pitch [expr {[lindex [centre [dict get $cf plate,0,0]] 1] - [lindex [centre [dict get $cf plate,0,1]] 1]}]
+    set cf1_y [lindex [dict get $members cf1] 1]
     foreach {x y} [dict get $members cf1] {
         rect metal5 [expr {$cf_left - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
-        set cf1_y $y
+    }
+    # Cf2 beside the Cf1 row joins the row beyond it, so that no Cf2 strap runs
+    # beside the Cf1 strap
+    foreach {x y} [dict get $members cf2] {
+        if {abs($y - $cf1_y) < 1.5 * $pitch} {
+            set beyond [expr {$y > $cf1_y ? $y + $pitch : $y - $pitch}]
+            rect metal5 [expr {$x - 0.8}] [expr {min($y, $beyond) - 0.8}] [expr {$x + 0.8}] [expr {max($y, $beyond) + 0.8}]
+        } else {
+            rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$cf_right + 0.8}] [expr {$y + 0.8}]
+        }
     }
     set cf2_ys [lmap {x y} [dict get $members cf2] { set y }]
     rect metal5 [expr {$cf_right - 0.8}] [expr {[tcl::mathfunc::min {*}$cf2_ys] - 0.8}] [expr {$cf_right + 0.8}] [expr {$cf_top + 3.0}]
@@ -426,31 +465,34 @@ proc draw_csa_network {} {
     via4_at $cf_left [expr {$cf_top + 2.2}]
     riser $cf_right [expr {$cf_top + 2.2}] feedback_top low
     riser $cf_left [expr {$cf_top + 2.2}] in low
-    set bar [bottom_bar $cf 7]
-    riser [expr {([lindex $bar 0] + [lindex $bar 2]) / 2.0}] [lindex $bar 3] out low
+
+    # The dummy columns at the ends of the Cf1 row sit on vss, so that the Cf1
+    # strap and its spine leave the array over vss. The bar joins the bottom
+    # plates of the five inner columns only.
+    set first [dict get $cf strip,1,0]
+    set last [dict get $cf strip,5,0]
+    set bar_y [lindex $first 3]
+    rect metal4 [expr {[lindex $first 0] - 0.1}] [expr {$bar_y + 0.2}] [expr {[lindex $last 2] + 0.1}] [expr {$bar_y + 0.9}]
+    riser [expr {([lindex $first 0] + [lindex $last 2]) / 2.0}] [expr {$bar_y + 0.9}] out low
+    foreach column {0 6} {
+        set strip [dict get $cf strip,$column,0]
+        riser [expr {([lindex $strip 0] + [lindex $strip 2]) / 2.0}] [expr {$bar_y + 0.2}] vss low
+    }
 
     # VGF decoupling to vss
     set decoupling_x [expr {$cf_right + 6.0}]
     set cd_right [expr {[mim_block CD $decoupling_x -26.0 9 5 vgf vss low low] + 3.0}]
-
-    # test capacitor
-    set test_x [expr {$cd_right + 3.0}]
-    place CT sky130_fd_pr__cap_mim_m3_1 $test_x -40 w 22.2 l 22.2
-    set plate [lindex [shapes CT mimcapcontact] 0]
-    set strip [lindex [shapes CT via3] 0]
-    lassign [centre $plate] px py
-    riser $px [lindex $plate 3] in low
-    riser [expr {([lindex $strip 0] + [lindex $strip 2]) / 2.0}] [lindex $strip 3] test low
-    set width [expr {max($width, [lindex $strip 2] + 3.0)}]
+    set width [expr {max($width, $cd_right)}]
 
     # The input is kept away from the output and the Cf2 top plate, and VGF from
     # the output, by the order of the rails and of the columns: every parallel run
-    # of in beside out or feedback_top adds to Cf1.
+    # of in beside out or feedback_top adds to Cf1. Below the nfet row the in rail
+    # runs last, behind vss.
     route {
-        high 34 {in vdda vgf vgf_range feedback_top out}
+        high 34 {vdda vgf vgf_range feedback_top out}
         pgate 16 {range range_b}
         gate 13.5 {range range_b reset vgf vgf_range in reset_b}
-        low -9.5 {in vss test reset_mid vgf vgf_range feedback_top out}
+        low -9.5 {test reset_mid vgf vgf_range feedback_top out vss in}
     } 0 {vdda high vss low in low out low test low vgf gate range gate range_b gate reset gate reset_b gate} {in vgf range out feedback_top vgf_range range_b}
 }
 
