@@ -3,7 +3,6 @@ LAYOUT_CELLS := csa_amp csa_network pz_network ota_p
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/cowrie_pulse.toml
 CROSSINGS := crossings/cowrie_pulse_crossings.toml
-CORE := core/cowrie_pulse_core.toml
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 RANGE ?= 120f
@@ -65,10 +64,10 @@ build/layout/.drawn: layout/core.tcl
 	done
 	@touch $@
 
-# the drawn cells through their own configurations, then the extracted core in the benches that need it
+# the drawn cells through their own configurations, then the benches of the extracted core's headline rows
 core: build
 	@for cell in $(LAYOUT_CELLS); do signoff run signoff/$$cell.toml || exit 1; done
-	@for bench in noise pulse_120f pulse_1p; do signoff sim $(CORE) $$bench --samples 0 || exit 1; done
+	@for bench in noise pulse_120f pulse_1p; do signoff sim $(CONFIG) $$bench --samples 0 || exit 1; done
 
 # the channel bench's rows hold the 120 fC range, so the 1 pC range is read from the ranges bench
 typ_bench_120f := channel

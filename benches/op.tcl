@@ -56,7 +56,10 @@ foreach {range select full_scale} {120f 0 120e-15 1p 1 1e-12} {
     puts $deck "let step = $full_scale / test_capacitance"
     puts $deck "alterparam test_step = \$&step"
     puts $deck "reset"
-    puts $deck "save [join $vectors]"
+    # ngspice refuses a save line of thousands of vectors, which the extracted fingers give
+    for {set first 0} {$first < [llength $vectors]} {incr first 64} {
+        puts $deck "save [join [lrange $vectors $first [expr {$first + 63}]]]"
+    }
     puts $deck "tran 2n 3.5u 0 10n"
     puts $deck "wrdata op_$range.txt [join $vectors]"
     puts $deck "destroy all"
@@ -66,6 +69,10 @@ close $deck
 
 cd $env(SIGNOFF_DIR)
 if {[catch {exec ngspice -b op.sp > op.log 2>@1} message]} { fail "ngspice failed, see op.log: $message" }
+set handle [open op.log]
+set log [read $handle]
+close $handle
+if {[regexp -line {^(save|wrdata): .*} $log refused]} { fail "ngspice refused a command, see op.log: $refused" }
 
 # Margins, idle and over the pulse. The pulse window opens 20 ns after the 5 ns
 # edge of the test step, since the input node takes a step of its own until the

@@ -20,10 +20,12 @@ Xchannel in test outp outn iref range enable clk ready vdda vddd 0 cowrie_pulse
 
 .control
 * the kit flops need steps of 0.1 ns at the fast corner, or ngspice steps over their switching
-tran 0.1n 3u 0 0.1n
-meas tran current_vdda avg i(vdda) from=1u to=3u
-meas tran current_vddd avg i(vddd) from=1u to=3u
-meas tran current_iref avg i(viref) from=1u to=3u
+* The clock buffer's edges need steps of 0.1 ns: with 1 ns steps and trtol=1 the digital
+* supply current read 17 percent high at fast (schematic).
+tran 0.1n 2u 0 0.1n
+meas tran current_vdda avg i(vdda) from=1u to=2u
+meas tran current_vddd avg i(vddd) from=1u to=2u
+meas tran current_iref avg i(viref) from=1u to=2u
 let vdda_ua = -current_vdda * 1e6
 let vddd_ua = -current_vddd * 1e6
 let iref_ua = current_iref * 1e6

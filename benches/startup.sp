@@ -67,6 +67,8 @@ Creference_n reference_outn 0 2p
 .control
 set wr_singlescale
 set wr_vecnames
+* the sparse KLU solver takes a fifth off the run at fast
+option klu
 * the kit flops need steps of 0.1 ns at the fast corner, or ngspice steps over their switching
 * the forced-state run stops once the hold has run, to stay within the time-out
 * The plain run ends 6 us after the supply reaches 90 percent. A channel that has not

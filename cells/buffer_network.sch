@@ -15,22 +15,22 @@ C {devices/opin.sym} -400 280 0 0 {name=p8 lab=inn}
 C {devices/ipin.sym} -400 320 0 0 {name=p9 lab=outp}
 C {devices/ipin.sym} -400 360 0 0 {name=p10 lab=outn}
 C {devices/opin.sym} -400 400 0 0 {name=p11 lab=vcm}
-T {Rin 15 kOhm, low for noise} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=0.69 L=31 model=res_high_po spiceprefix=X mult=1}
+T {Rin 14 kOhm, low for noise, sets the gain for the extracted core} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=0.69 L=28.4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=in}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=inn}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
-T {Rin 15 kOhm, low for noise} 360 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 320 0 0 0 {name=R2 W=0.69 L=31 model=res_high_po spiceprefix=X mult=1}
+T {Rin 14 kOhm, low for noise, sets the gain for the extracted core} 360 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 320 0 0 0 {name=R2 W=0.69 L=28.4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l4 lab=vbl}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l5 lab=inp}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=vss}
-T {Rf 39 kOhm, gain 2.1 with the loop gain} 680 40 0 0 0.2 0.2 {}
+T {Rf 39 kOhm, gain 2.27 with the loop gain} 680 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 640 0 0 0 {name=R3 W=0.69 L=82 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 640 -30 0 0 {name=l7 lab=outn}
 C {devices/lab_pin.sym} 640 30 0 0 {name=l8 lab=inp}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l9 lab=vss}
-T {Rf 39 kOhm, gain 2.1 with the loop gain} 1000 40 0 0 0.2 0.2 {}
+T {Rf 39 kOhm, gain 2.27 with the loop gain} 1000 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 960 0 0 0 {name=R4 W=0.69 L=82 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 960 -30 0 0 {name=l10 lab=outp}
 C {devices/lab_pin.sym} 960 30 0 0 {name=l11 lab=inn}

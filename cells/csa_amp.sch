@@ -73,3 +73,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1120 0 0 {name=C2 model=cap_mim_m3_1 W=6.3
 C {devices/lab_pin.sym} 300 1090 0 0 {name=l38 lab=load_gate}
 C {devices/lab_pin.sym} 300 1150 0 0 {name=l39 lab=vdda}
 T {about 20 pF at the load gate, with the 2 MOhm of the bias cell} 360 1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1280 0 0 {name=C3 model=cap_mim_m3_1 W=6.32 L=6.32 MF=12 spiceprefix=X}
+C {devices/lab_pin.sym} 300 1250 0 0 {name=l40 lab=out}
+C {devices/lab_pin.sym} 300 1310 0 0 {name=l41 lab=vss}
+T {output load 1 pF, keeps 55 degrees in the 1 pC range with the extracted core} 360 1220 0 0 0.2 0.2 {}

@@ -70,10 +70,10 @@ C {devices/lab_pin.sym} 1420 300 0 0 {name=l38 lab=pbias}
 C {devices/lab_pin.sym} 1460 270 0 0 {name=l39 lab=vdda}
 C {devices/lab_pin.sym} 1460 300 0 0 {name=l40 lab=vdda}
 T {load 95 uA, 66 mV over Vdsat at fast with the baseline at vdda less 0.25 V} 1480 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CC model=cap_mim_m3_1 W=6.32 L=6.32 MF=6 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CC model=cap_mim_m3_1 W=6.32 L=6.32 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l41 lab=out}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l42 lab=comp}
-T {Miller, sets GBW} 40 530 0 0 0.2 0.2 {}
+T {Miller, sets GBW, 8 units for 60 degrees with the extracted PZ loop} 40 530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_nd.sym} 360 600 0 0 {name=RZ W=1 L=8.5 model=res_generic_nd spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 360 570 0 0 {name=l43 lab=comp}
 C {devices/lab_pin.sym} 360 630 0 0 {name=l44 lab=first_out}

@@ -149,8 +149,8 @@ the fix as built and the run that covers it. Runs are ``signoff sim signoff/cowr
        loop gain was about 930 and the input devices ran at 0.44 mA.
      - The sink (315/1) carries 0.85 mA over 326 ohm, 0.28 V of degeneration, and the cascode
        diode sits on a copy of that drop, so the fold node follows it. The input quarters run
-       at 0.81 mA in all, 12.7 mS. The sink keeps 109 to 145 mV of margin at every corner,
-       idle and at full scale.
+       at 0.81 mA in all, 12.7 mS. The sink keeps 104 to 144 mV of margin at every corner,
+       idle and at full scale, on the extracted core.
      - op bench at the three corners (doc/operating_point.rst); noise at every corner
      - fixed
    * - DR16
@@ -166,9 +166,9 @@ the fix as built and the run that covers it. Runs are ``signoff sim signoff/cowr
        virtual ground through the level-shift sink, and the gain-4.4 buffer added 321 e-.
      - Gain moved into the PZ stage (Sallen-Key output 0.48 V at full scale, buffer gain
        about 2.6), the sink filter is 20 MOhm with 12 pF, and the noise run keeps its budget
-       by source in noise_budget.txt. ENC is 358, 345 and 390 e- on the schematic and 392,
-       371 and 429 e- on the extracted core.
-     - noise at every corner, noise_budget.txt in the run folder; make core
+       by source in noise_budget.txt. ENC is 372, 356 and 407 e- at tt, slow and fast on the
+       extracted core.
+     - noise at every corner on the extracted core, noise_budget.txt in the run folder
      - fixed
    * - DR18
      - medium
@@ -177,14 +177,15 @@ the fix as built and the run that covers it. Runs are ``signoff sim signoff/cowr
      - The PZ baseline is set against vdda by a follower on VREF_IN, ota_n has an
        nfet_01v8_lvt pair, and the load cascode keeps 65 mV at the fast full-scale peak at
        the CSA peak.
-     - op bench over the whole pulse: 37 mV on the Sallen-Key tail at slow and 47 mV on the
-       load cascode at fast, listed as unmet
+     - op bench over the whole pulse on the extracted core: 67.1 and 67.5 mV at tt and fast,
+       and -28.3 mV at slow on the fold cascode in the 1 pC range while the CSA output slews
+       after the full-scale test step, listed as unmet
      - open, row signal_path_margin listed
    * - DR19
      - medium
      - A full-scale pulse kicked VGF by 68 mV and Mf1 was 2.7 to 7.2 MOhm rather than 10 MOhm.
      - One replica of 1200 units at 0.7 nA each sets Mf1 at 14.8, 21.0 and 13.3 MOhm, and 3.6
-       pF on VGF keeps its excursion at 2.1 to 4.5 mV.
+       pF on VGF keeps its excursion at 2.4 to 3.8 mV on the extracted core.
      - pulse benches (vgf_excursion_mv), undershoot under mismatch
      - fixed
    * - DR20
@@ -193,8 +194,9 @@ the fix as built and the run that covers it. Runs are ``signoff sim signoff/cowr
      - VGF is pulled to vdda in sleep and the replica discharges it from above, fast while
        far off and with about 0.3 us near its level, so no precharge driver is needed. The
        decoupling capacitor goes to vss, since to VREF_IN it slowed wake at slow to 4.44 us.
-     - wake at every corner, project row vgf_at_release (0.43 to 3.72 mV)
-     - fixed
+     - wake at every corner, project row vgf_at_release: 1.36 and 2.45 mV at tt and slow and
+       5.63 mV at fast on the extracted core, listed as unmet
+     - open, row vgf_at_release listed
    * - DR21
      - medium
      - A fold-sink budget of 110 e- needed more degeneration than the slow corner leaves.
@@ -207,7 +209,8 @@ the fix as built and the run that covers it. Runs are ``signoff sim signoff/cowr
        capacitance-only extraction never shows.
      - The sink and load filter capacitors sit in csa_amp and the sink filter capacitor in
        pz_network, each reaching its gate by a 2 um riser and rail; the layout script gives 5
-       to 6 ohm for each, and 2.5 ohm on the input gate and source rails.
+       to 6 ohm for each, and 2.5 ohm on the input gate and source rails. The gate poly adds
+       9.2 ohm on the input, 11 ohm on the sink and 10 ohm on the load.
      - layout/core.tcl, estimates beside the rails
      - fixed by hand estimate
    * - DR23
@@ -221,8 +224,8 @@ the fix as built and the run that covers it. Runs are ``signoff sim signoff/cowr
      - high
      - Peaking at the crossings and the earlier 1 pC range left no nominal that fits the window.
      - Rs is split, 12 kOhm shorted by a range switch in the 120 fC range, and the nominal
-       sits at 181 and 194 ns at tt. The passive crossings still miss: 137.6 ns at ss with
-       res and cap low, 264.9 ns at ff with res and cap high.
+       sits at 193 and 206 ns at tt on the extracted core. The passive crossings still miss:
+       149.7 ns at ss with res and cap low, 278.6 ns at ff with res and cap high.
      - make crossings (doc/crossings.rst)
      - open, listed as crossings
    * - DR25

@@ -378,6 +378,39 @@ Input stubs and the Cf1 strap beside the output
    wiring fell from 16.5 to 4.5 fF, and the cell bench gives 0.270 pF for the 120 fC feedback
    (csa_network cell bench, tt, extracted).
 
+Gain of the extracted core
+   With the core simulated from its extraction the 60 fC amplitude was 0.463 V at tt against 0.504 V
+   on the schematic (channel bench, extracted core). The extracted 120 fC feedback is 6.6 percent
+   above the schematic's, and the rest of the loss comes from parasitics that this run does not
+   separate. Cpz and C2 carry the same extra capacitance per unit, so the PZ ratio holds, and the
+   gain is taken back in the buffer. Its input resistors are 28.4 um long instead of 31 um, which gives
+   0.500, 0.438 and 0.555 V at tt, slow and fast (channel bench, extracted core).
+
+Extracted core past the time budget
+   Magic extracts every finger as a device of its own, and the first drawing with fingers of 4 to 10
+   um gave 303, 219 and 105 devices in csa_amp, pz_network and ota_p. The pulse bench then took
+   41.2 s of ngspice at tt against 4.2 s on the schematic, mostly in reading the kit's device
+   subcircuits once for each finger. The fingers are now 8 to 20 um wide, all inside the kit's model
+   bin from 7 to 100 um, and the schematic has the same finger counts. The extraction gives 157, 102
+   and 51 devices, and the pulse bench takes 21.7 s against 7.5 s on the schematic, both measured
+   at tt on a loaded machine. The input gate poly of the 100 fingers of 20 um is 9.2 ohm.
+
+Loop margins of the extracted core
+   Simulated from the extraction, the PZ loop kept 54.9 degrees at fast against 61.3 degrees on
+   the schematic, and the CSA loop in the 1 pC range 54.2 degrees at slow (loops bench, extracted
+   core). The estimated output wire load of 200 fF had also gone with the layout keys. The Miller
+   capacitor of ota_p is 8 units instead of 6, and csa_amp carries a 1 pF output load of 12 MIM
+   units, which give at least 61.8 degrees for the PZ loop and 56.6 degrees for the CSA loop in
+   the 1 pC range at every corner (loops bench, extracted core). The output load lengthens the
+   slew after a full-scale test step, and the fold cascode then dips further below its margin.
+
+Operating point bench blind on the extracted core
+   With the fingers of the extracted core the op bench saved about 2,200 device vectors on one line,
+   which ngspice refused with "save: too many args" before it ran the transients, so every
+   transistor showed its idle margin over the pulse as well (op bench, slow, extracted core). The
+   saves now go in lines of 64 vectors, and the bench fails when ngspice refuses a save or wrdata
+   command.
+
 Gate contacts of minimum-length fingers
    The kit's generator alternates the gate contacts of minimum-length fingers between top and
    bottom, so a row that taps gates upwards shorted them to the diffusion stubs. Such devices are
@@ -398,6 +431,14 @@ Start-up run past the time-out
    not finish within 30 minutes at any corner (signoff run, schematic). The plain record now ends
    6 us after the supply reaches 90 percent, which fails a channel that settles later, and the bench
    has a time-out of an hour.
+
+Power and sleep benches at 0.1 ns steps
+   The power and sleep benches ran the transistor-level sequencer at steps of 0.1 ns, 764 s and
+   593 s at tt on the schematic, and the power bench took 16 minutes at fast on the extracted
+   core. With trtol=1 and a 1 ns step the power bench takes 6 minutes there and reads 2.9400 mW
+   against 2.9390 mW. The same setting read the sleep current 17 percent high at fast (3.92 against
+   3.34 uA, schematic), because the clock buffer's edges need the short steps, so the sleep bench
+   keeps 0.1 ns and averages over 1 us after a 1 us start instead of 2 us.
 
 Wire loads taken out with the drawn cells
    The estimated wire loads on the CSA input and output sat in csa_network, and they had to leave it

@@ -3,10 +3,12 @@ Operating point
 
 Vds less Vdsat of every signal-path transistor of the channel, in mV, idle and at the smallest
 point of a full-scale pulse, the lower of the two ranges, at each corner. Current and
-transconductance are idle at tt. The figures come from the schematic through the ``op`` bench
-(``make op``), and this file is written from its run folders by doc/tables/operating_point.tcl.
-Devices with no current at tt are copies that conduct only during the hold, and the bench
-holds no margin for them.
+transconductance are idle at tt. The figures come from the extracted core, with the other blocks
+on their schematics, through the ``op`` bench (``make op``), and this file is written from its run
+folders by doc/tables/operating_point.tcl. The extraction gives each finger of a drawn device a
+name of its own, and fingers of one block with the same figures share a row, the count beside
+the first name. Devices with no current at tt are copies that conduct only during the hold,
+and the bench holds no margin for them.
 
 .. list-table::
    :header-rows: 1
@@ -21,236 +23,206 @@ holds no margin for them.
      - pulse tt
      - pulse slow
      - pulse fast
-   * - xcsa.xamplifier.xm1
+   * - xcsa.xamplifier.x2 and 15 more
      - pfet_01v8
-     - 201.79
-     - 3.183
-     - 1171.2
-     - 1120.5
-     - 1221.6
-     - 295.0
-     - 281.7
-     - 269.2
-   * - xcsa.xamplifier.xm2
-     - pfet_01v8
-     - 201.79
-     - 3.183
-     - 1171.2
-     - 1120.5
-     - 1221.6
-     - 295.0
-     - 281.7
-     - 269.2
-   * - xcsa.xamplifier.xm3
-     - pfet_01v8
-     - 201.79
-     - 3.183
-     - 1171.2
-     - 1120.5
-     - 1221.6
-     - 295.0
-     - 281.7
-     - 269.2
-   * - xcsa.xamplifier.xm4
-     - pfet_01v8
-     - 201.79
-     - 3.183
-     - 1171.2
-     - 1120.5
-     - 1221.6
-     - 295.0
-     - 281.7
-     - 269.2
-   * - xcsa.xamplifier.xm5
-     - nfet_01v8
-     - 852.29
-     - 10.677
-     - 124.2
-     - 108.9
-     - 138.9
-     - 124.3
-     - 104.5
-     - 139.7
-   * - xcsa.xamplifier.xm6
-     - nfet_01v8
-     - 45.13
-     - 1.017
-     - 239.5
-     - 96.8
-     - 394.4
-     - 199.7
-     - 15.4
-     - 141.2
-   * - xcsa.xamplifier.xm7
-     - pfet_01v8
-     - 45.13
-     - 0.670
-     - 72.3
-     - 70.0
-     - 73.7
-     - 66.0
-     - 64.8
+     - 2.71
+     - 0.041
+     - 73.4
+     - 71.2
+     - 74.8
+     - 67.1
      - 65.1
-   * - xcsa.xamplifier.xm8
-     - pfet_01v8
-     - 45.13
-     - 0.762
-     - 706.6
-     - 815.2
-     - 584.7
-     - 239.5
-     - 407.9
-     - 47.3
-   * - xpz.xnetwork.xmso
-     - nfet_01v8_lvt
-     - 7.22
-     - 0.103
-     - 286.3
-     - 144.2
-     - 457.3
-     - 280.0
-     - 138.9
-     - 450.5
-   * - xpz.xnetwork.xmfo
-     - pfet_01v8_lvt
-     - 7.23
-     - 0.117
-     - 165.0
-     - 141.9
-     - 212.9
-     - 164.9
-     - 141.9
-     - 212.9
-   * - xpz.xnetwork.xmsd
-     - nfet_01v8_lvt
-     - 7.23
-     - 0.104
-     - 502.3
-     - 545.6
-     - 452.6
-     - 502.3
-     - 545.6
-     - 452.6
-   * - xpz.xnetwork.xmfof
-     - pfet_01v8_lvt
-     - 0.00
-     - 0.000
-     - -497.0
-     - -373.7
-     - -555.9
-     - -497.0
-     - -373.7
-     - -555.9
-   * - xpz.xnetwork.xmsdf
-     - nfet_01v8_lvt
-     - 0.00
-     - 0.000
-     - -508.5
-     - -468.1
-     - -532.9
-     - -508.5
-     - -468.1
-     - -532.9
-   * - xpz.xamplifier.xmnb
+     - 67.5
+   * - xcsa.xamplifier.x5 and 20 more
      - nfet_01v8
-     - 9.59
-     - 0.092
-     - 580.8
-     - 629.9
-     - 528.4
-     - 580.8
-     - 629.9
-     - 528.4
-   * - xpz.xamplifier.xmnr
+     - 40.61
+     - 0.509
+     - 125.5
+     - 110.2
+     - 140.2
+     - 128.9
+     - 104.3
+     - 143.8
+   * - xcsa.xamplifier.x6 and 99 more
+     - pfet_01v8
+     - 8.10
+     - 0.128
+     - 1169.3
+     - 1118.8
+     - 1219.3
+     - 111.4
+     - 111.5
+     - 263.0
+   * - xcsa.xamplifier.x42 and 9 more
+     - pfet_01v8
+     - 4.33
+     - 0.073
+     - 710.5
+     - 819.2
+     - 588.4
+     - 292.7
+     - 449.9
+     - 115.5
+   * - xcsa.xamplifier.x81 and 9 more
+     - nfet_01v8
+     - 4.33
+     - 0.098
+     - 235.2
+     - 92.8
+     - 390.0
+     - 68.2
+     - -28.3
+     - 91.5
+   * - xpz.xnetwork.x0 and 1 more
+     - nfet_01v8_lvt
+     - 3.53
+     - 0.051
+     - 296.9
+     - 154.4
+     - 468.6
+     - 289.8
+     - 148.3
+     - 461.0
+   * - xpz.xnetwork.x18 and 3 more
+     - pfet_01v8_lvt
+     - 1.77
+     - 0.029
+     - 187.6
+     - 162.5
+     - 238.4
+     - 186.3
+     - 161.4
+     - 236.8
+   * - xpz.xnetwork.x19 and 15 more
+     - pfet_01v8_lvt
+     - 0.00
+     - 0.000
+     - -490.4
+     - -368.4
+     - -545.8
+     - -490.3
+     - -368.4
+     - -545.8
+   * - xpz.xnetwork.x34 and 1 more
+     - nfet_01v8_lvt
+     - 3.54
+     - 0.051
+     - 500.3
+     - 543.8
+     - 450.3
+     - 500.1
+     - 543.6
+     - 450.1
+   * - xpz.xnetwork.x104 and 7 more
+     - nfet_01v8_lvt
+     - 0.00
+     - 0.000
+     - -498.6
+     - -458.6
+     - -522.5
+     - -499.6
+     - -459.4
+     - -523.8
+   * - xpz.xamplifier.x0 and 19 more
+     - pfet_01v8_lvt
+     - 4.80
+     - 0.053
+     - 331.4
+     - 502.5
+     - 148.9
+     - 331.3
+     - 502.4
+     - 148.8
+   * - xpz.xamplifier.x1 and 1 more
+     - nfet_01v8
+     - 10.90
+     - 0.059
+     - 574.2
+     - 645.0
+     - 494.5
+     - 555.7
+     - 629.8
+     - 476.1
+   * - xpz.xamplifier.x3 and 5 more
+     - pfet_01v8_lvt
+     - 3.63
+     - 0.055
+     - 319.3
+     - 310.2
+     - 328.2
+     - 306.4
+     - 299.6
+     - 314.0
+   * - xpz.xamplifier.x4 and 1 more
+     - nfet_01v8
+     - 10.90
+     - 0.060
+     - 576.7
+     - 623.1
+     - 525.7
+     - 567.0
+     - 614.6
+     - 516.0
+   * - xpz.xamplifier.x5 and 5 more
+     - pfet_01v8_lvt
+     - 3.63
+     - 0.055
+     - 321.9
+     - 287.8
+     - 360.2
+     - 234.6
+     - 215.4
+     - 259.1
+   * - xpz.xamplifier.x7 and 8 more
+     - pfet_01v8_lvt
+     - 4.84
+     - 0.054
+     - 374.3
+     - 325.4
+     - 417.4
+     - 352.6
+     - 306.8
+     - 392.6
+   * - xpz.xamplifier.x13 and 1 more
+     - nfet_01v8
+     - 4.80
+     - 0.046
+     - 580.7
+     - 630.8
+     - 527.2
+     - 580.6
+     - 630.8
+     - 527.1
+   * - xpz.xamplifier.x29
+     - pfet_01v8_lvt
+     - 4.91
+     - 0.054
+     - 452.1
+     - 613.7
+     - 280.1
+     - 451.8
+     - 613.5
+     - 279.8
+   * - xpz.xamplifier.x40 and 1 more
+     - nfet_01v8
+     - 44.50
+     - 0.330
+     - 1111.5
+     - 894.5
+     - 1335.4
+     - 530.5
+     - 382.4
+     - 702.3
+   * - xpz.xamplifier.x52
      - nfet_01v8
      - 4.91
      - 0.047
-     - 1036.0
-     - 824.1
-     - 1253.1
-     - 1035.2
-     - 823.6
-     - 1252.1
-   * - xpz.xamplifier.xmpb
-     - pfet_01v8_lvt
-     - 4.91
-     - 0.052
-     - 436.0
-     - 599.9
-     - 261.6
-     - 436.0
-     - 599.9
-     - 261.6
-   * - xpz.xamplifier.xmpt
-     - pfet_01v8_lvt
-     - 43.78
-     - 0.467
-     - 384.2
-     - 335.4
-     - 426.3
-     - 368.4
-     - 319.5
-     - 404.3
-   * - xpz.xamplifier.xmp1
-     - pfet_01v8_lvt
-     - 21.89
-     - 0.329
-     - 309.6
-     - 301.1
-     - 317.1
-     - 297.2
-     - 291.1
-     - 303.0
-   * - xpz.xamplifier.xmp2
-     - pfet_01v8_lvt
-     - 21.89
-     - 0.329
-     - 314.7
-     - 281.2
-     - 353.4
-     - 216.1
-     - 200.9
-     - 237.5
-   * - xpz.xamplifier.xmn1
-     - nfet_01v8
-     - 21.89
-     - 0.119
-     - 577.0
-     - 623.0
-     - 526.6
-     - 567.0
-     - 613.2
-     - 515.1
-   * - xpz.xamplifier.xmn2
-     - nfet_01v8
-     - 21.89
-     - 0.119
-     - 572.1
-     - 642.4
-     - 491.1
-     - 551.9
-     - 625.9
-     - 471.7
-   * - xpz.xamplifier.xmn3
-     - nfet_01v8
-     - 88.83
-     - 0.660
-     - 1123.6
-     - 905.4
-     - 1349.7
-     - 439.6
-     - 312.2
-     - 587.4
-   * - xpz.xamplifier.xmpl
-     - pfet_01v8_lvt
-     - 96.05
-     - 1.026
-     - 321.5
-     - 494.1
-     - 136.4
-     - 321.5
-     - 494.2
-     - 136.3
+     - 1019.8
+     - 808.2
+     - 1237.2
+     - 1017.0
+     - 806.0
+     - 1233.8
    * - xshaper.xamplifier.xmnb
      - nfet_01v8
      - 9.59
@@ -259,78 +231,78 @@ holds no margin for them.
      - 604.4
      - 504.8
      - 556.1
-     - 604.1
-     - 504.4
+     - 604.2
+     - 504.5
    * - xshaper.xamplifier.xmnt
      - nfet_01v8
-     - 38.60
+     - 38.57
      - 0.576
-     - 630.7
-     - 392.1
-     - 881.2
-     - 217.0
-     - 37.7
-     - 409.6
+     - 622.2
+     - 384.5
+     - 871.3
+     - 251.0
+     - 62.7
+     - 455.3
    * - xshaper.xamplifier.xmnl
      - nfet_01v8
-     - 50.35
-     - 0.742
-     - 1217.3
-     - 989.1
-     - 1453.2
-     - 737.3
-     - 571.0
-     - 911.7
+     - 50.32
+     - 0.741
+     - 1207.5
+     - 980.3
+     - 1442.0
+     - 777.5
+     - 601.4
+     - 965.1
    * - xshaper.xamplifier.xmn1
      - nfet_01v8_lvt
-     - 19.36
+     - 19.35
      - 0.444
-     - 389.5
-     - 422.8
-     - 348.4
-     - 389.5
-     - 422.9
-     - 348.3
+     - 398.2
+     - 430.6
+     - 358.5
+     - 398.1
+     - 430.5
+     - 358.4
    * - xshaper.xamplifier.xmn2
      - nfet_01v8_lvt
-     - 19.24
-     - 0.442
-     - 426.2
-     - 460.6
-     - 381.3
-     - 404.6
-     - 442.2
-     - 359.3
+     - 19.23
+     - 0.441
+     - 434.9
+     - 468.4
+     - 391.4
+     - 422.3
+     - 456.1
+     - 377.4
    * - xshaper.xamplifier.xmp1
      - pfet_01v8_lvt
-     - 19.36
+     - 19.35
      - 0.215
-     - 451.8
+     - 451.7
      - 612.5
      - 280.7
-     - 449.5
-     - 610.1
-     - 278.2
+     - 449.8
+     - 610.6
+     - 278.7
    * - xshaper.xamplifier.xmp2
      - pfet_01v8_lvt
-     - 19.24
+     - 19.23
      - 0.214
-     - 415.3
-     - 575.0
-     - 248.1
-     - 334.5
-     - 510.9
-     - 149.5
+     - 415.2
+     - 574.8
+     - 248.0
+     - 350.0
+     - 521.8
+     - 171.1
    * - xshaper.xamplifier.xmpo
      - pfet_01v8_lvt
-     - 61.33
-     - 0.770
-     - 345.9
-     - 517.7
-     - 160.4
-     - 337.3
-     - 510.7
-     - 151.2
+     - 61.41
+     - 0.771
+     - 355.7
+     - 526.5
+     - 171.6
+     - 351.6
+     - 522.8
+     - 167.2
    * - xbuffer.xreference.xmnb
      - nfet_01v8
      - 9.59
@@ -350,7 +322,7 @@ holds no margin for them.
      - 717.7
      - 495.4
      - 291.5
-     - 717.2
+     - 717.3
    * - xbuffer.xreference.xmnl
      - nfet_01v8
      - 49.81
@@ -358,9 +330,9 @@ holds no margin for them.
      - 1062.0
      - 872.1
      - 1267.0
-     - 1061.4
+     - 1061.5
      - 871.7
-     - 1266.1
+     - 1266.2
    * - xbuffer.xreference.xmn1
      - nfet_01v8_lvt
      - 19.17
@@ -368,19 +340,19 @@ holds no margin for them.
      - 527.6
      - 525.6
      - 515.9
-     - 527.5
+     - 527.6
      - 525.5
-     - 515.7
+     - 515.8
    * - xbuffer.xreference.xmn2
      - nfet_01v8_lvt
      - 19.00
      - 0.433
      - 580.1
      - 573.7
-     - 571.4
-     - 566.2
-     - 563.2
-     - 553.2
+     - 571.3
+     - 566.3
+     - 563.1
+     - 553.6
    * - xbuffer.xreference.xmp1
      - pfet_01v8_lvt
      - 19.17
@@ -395,22 +367,22 @@ holds no margin for them.
      - pfet_01v8_lvt
      - 19.00
      - 0.212
-     - 399.4
+     - 399.3
      - 564.4
      - 225.4
      - 399.3
      - 564.4
-     - 225.3
+     - 225.4
    * - xbuffer.xreference.xmpo
      - pfet_01v8_lvt
-     - 51.27
+     - 51.26
      - 0.670
      - 511.2
      - 641.0
      - 361.6
-     - 503.0
+     - 503.1
      - 635.1
-     - 350.3
+     - 350.6
    * - xbuffer.xamplifier.xm1
      - nfet_01v8
      - 9.59
@@ -419,38 +391,38 @@ holds no margin for them.
      - 631.4
      - 533.3
      - 583.6
-     - 631.3
+     - 631.4
      - 533.2
    * - xbuffer.xamplifier.xm2
      - nfet_01v8
-     - 122.19
+     - 122.22
      - 1.558
-     - 402.0
-     - 226.6
-     - 588.4
-     - 254.3
-     - 100.5
-     - 419.1
+     - 403.8
+     - 226.3
+     - 592.2
+     - 267.7
+     - 109.0
+     - 439.1
    * - xbuffer.xamplifier.xm3
      - nfet_01v8_lvt
-     - 55.26
-     - 1.002
-     - 864.5
-     - 999.8
-     - 717.0
-     - 864.5
-     - 999.8
-     - 717.0
+     - 55.19
+     - 1.001
+     - 862.8
+     - 1000.1
+     - 713.2
+     - 862.8
+     - 1000.1
+     - 713.2
    * - xbuffer.xamplifier.xm4
      - nfet_01v8_lvt
-     - 66.93
-     - 1.161
-     - 829.6
-     - 978.9
-     - 659.5
-     - 829.6
-     - 978.9
-     - 659.5
+     - 67.02
+     - 1.163
+     - 827.4
+     - 979.2
+     - 654.6
+     - 827.3
+     - 979.1
+     - 654.5
    * - xbuffer.xamplifier.xm5
      - pfet_01v8
      - 55.69
@@ -458,79 +430,79 @@ holds no margin for them.
      - 150.2
      - 136.0
      - 162.4
-     - 150.2
+     - 150.1
      - 136.0
-     - 162.2
+     - 162.3
    * - xbuffer.xamplifier.xm6
      - pfet_01v8
-     - 55.99
+     - 56.00
      - 0.603
-     - 178.7
+     - 179.0
      - 153.0
-     - 210.1
-     - 122.7
-     - 113.8
-     - 126.0
+     - 211.1
+     - 125.3
+     - 115.1
+     - 131.0
    * - xbuffer.xamplifier.xm24
      - pfet_01v8
-     - 31.10
+     - 31.07
      - 0.385
-     - 175.0
-     - 150.2
-     - 201.0
-     - 174.8
-     - 150.2
-     - 200.6
+     - 174.9
+     - 150.1
+     - 201.2
+     - 174.9
+     - 150.1
+     - 201.1
    * - xbuffer.xamplifier.xm25
      - pfet_01v8
-     - 31.27
-     - 0.388
-     - 203.4
+     - 31.24
+     - 0.387
+     - 203.8
      - 167.1
-     - 248.7
-     - 141.1
-     - 124.5
-     - 155.4
+     - 249.9
+     - 144.4
+     - 126.2
+     - 161.5
    * - xbuffer.xamplifier.xm7
      - pfet_01v8
-     - 31.54
+     - 31.56
      - 0.414
-     - 264.7
-     - 306.3
-     - 231.9
-     - 264.7
-     - 306.3
-     - 231.7
+     - 262.2
+     - 306.2
+     - 228.4
+     - 262.1
+     - 306.1
+     - 228.2
    * - xbuffer.xamplifier.xm8
      - pfet_01v8
-     - 20.33
-     - 0.300
-     - 619.2
-     - 578.8
-     - 641.3
-     - 131.5
-     - 146.4
-     - 108.2
+     - 20.21
+     - 0.299
+     - 621.4
+     - 578.9
+     - 643.8
+     - 143.4
+     - 150.2
+     - 131.1
    * - xbuffer.xamplifier.xm9
      - nfet_01v8
      - 32.17
-     - 0.419
-     - 744.5
-     - 661.9
-     - 821.1
-     - 236.8
-     - 220.9
-     - 248.3
+     - 0.420
+     - 747.0
+     - 662.0
+     - 824.6
+     - 249.8
+     - 224.8
+     - 274.8
    * - xbuffer.xamplifier.xm10
      - nfet_01v8
      - 32.14
      - 0.415
-     - 384.0
-     - 386.7
-     - 397.3
-     - 383.9
-     - 386.7
-     - 397.1
+     - 381.7
+     - 386.6
+     - 394.4
+     - 381.6
+     - 386.5
+     - 394.2
    * - xbuffer.xamplifier.xm11
      - nfet_01v8
      - 32.17
@@ -538,18 +510,18 @@ holds no margin for them.
      - 92.6
      - 96.0
      - 86.7
-     - 88.4
+     - 88.6
      - 92.4
-     - 81.8
+     - 82.1
    * - xbuffer.xamplifier.xm12
      - nfet_01v8
      - 32.14
      - 0.407
-     - 90.0
+     - 89.9
      - 94.1
      - 83.4
-     - 90.0
-     - 94.0
+     - 89.9
+     - 94.1
      - 83.4
    * - xbuffer.xamplifier.xm13
      - nfet_01v8
@@ -558,9 +530,9 @@ holds no margin for them.
      - 220.0
      - 92.9
      - 363.1
-     - 219.3
-     - 92.4
-     - 362.1
+     - 219.4
+     - 92.5
+     - 362.2
    * - xbuffer.xamplifier.xm14
      - pfet_01v8
      - 4.57
@@ -570,7 +542,7 @@ holds no margin for them.
      - 882.3
      - 962.8
      - 1034.1
-     - 881.9
+     - 882.0
    * - xbuffer.xamplifier.xm15
      - nfet_01v8
      - 4.79
@@ -598,8 +570,8 @@ holds no margin for them.
      - 628.8
      - 522.8
      - 737.4
-     - 628.4
-     - 522.4
+     - 628.5
+     - 522.5
      - 737.0
    * - xbuffer.xamplifier.xm18
      - nfet_01v8
@@ -608,56 +580,56 @@ holds no margin for them.
      - 637.7
      - 706.5
      - 564.0
-     - 637.5
-     - 706.3
+     - 637.6
+     - 706.4
      - 563.9
    * - xbuffer.xamplifier.xm19
      - nfet_01v8
      - 9.11
      - 0.116
-     - 207.1
+     - 207.2
      - 131.8
-     - 287.8
-     - 202.9
-     - 129.5
-     - 280.5
+     - 287.9
+     - 203.3
+     - 129.7
+     - 281.4
    * - xbuffer.xamplifier.xm20
      - nfet_01v8_lvt
-     - 3.84
+     - 3.83
      - 0.086
-     - 328.7
+     - 328.8
      - 243.2
-     - 426.9
-     - 322.5
-     - 239.6
-     - 417.5
+     - 427.1
+     - 323.1
+     - 239.9
+     - 418.7
    * - xbuffer.xamplifier.xm21
      - nfet_01v8_lvt
      - 5.28
      - 0.115
-     - 296.3
+     - 296.1
      - 243.9
-     - 350.7
-     - 296.3
+     - 350.3
+     - 296.1
      - 243.9
-     - 350.7
+     - 350.3
    * - xbuffer.xamplifier.xm22
      - pfet_01v8
-     - 3.84
+     - 3.83
      - 0.046
      - 930.7
      - 1019.1
-     - 826.2
+     - 826.1
      - 930.7
      - 1019.1
-     - 826.2
+     - 826.1
    * - xbuffer.xamplifier.xm23
      - pfet_01v8
      - 5.28
      - 0.057
      - 938.4
      - 1018.9
-     - 846.2
-     - 936.2
-     - 1017.4
-     - 843.5
+     - 846.3
+     - 936.5
+     - 1017.5
+     - 843.9

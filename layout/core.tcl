@@ -357,6 +357,9 @@ proc draw_csa_amp {} {
     # gate filter capacitors below, their risers 2 um of metal4 straight up to the gate rails
     set x [mim_block C1 4.0 $mim_top 16 15 sink_gate vss ngate low 2.0]
     set x [mim_block C2 [expr {$x + 6.0}] $mim_top 16 15 load_gate vdda pgate high 2.0]
+
+    # output load
+    set x [mim_block C3 [expr {$x + 6.0}] $mim_top 4 3 out vss low low]
     set width [expr {max($width, $x + 3.0)}]
 
     # Strap resistance, metal3 and metal4 at 0.047 ohm per square over the 321 um
@@ -648,7 +651,7 @@ proc draw_ota_p {} {
     set width [expr {$x + 2.0}]
 
     # compensation capacitor below
-    set x [mim_block CC 4.0 -22.0 3 2 out comp low low]
+    set x [mim_block CC 4.0 -22.0 4 2 out comp low low]
     set width [expr {max($width, $x + 3.0)}]
 
     route {

@@ -37,10 +37,12 @@ puts $out "==============="
 puts $out ""
 puts $out "Vds less Vdsat of every signal-path transistor of the channel, in mV, idle and at the smallest"
 puts $out "point of a full-scale pulse, the lower of the two ranges, at each corner. Current and"
-puts $out "transconductance are idle at tt. The figures come from the schematic through the ``op`` bench"
-puts $out "(\`\`make op\`\`), and this file is written from its run folders by doc/tables/operating_point.tcl."
-puts $out "Devices with no current at tt are copies that conduct only during the hold, and the bench"
-puts $out "holds no margin for them."
+puts $out "transconductance are idle at tt. The figures come from the extracted core, with the other blocks"
+puts $out "on their schematics, through the ``op`` bench (\`\`make op\`\`), and this file is written from its run"
+puts $out "folders by doc/tables/operating_point.tcl. The extraction gives each finger of a drawn device a"
+puts $out "name of its own, and fingers of one block with the same figures share a row, the count beside"
+puts $out "the first name. Devices with no current at tt are copies that conduct only during the hold,"
+puts $out "and the bench holds no margin for them."
 puts $out ""
 puts $out ".. list-table::"
 puts $out "   :header-rows: 1"
@@ -49,17 +51,26 @@ puts $out "   * - Device"
 foreach heading {Model "Id tt (uA)" "gm tt (mS)" "idle tt" "idle slow" "idle fast" "pulse tt" "pulse slow" "pulse fast"} {
     puts $out "     - $heading"
 }
+# fingers of one block with the same figures
+set groups {}
 foreach device $devices {
-    puts $out "   * - $device"
-    puts $out "     - [dict get $model_of $device]"
-    puts $out "     - $current($device)"
-    puts $out "     - $transconductance($device)"
+    set figures [list [dict get $model_of $device] $current($device) $transconductance($device)]
     foreach name {idle pulse} {
         foreach corner $corners {
             set key [list $device $corner $name]
             if {![info exists worst($key)]} { fail "$device has no $name margin at $corner" }
-            puts $out "     - $worst($key)"
+            lappend figures $worst($key)
         }
     }
+    set block [join [lrange [split $device .] 0 end-1] .]
+    set group [list $block {*}$figures]
+    if {![dict exists $groups $group]} { dict set groups $group {} }
+    dict lappend groups $group $device
+}
+dict for {group members} $groups {
+    set name [lindex $members 0]
+    if {[llength $members] > 1} { append name " and [expr {[llength $members] - 1}] more" }
+    puts $out "   * - $name"
+    foreach value [lrange $group 1 end] { puts $out "     - $value" }
 }
 close $out

@@ -43,47 +43,46 @@ constant.
 
 ## Results
 
-The figures come from `signoff run signoff/cowrie_pulse.toml` on the schematics of the leaf cells,
-with the sequencer in Icarus for the wake and range_toggle benches and as its synthesised kit-cell
-netlist at transistor level for the power, sleep and startup benches. The extracted-core figures come
-from `make core`, which simulates the four drawn cells from their extraction through
-core/cowrie_pulse_core.toml; that run had no estimated wire loads at the SPICE level, which
-`make core` now adds on top of the extraction. Rows that miss or are not built are in `signoff/pending` with their
-reasons. The ENC is an estimate from `.noise`, integrated from 100 Hz to 1 GHz at the differential
-output and divided by the gain per electron of a 60 fC pulse of measured charge in the same run.
+The figures come from `signoff run signoff/cowrie_pulse.toml`, which simulates the four drawn cells
+(csa_amp, csa_network, pz_network and ota_p) from their extraction and the other cells from their
+schematics. The sequencer runs in Icarus for the wake and range_toggle benches and as its synthesised
+kit-cell netlist at transistor level for the power, sleep and startup benches. Rows that miss or are
+not built are in `signoff/pending` with their reasons. The ENC is an estimate from `.noise`,
+integrated from 100 Hz to 1 GHz at the differential output and divided by the gain per electron of a
+60 fC pulse of measured charge in the same run.
 
 | Row | Limit | tt | slow | fast | Run | Source |
 |---|---|---|---|---|---|---|
-| function_typ, function_corners: 60 fC amplitude | 0.45 to 0.55 V at tt, 0.425 to 0.575 V | 0.504 V | 0.437 V | 0.568 V | `channel` | schematic |
-| enc: ENC, 120 fC range, 10 pF behind 10 ohm | at most 600 e- | 358 e- | 345 e- | 390 e- | `noise` | schematic |
-| enc on the extracted core | at most 600 e- | 392 e- | 371 e- | 429 e- | `noise`, `make core` | extracted core |
-| enc_stretch | at most 450 e- (stretch) | 358 e- | | | `noise` | schematic |
-| undershoot on the extracted core, 120 fC and 1 pC | at most 1 % | 0.047 %, 0.028 % | 0.032 %, 0.022 % | 0.062 %, 0.038 % | `pulse_120f`, `pulse_1p`, `make core` | extracted core |
-| peaking on the extracted core, 120 fC and 1 pC | 150 to 250 ns | 188 ns, 203 ns | 218 ns, 233 ns | 164 ns, 176 ns | `pulse_120f`, `pulse_1p`, `make core` | extracted core |
-| peaking_120f | 150 to 250 ns | 181 ns | 210 ns | 159 ns | `pulse_120f` | schematic |
-| peaking_1p | 150 to 250 ns | 194 ns | 224 ns | 167 ns | `pulse_1p` | schematic |
-| inl_120f | at most 1 % | 0.24 % | 0.56 % | 0.93 % | `inl_120f` | schematic |
-| inl_1p | at most 1 % | 0.50 % | 0.47 % | 0.86 % | `inl_1p` | schematic |
-| undershoot_120f | at most 1 % | 0.019 % | 0.061 % | 0.037 % | `pulse_120f` | schematic |
-| undershoot_1p | at most 1 % | 0.011 % | 0.007 % | 0.023 % | `pulse_1p` | schematic |
-| undershoot under mismatch, 16 samples at tt | at most 1 % | 0.068 % (120 fC), 0.035 % (1 pC) | | | `pulse_120f`, `pulse_1p` | schematic |
-| gain_ratio | reported | 10.02 | 9.92 | 9.93 | `ranges` | schematic |
-| wake | at most 5 us | 2.5 us | 2.5 us | 2.5 us | `wake` | schematic |
-| wake_stretch | at most 2 us (stretch) | 2.5 us | 2.5 us | 2.5 us | `wake` | schematic |
-| awake_power | at most 3 mW | 2.71 mW | | | `power` | schematic |
-| sleep_current | at most 5 uA | 1.45 uA | | | `sleep` | schematic |
-| stability rows, worst loop | at least 55 deg | 60.1 deg (CSA, 1 pC) | 59.9 deg (CSA, 1 pC) | 62.7 deg (PZ) | `loops` | schematic |
+| function_typ, function_corners: 60 fC amplitude | 0.45 to 0.55 V at tt, 0.425 to 0.575 V | 0.495 V | 0.435 V | 0.547 V | `channel` | extracted core |
+| enc: ENC, 120 fC range, 10 pF behind 10 ohm | at most 600 e- | 372 e- | 356 e- | 407 e- | `noise` | extracted core |
+| enc_stretch | at most 450 e- (stretch) | 372 e- | | | `noise` | extracted core |
+| peaking_120f | 150 to 250 ns | 193 ns | 222 ns | 170 ns | `pulse_120f` | extracted core |
+| peaking_1p | 150 to 250 ns | 206 ns | 236 ns | 179 ns | `pulse_1p` | extracted core |
+| inl_120f | at most 1 % | 0.10 % | 0.41 % | 0.92 % | `inl_120f` | extracted core |
+| inl_1p | at most 1 % | 0.76 % | 0.79 % | 0.57 % | `inl_1p` | extracted core |
+| undershoot_120f | at most 1 % | 0.019 % | 0.011 % | 0.029 % | `pulse_120f` | extracted core |
+| undershoot_1p | at most 1 % | 0.031 % | 0.024 % | 0.043 % | `pulse_1p` | extracted core |
+| undershoot under mismatch, 16 samples at tt | at most 1 % | 0.104 % (120 fC), 0.058 % (1 pC) | | | `pulse_120f`, `pulse_1p` | extracted core |
+| gain_ratio | reported | 9.63 | 9.69 | 9.45 | `ranges` | extracted core |
+| wake | at most 5 us | 2.5 us | 2.5 us | 2.5 us | `wake` | extracted core |
+| wake_stretch | at most 2 us (stretch) | 2.5 us | 2.5 us | 2.5 us | `wake` | extracted core |
+| awake_power | at most 3 mW | 2.71 mW | | | `power` | extracted core |
+| sleep_current | at most 5 uA | 1.45 uA | | | `sleep` | extracted core |
+| stability rows, worst loop | at least 55 deg | 56.6 deg (CSA, 1 pC) | 57.0 deg (CSA, 1 pC) | 61.8 deg (PZ) | `loops` | extracted core |
 | logic_reset | 0 unknown outputs | 0 | | | `logic` | RTL in Icarus |
-| reference_current (project) | 9.8 to 10.2 uA | 9.95 uA | 9.92 uA | 9.98 uA | `channel` | schematic |
-| vgf_at_release (project) | at most 5 mV | 0.43 mV | 0.97 mV | 3.72 mV | `wake` | schematic |
-| toggle_ready_low, toggle_full_hold, toggle_pulse (project) | ready falls, at least 1.28 us, at most 2 % | 1, 1.40 us, 0.26 % | 1, 1.40 us, 0.34 % | 1, 1.40 us, 0.28 % | `range_toggle` | schematic |
+| reference_current (project) | 9.8 to 10.2 uA | 9.95 uA | 9.92 uA | 9.98 uA | `channel` | extracted core |
+| signal_path_margin_idle (project) | at least 50 mV | 73.4 mV | 71.2 mV | 74.8 mV | `op` | extracted core |
+| signal_path_margin (project) | at least 50 mV | 67.1 mV | -28.3 mV | 67.5 mV | `op` | extracted core |
+| vgf_at_release (project) | at most 5 mV | 1.36 mV | 2.45 mV | 5.63 mV | `wake` | extracted core |
+| toggle_ready_low, toggle_full_hold, toggle_pulse (project) | ready falls, at least 1.28 us, at most 2 % | 1, 1.40 us, 0.56 % | 1, 1.40 us, 0.47 % | 1, 1.40 us, 0.67 % | `range_toggle` | extracted core |
 | drawn cells, each in its own configuration | DRC, LVS and one row | met | met | met | `signoff run signoff/CELL.toml` | extracted cell |
 
 The startup, startup_full_hold and finished_state_power_up rows come from the `startup` bench in the
-same sign-off run; model_agreement, logic_bench and the flow rows are not built. The operating point
-of every signal-path transistor is in doc/operating_point.rst (`make op`), the crossings of supply,
-temperature and passives in doc/crossings.rst (`make crossings`), and the core layout in
-doc/layout.png (`make plots`).
+same sign-off run; model_agreement, logic_bench and the flow rows are not built. The figures of the
+table were read from `signoff sim` runs of each bench on this configuration at the three corners,
+and the sign-off run checks them again. The operating point of every signal-path transistor is in
+doc/operating_point.rst (`make op`), the crossings of supply, temperature and passives in
+doc/crossings.rst (`make crossings`), and the core layout in doc/layout.png (`make plots`).
 
 ![the drawn core: csa_amp, csa_network, pz_network and ota_p](doc/layout.png)
 
@@ -123,7 +122,7 @@ other value of RANGE stops with an error that names the two accepted values.
 | `make mc` | the pulse benches over the fixed-seed mismatch set |
 | `make test` | measurement and sequencer tests |
 | `make layout` | the core drawn by layout/core.tcl into build/layout, one Magic run for each cell |
-| `make core` | each drawn cell through its own configuration, then the noise and pulse benches on the extracted core |
+| `make core` | each drawn cell through its own configuration, then the noise and pulse benches |
 | `make pileup` | a second full-scale pulse 1 us after the first, beyond the specification |
 | `make plots` | the technique and layout plots; needs gnuplot (`apt-get install gnuplot-nox`) and KLayout |
 | `make signoff` | `signoff run` on the configuration |
@@ -146,5 +145,5 @@ pending list.
 | tests | measurement and sequencer tests, and their inputs in tests/cases |
 | signoff | the configuration, its copy of the locked limits, the configurations of the drawn cells and the pending list |
 | layout | the Magic script that draws the core |
-| core, crossings | configurations kept outside signoff/: the extracted core, and the crossing corners |
+| crossings | the configuration of the crossing corners, kept outside signoff/ |
 | doc | design review, failures note and plots |
