@@ -21,7 +21,7 @@ the bias settles after enable, so that a front-end chip can sleep between beam s
  clk, enable, range --> wake_sequencer, power_on_reset --> reset, bypass, ready
 ```
 
-The technique, for a full-scale pulse in the 120 fC range at typical (schematic, `make plots`): the CSA
+The technique, for a full-scale pulse in the 120 fC range at typical (extracted core, `make plots`): the CSA
 output decays slowly through Mf, while the PZ output returns to its baseline with the shaper's own time
 constant.
 
