@@ -440,6 +440,13 @@ Power and sleep benches at 0.1 ns steps
    3.34 uA, schematic), because the clock buffer's edges need the short steps, so the sleep bench
    keeps 0.1 ns and averages over 1 us after a 1 us start instead of 2 us.
 
+Start-up past its time-out on the extracted core
+   With both channels simulated from the extracted core, the plain start-up run did not finish
+   within 60 minutes at any corner, and the forced-state run took about 45 minutes at tt (signoff
+   run, extracted core). The bench now has a time-out of 150 minutes. A start-up bench without the
+   reference channel and with the forced-state run stopped at the CSA reset release is the way to
+   bring it back under half an hour.
+
 Wire loads taken out with the drawn cells
    The estimated wire loads on the CSA input and output sat in csa_network, and they had to leave it
    for its LVS. Without them inl_1p read 1.54 percent at fast (signoff run, schematic). The loads now
