@@ -444,8 +444,8 @@ Start-up past its time-out on the extracted core
    With both channels simulated from the extracted core, the plain start-up run did not finish
    within 60 minutes at any corner, and the forced-state run took about 45 minutes at tt (signoff
    run, extracted core). The bench now has a time-out of 150 minutes. A start-up bench without the
-   reference channel and with the forced-state run stopped at the CSA reset release is the way to
-   bring it back under half an hour.
+   reference channel, and with the forced-state run stopped at the CSA reset release, is the
+   remedy still to be built.
 
 Wire loads taken out with the drawn cells
    The estimated wire loads on the CSA input and output sat in csa_network, and they had to leave it
