@@ -64,7 +64,6 @@ foreach device $devices {
     }
     set block [join [lrange [split $device .] 0 end-1] .]
     set group [list $block {*}$figures]
-    if {![dict exists $groups $group]} { dict set groups $group {} }
     dict lappend groups $group $device
 }
 dict for {group members} $groups {
