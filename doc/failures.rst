@@ -443,9 +443,11 @@ Power and sleep benches at 0.1 ns steps
 Start-up past its time-out on the extracted core
    With both channels simulated from the extracted core, the plain start-up run did not finish
    within 60 minutes at any corner, and the forced-state run took about 45 minutes at tt (signoff
-   run, extracted core). The bench now has a time-out of 150 minutes. A start-up bench without the
-   reference channel, and with the forced-state run stopped at the CSA reset release, is the
-   remedy still to be built.
+   run, extracted core). The next CI run ended the plain run at tt by exit code -9, as the run kept
+   every node of both channels over 105,000 steps. The bench now saves six nodes, takes the awake
+   output levels from an operating point of the same channel with the reset, bypass and range
+   lines tied low, and stops the forced-state run at the CSA reset release. That run took 28
+   minutes at tt in 0.78 GB and gave the same 1.341 us (signoff sim, extracted core).
 
 Wire loads taken out with the drawn cells
    The estimated wire loads on the CSA input and output sat in csa_network, and they had to leave it

@@ -235,8 +235,9 @@ proc measure_range_toggle {} {
 }
 
 # Start-up: from the supply at 90 percent to both outputs within 10 mV of
-# the levels of a channel powered from t = 0. The run with the flops forced
-# to the finished state ends after the hold and prints no settling time.
+# their awake levels, which the same channel gives at its operating point. The
+# run with the flops forced to the finished state ends at the CSA reset release
+# and prints no settling time.
 proc measure_startup {} {
     set log [scalars]
     if {[waveform::scalar $log forced_state_run] == 1} { return }
@@ -244,8 +245,9 @@ proc measure_startup {} {
     set table [waveform::read_table [run_file startup.txt]]
     set times [waveform::column $table time]
     set settled $supply_time
-    foreach column {outp_error outn_error} {
-        set t [settle::settled_from $times [waveform::column $table $column] 0.0 0.01 $supply_time]
+    foreach output {outp outn} {
+        set level [waveform::scalar $log awake_${output}_v]
+        set t [settle::settled_from $times [waveform::column $table $output] $level 0.01 $supply_time]
         if {$t > $settled} { set settled $t }
     }
     figure settle_us [expr {1e6 * ($settled - $supply_time)}]
