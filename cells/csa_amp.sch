@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 20 770 0 0 {name=l24 lab=out}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l25 lab=casn}
 C {devices/lab_pin.sym} 20 830 0 0 {name=l26 lab=fold}
 C {devices/lab_pin.sym} 20 800 0 0 {name=l27 lab=vss}
-T {fold cascode 45 uA and 1.0 mS, 97 mV above Vdsat at slow idle, short for the fold-node pole} 60 740 0 0 0.2 0.2 {}
+T {fold cascode 42 to 44 uA, 93 mV above Vdsat at slow idle, short for the fold-node pole, off for the first 13 ns of a full-scale step at slow while M11 drives the output} 60 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=M7 L=2 W=320 nf=16 mult=1 ad=46.4 as=52.2 pd=324.64 ps=365.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 990 0 0 {name=l28 lab=load}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l29 lab=load_gate}
@@ -77,3 +77,26 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1280 0 0 {name=C3 model=cap_mim_m3_1 W=6.3
 C {devices/lab_pin.sym} 300 1250 0 0 {name=l40 lab=out}
 C {devices/lab_pin.sym} 300 1310 0 0 {name=l41 lab=vss}
 T {output load 1 pF, keeps 55 degrees in the 1 pC range with the extracted core} 360 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M9 L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 -30 0 0 {name=l42 lab=sense_drain}
+C {devices/lab_pin.sym} 680 0 0 0 {name=l43 lab=fold}
+C {devices/lab_pin.sym} 720 30 0 0 {name=l44 lab=sink_source}
+C {devices/lab_pin.sym} 720 0 0 0 {name=l45 lab=vss}
+T {boost sense, off at idle with its gate 0.24 to 0.30 V above its source, 93 uA at slow once a full-scale step lifts the fold node} 760 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 160 0 0 {name=M10 L=0.15 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 130 0 0 {name=l46 lab=boost_gate}
+C {devices/lab_pin.sym} 680 160 0 0 {name=l47 lab=casn}
+C {devices/lab_pin.sym} 720 190 0 0 {name=l48 lab=sense_drain}
+C {devices/lab_pin.sym} 720 160 0 0 {name=l49 lab=vss}
+T {sense cascode on casn, keeps the sense device saturated at idle and opens the sense path in sleep} 760 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 700 320 0 0 {name=R2 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 290 0 0 {name=l50 lab=vdda}
+C {devices/lab_pin.sym} 700 350 0 0 {name=l51 lab=boost_gate}
+C {devices/lab_pin.sym} 680 320 0 0 {name=l52 lab=vss}
+T {28 kOhm, holds the boost gate at vdda at idle and draws nothing in sleep, where the sense cascode is off} 760 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 480 0 0 {name=M11 L=0.15 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 510 0 0 {name=l53 lab=out}
+C {devices/lab_pin.sym} 680 480 0 0 {name=l54 lab=boost_gate}
+C {devices/lab_pin.sym} 720 450 0 0 {name=l55 lab=vdda}
+C {devices/lab_pin.sym} 720 480 0 0 {name=l56 lab=vdda}
+T {output boost, off at idle with its gate at vdda, 213 uA peak at slow into the output while the fold cascode is cut off after a full-scale step} 760 420 0 0 0.2 0.2 {}

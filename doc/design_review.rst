@@ -177,10 +177,10 @@ the fix as built and the run that covers it. Runs are ``signoff sim signoff/cowr
      - The PZ baseline is set against vdda by a follower on VREF_IN, ota_n has an
        nfet_01v8_lvt pair, and the load cascode keeps 65 mV at the fast full-scale peak at
        the CSA peak.
-     - op bench over the whole pulse on the extracted core: 67.1 and 67.5 mV at tt and fast,
-       and -28.3 mV at slow on the fold cascode in the 1 pC range while the CSA output slews
-       after the full-scale test step, listed as unmet
-     - open, row signal_path_margin listed
+     - op bench over the whole pulse on the extracted core: 67.1, 62.7 and 68.2 mV at tt, slow
+       and fast, once an output boost carries the CSA slew after the full-scale test step, which
+       had cut off the fold cascode in the 1 pC range
+     - fixed
    * - DR19
      - medium
      - A full-scale pulse kicked VGF by 68 mV and Mf1 was 2.7 to 7.2 MOhm rather than 10 MOhm.

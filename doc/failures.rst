@@ -94,6 +94,48 @@ INL of the 1 pC range at its limit
    0.81 % at fast, so slewing of the CSA output does not set the figure, and the load stays at
    45 uA.
 
+Fold cascode cut off by the full-scale step
+   The op bench gave -28.3 mV at slow on the fold cascode M6 in the 1 pC range (extracted core).
+   The 5 ns test step pulls the input down faster than the loop answers, and the input devices
+   rise from 0.78 to 1.31 mA against the sink's 0.82 mA. The cascode's 42 uA cannot take up the
+   difference, so it is off from 3 ns after the step starts until 51 ns after it. The excess
+   charges the fold node to 1.65 V, where the input devices touch triode before the bench's window
+   opens, while the output rises at the 42 uA of the load into C3, Cf and Cpz, about 6.5 mV/ns.
+   Once the output has carried the charge through Cf, the fold node falls and crosses the output
+   41 ns after the step with the cascode still off, which is the -28.3 mV. The sink, the load and
+   its cascode stay saturated. The tt and fast runs cross alike, between two saved points 10 ns
+   apart, so their 67.1 and 67.5 mV did not show it. The same deck run by hand at slow with 0.2 ns
+   steps gave -35.7 mV.
+
+More fold branch current
+   With the op deck run by hand at slow with 0.2 ns steps, 200 uA of ideal current added through
+   the cascode left it off for only 6 ns after the step, and the window read 451 mV; 500 uA kept it
+   on. The channel has 0.29 mW left under its power limit at tt, so this was not drawn.
+
+Source follower boost
+   An NMOS from vdda into the CSA output with its gate on the fold node (same hand runs) left
+   -36.5 to -38.8 mV for nfet_01v8 of 8 to 50 um and nfet_01v8_lvt of 20 to 200 um. It conducts
+   only while the fold node stands a threshold above the output, so it stops with the output about
+   0.1 V short of its level, and the rest of the slew runs at 42 uA again.
+
+Boost pulled up from the load node
+   A sense device from the fold node to the sink's source now pulls the gate of a PMOS boost from
+   vdda into the output. A pull-up to vdda alone would draw 57 uA in sleep, where the fold node sits
+   at vdda and the sink's source at 0 V (sleep bench, tt), so a cascode on casn above the sense
+   device opens the path in sleep. Drawn with its 28 kOhm pull-up from the load node, it gave
+   16.6 mV at slow on the load (op bench, extracted core). The pull-up took the load's current
+   during the boost, and casp, a diode line with no filter capacitor, followed the load node and
+   the boost gate rail, which ran 200 um beside it with 12 fF. With the boost at the start of the
+   p row, so that its gate rail is short (0.6 fF to casp), the load still fell to 35.0 mV.
+
+Output boost
+   The pull-up now goes to vdda, and the sense cascode keeps it dead in sleep. The boost is off at
+   idle and peaks at 213 uA at slow. The fold node is back below the output 13 ns after the step,
+   and the op bench gives 67.1, 62.7 and 68.2 mV at tt, slow and fast (extracted core), where the
+   smallest figure at slow is the Sallen-Key tail in the 120 fC range as before. The hand run at
+   slow with 0.2 ns steps gives 62.8 mV, and the CSA's own devices keep 65.0 mV or more. The CSA
+   output overshoots its level after the boost and settles within the first 20 ns.
+
 Bias and references
 -------------------
 

@@ -328,7 +328,7 @@ proc draw_csa_amp {} {
     set p_half 10.0
     set ngate_top [expr {$n_half + 6.6}]
     set low_top [expr {-$n_half - 4.0}]
-    set pgate_top [expr {$ngate_top + 8.4}]
+    set pgate_top [expr {$ngate_top + 9.4}]
     set p_row [expr {$pgate_top + 5.0 + $p_half}]
     set high_top [expr {$p_row + $p_half + 10.0}]
     set mim_top [expr {$low_top - 21.0}]
@@ -340,18 +340,28 @@ proc draw_csa_amp {} {
     } 1.5 0 ngate low]
     set x [resistor R1 sky130_fd_pr__res_generic_nd $x 0 13.85 5 sink_source vss ngate low]
 
-    # Input quarters, each in its own guard ring, then the load and load cascode,
-    # flipped above. The input gate poly, contacted on one side at 48 ohm per
-    # square, is 9.2 ohm over the 100 fingers of 20 um; the sink gate poly is 11 ohm
-    # over 21 fingers and the load gate poly 10 ohm over 16 fingers.
+    # boost sense and its cascode
     set x [row {
+        M9 nfet_01v8 6 0.15 1 sense_drain fold sink_source vss
+        M10 nfet_01v8 6 0.15 1 boost_gate casn sense_drain vss
+    } [expr {$x + 1.0}] 0 ngate low]
+
+    # The boost resistor and device, then the input quarters, each in its own guard
+    # ring, then the load and load cascode, flipped above. The boost comes first so
+    # that its gate rail stays short and clear of the unfiltered casp rail. The
+    # input gate poly, contacted on one side at 48 ohm per square, is 9.2 ohm over
+    # the 100 fingers of 20 um; the sink gate poly is 11 ohm over 21 fingers and
+    # the load gate poly 10 ohm over 16 fingers.
+    set x [resistor R2 sky130_fd_pr__res_high_po_0p35 1.5 $p_row 30 "" vdda boost_gate high pgate 1 guard 0]
+    set x [row {
+        M11 pfet_01v8 4 0.15 1 out boost_gate vdda vdda
         M1 pfet_01v8 500 0.35 25 fold in vdda vdda
         M2 pfet_01v8 500 0.35 25 fold in vdda vdda
         M3 pfet_01v8 500 0.35 25 fold in vdda vdda
         M4 pfet_01v8 500 0.35 25 fold in vdda vdda
         M7 pfet_01v8 320 2 16 load load_gate vdda vdda
         M8 pfet_01v8 200 0.5 10 out casp load vdda
-    } 1.5 $p_row pgate high 1 2.5]
+    } [expr {$x + 1.0}] $p_row pgate high 1 2.5]
     set width [expr {max($x, 200) + 2.0}]
 
     # gate filter capacitors below, their risers 2 um of metal4 straight up to the gate rails
@@ -369,9 +379,9 @@ proc draw_csa_amp {} {
     # load gate reaches M7 through 2 ohm of riser and up to 4 ohm of rail, about 6 ohm.
     route [list \
         high $high_top {fold out load vdda/4.0} \
-        pgate $pgate_top {in/4.0 load_gate/2.0 casp} \
-        ngate $ngate_top {sink_gate/2.0 casn sink_source} \
-        low $low_top {fold out sink_source vss/2.0} \
+        pgate $pgate_top {in/4.0 load_gate/2.0 casp boost_gate} \
+        ngate $ngate_top {sink_gate/2.0 casn sink_source fold} \
+        low $low_top {fold out sink_source vss/2.0 sense_drain boost_gate} \
     ] 0 {vdda high vss low in pgate out low sink_gate ngate load_gate pgate casn ngate casp pgate}
 }
 

@@ -57,7 +57,7 @@ integrated from 100 Hz to 1 GHz at the differential output and divided by the ga
 | enc: ENC, 120 fC range, 10 pF behind 10 ohm | at most 600 e- | 372 e- | 356 e- | 407 e- | `noise` | extracted core |
 | enc_stretch | at most 450 e- (stretch) | 372 e- | | | `noise` | extracted core |
 | peaking_120f | 150 to 250 ns | 193 ns | 222 ns | 170 ns | `pulse_120f` | extracted core |
-| peaking_1p | 150 to 250 ns | 206 ns | 236 ns | 179 ns | `pulse_1p` | extracted core |
+| peaking_1p | 150 to 250 ns | 206 ns | 232 ns | 179 ns | `pulse_1p` | extracted core |
 | inl_120f | at most 1 % | 0.10 % | 0.41 % | 0.92 % | `inl_120f` | extracted core |
 | inl_1p | at most 1 % | 0.76 % | 0.79 % | 0.57 % | `inl_1p` | extracted core |
 | undershoot_120f | at most 1 % | 0.019 % | 0.011 % | 0.029 % | `pulse_120f` | extracted core |
@@ -68,11 +68,11 @@ integrated from 100 Hz to 1 GHz at the differential output and divided by the ga
 | wake_stretch | at most 2 us (stretch) | 2.5 us | 2.5 us | 2.5 us | `wake` | extracted core |
 | awake_power | at most 3 mW | 2.71 mW | | | `power` | extracted core |
 | sleep_current | at most 5 uA | 1.45 uA | | | `sleep` | extracted core |
-| stability rows, worst loop | at least 55 deg | 56.6 deg (CSA, 1 pC) | 57.0 deg (CSA, 1 pC) | 61.8 deg (PZ) | `loops` | extracted core |
+| stability rows, worst loop | at least 55 deg | 56.5 deg (CSA, 1 pC) | 57.0 deg (CSA, 1 pC) | 61.8 deg (PZ) | `loops` | extracted core |
 | logic_reset | 0 unknown outputs | 0 | | | `logic` | RTL in Icarus |
 | reference_current (project) | 9.8 to 10.2 uA | 9.95 uA | 9.92 uA | 9.98 uA | `channel` | extracted core |
 | signal_path_margin_idle (project) | at least 50 mV | 73.4 mV | 71.2 mV | 74.8 mV | `op` | extracted core |
-| signal_path_margin (project) | at least 50 mV | 67.1 mV | -28.3 mV | 67.5 mV | `op` | extracted core |
+| signal_path_margin (project) | at least 50 mV | 67.1 mV | 62.7 mV | 68.2 mV | `op` | extracted core |
 | vgf_at_release (project) | at most 5 mV | 1.36 mV | 2.45 mV | 5.63 mV | `wake` | extracted core |
 | toggle_ready_low, toggle_full_hold, toggle_pulse (project) | ready falls, at least 1.28 us, at most 2 % | 1, 1.40 us, 0.56 % | 1, 1.40 us, 0.47 % | 1, 1.40 us, 0.67 % | `range_toggle` | extracted core |
 | drawn cells, each in its own configuration | DRC, LVS and one row | met | met | met | `signoff run signoff/CELL.toml` | extracted cell |
