@@ -185,7 +185,9 @@ the fix as built and the run that covers it. Runs are ``signoff sim signoff/cowr
      - medium
      - A full-scale pulse kicked VGF by 68 mV and Mf1 was 2.7 to 7.2 MOhm rather than 10 MOhm.
      - One replica of 1200 units at 0.7 nA each sets Mf1 at 14.8, 21.0 and 13.3 MOhm, and 3.6
-       pF on VGF keeps its excursion at 2.4 to 3.8 mV on the extracted core.
+       pF on VGF kept its excursion at 2.4 to 3.8 mV on the extracted core. The output boost of
+       the CSA makes the 1 pC output edge faster, and the excursion in that range is now 3.7,
+       5.7 and 6.9 mV at slow, tt and fast, while the undershoot stays under 0.07 percent.
      - pulse benches (vgf_excursion_mv), undershoot under mismatch
      - fixed
    * - DR20

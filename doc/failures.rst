@@ -110,7 +110,8 @@ Fold cascode cut off by the full-scale step
 More fold branch current
    With the op deck run by hand at slow with 0.2 ns steps, 200 uA of ideal current added through
    the cascode left it off for only 6 ns after the step, and the window read 451 mV; 500 uA kept it
-   on. The channel has 0.29 mW left under its power limit at tt, so this was not drawn.
+   on. The 200 uA alone is 0.36 mW at tt, where the channel has 0.29 mW left under its power
+   limit, so this was not drawn.
 
 Source follower boost
    An NMOS from vdda into the CSA output with its gate on the fold node (same hand runs) left
@@ -120,9 +121,9 @@ Source follower boost
 
 Boost pulled up from the load node
    A sense device from the fold node to the sink's source now pulls the gate of a PMOS boost from
-   vdda into the output. A pull-up to vdda alone would draw 57 uA in sleep, where the fold node sits
-   at vdda and the sink's source at 0 V (sleep bench, tt), so a cascode on casn above the sense
-   device opens the path in sleep. Drawn with its 28 kOhm pull-up from the load node, it gave
+   vdda into the output. A pull-up to vdda alone would carry about 60 uA in sleep, where the fold
+   node sits at vdda and the sink's source at 0 V (operating point of the sleep bench, tt), so a
+   cascode on casn above the sense device opens the path in sleep. Drawn with its 28 kOhm pull-up from the load node, it gave
    16.6 mV at slow on the load (op bench, extracted core). The pull-up took the load's current
    during the boost, and casp, a diode line with no filter capacitor, followed the load node and
    the boost gate rail, which ran 200 um beside it with 12 fF. With the boost at the start of the
@@ -134,7 +135,12 @@ Output boost
    and the op bench gives 67.1, 62.7 and 68.2 mV at tt, slow and fast (extracted core), where the
    smallest figure at slow is the Sallen-Key tail in the 120 fC range as before. The hand run at
    slow with 0.2 ns steps gives 62.8 mV, and the CSA's own devices keep 65.0 mV or more. The CSA
-   output overshoots its level after the boost and settles within the first 20 ns.
+   output overshoots its level after the boost and settles within the first 20 ns. The faster edge
+   moves VGF further in the 1 pC range, 5.7 mV at tt against 3.1 mV before (pulse_1p, extracted
+   core), and a boost of 2 um instead of 4 um still gave 4.9 mV (op deck by hand at tt) while the
+   cascode came back to 50 mV only 2 ns before the window at slow, against 7 ns at 4 um. The
+   undershoot rows hold, and the INL of the 1 pC range fell to 0.58, 0.49 and 0.35 percent at tt,
+   slow and fast (inl_1p, extracted core).
 
 Bias and references
 -------------------

@@ -8,7 +8,9 @@ on their schematics, through the ``op`` bench (``make op``), and this file is wr
 folders by doc/tables/operating_point.tcl. The extraction gives each finger of a drawn device a
 name of its own, and fingers of one block with the same figures share a row, the count beside
 the first name. Devices with no current at tt are copies that conduct only during the hold,
-and the bench holds no margin for them.
+for which the bench holds no margin, or the output boost of csa_amp and its two sense devices,
+which conduct only after a full-scale step in the 1 pC range and are held wherever they leak
+1 nA or more at idle.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +25,27 @@ and the bench holds no margin for them.
      - pulse tt
      - pulse slow
      - pulse fast
-   * - xcsa.xamplifier.x2 and 15 more
+   * - xcsa.xamplifier.x0 and 99 more
+     - pfet_01v8
+     - 8.10
+     - 0.128
+     - 1169.3
+     - 1118.8
+     - 1219.3
+     - 1107.2
+     - 1057.2
+     - 1158.9
+   * - xcsa.xamplifier.x8 and 20 more
+     - nfet_01v8
+     - 40.61
+     - 0.509
+     - 125.5
+     - 110.2
+     - 140.2
+     - 128.9
+     - 107.0
+     - 143.7
+   * - xcsa.xamplifier.x11 and 15 more
      - pfet_01v8
      - 2.71
      - 0.041
@@ -32,27 +54,7 @@ and the bench holds no margin for them.
      - 74.8
      - 67.1
      - 65.1
-     - 67.5
-   * - xcsa.xamplifier.x5 and 20 more
-     - nfet_01v8
-     - 40.61
-     - 0.509
-     - 125.5
-     - 110.2
-     - 140.2
-     - 128.9
-     - 104.3
-     - 143.8
-   * - xcsa.xamplifier.x6 and 99 more
-     - pfet_01v8
-     - 8.10
-     - 0.128
-     - 1169.3
-     - 1118.8
-     - 1219.3
-     - 111.4
-     - 111.5
-     - 263.0
+     - 68.2
    * - xcsa.xamplifier.x42 and 9 more
      - pfet_01v8
      - 4.33
@@ -62,17 +64,47 @@ and the bench holds no margin for them.
      - 588.4
      - 292.7
      - 449.9
-     - 115.5
-   * - xcsa.xamplifier.x81 and 9 more
+     - 115.6
+   * - xcsa.xamplifier.x68
+     - nfet_01v8
+     - 0.00
+     - 0.000
+     - 587.6
+     - 591.7
+     - 566.6
+     - 505.8
+     - 425.4
+     - 533.5
+   * - xcsa.xamplifier.x77 and 9 more
      - nfet_01v8
      - 4.33
      - 0.098
      - 235.2
      - 92.8
      - 390.0
-     - 68.2
-     - -28.3
-     - 91.5
+     - 395.2
+     - 245.7
+     - 569.2
+   * - xcsa.xamplifier.x198
+     - nfet_01v8
+     - 0.00
+     - 0.000
+     - 840.6
+     - 758.5
+     - 938.6
+     - 837.0
+     - 754.0
+     - 919.4
+   * - xcsa.xamplifier.x302
+     - pfet_01v8
+     - 0.00
+     - 0.000
+     - 910.2
+     - 1006.8
+     - 799.7
+     - 490.5
+     - 636.0
+     - 324.4
    * - xpz.xnetwork.x0 and 1 more
      - nfet_01v8_lvt
      - 3.53
@@ -101,7 +133,7 @@ and the bench holds no margin for them.
      - -368.4
      - -545.8
      - -490.3
-     - -368.4
+     - -368.3
      - -545.8
    * - xpz.xnetwork.x34 and 1 more
      - nfet_01v8_lvt
@@ -160,9 +192,9 @@ and the bench holds no margin for them.
      - 576.7
      - 623.1
      - 525.7
-     - 567.0
-     - 614.6
-     - 516.0
+     - 564.8
+     - 613.2
+     - 514.0
    * - xpz.xamplifier.x5 and 5 more
      - pfet_01v8_lvt
      - 3.63
@@ -170,9 +202,9 @@ and the bench holds no margin for them.
      - 321.9
      - 287.8
      - 360.2
-     - 234.6
+     - 234.7
      - 215.4
-     - 259.1
+     - 259.2
    * - xpz.xamplifier.x7 and 8 more
      - pfet_01v8_lvt
      - 4.84
@@ -180,8 +212,8 @@ and the bench holds no margin for them.
      - 374.3
      - 325.4
      - 417.4
-     - 352.6
-     - 306.8
+     - 352.7
+     - 306.9
      - 392.6
    * - xpz.xamplifier.x13 and 1 more
      - nfet_01v8
@@ -210,9 +242,9 @@ and the bench holds no margin for them.
      - 1111.5
      - 894.5
      - 1335.4
-     - 530.5
+     - 530.6
      - 382.4
-     - 702.3
+     - 702.4
    * - xpz.xamplifier.x52
      - nfet_01v8
      - 4.91
@@ -251,8 +283,8 @@ and the bench holds no margin for them.
      - 980.3
      - 1442.0
      - 777.5
-     - 601.4
-     - 965.1
+     - 601.5
+     - 965.2
    * - xshaper.xamplifier.xmn1
      - nfet_01v8_lvt
      - 19.35
@@ -270,9 +302,9 @@ and the bench holds no margin for them.
      - 434.9
      - 468.4
      - 391.4
-     - 422.3
-     - 456.1
-     - 377.4
+     - 418.0
+     - 455.1
+     - 372.6
    * - xshaper.xamplifier.xmp1
      - pfet_01v8_lvt
      - 19.35
@@ -300,9 +332,9 @@ and the bench holds no margin for them.
      - 355.7
      - 526.5
      - 171.6
-     - 351.6
-     - 522.8
-     - 167.2
+     - 348.0
+     - 521.2
+     - 162.9
    * - xbuffer.xreference.xmnb
      - nfet_01v8
      - 9.59
@@ -402,7 +434,7 @@ and the bench holds no margin for them.
      - 592.2
      - 267.7
      - 109.0
-     - 439.1
+     - 439.2
    * - xbuffer.xamplifier.xm3
      - nfet_01v8_lvt
      - 55.19
@@ -521,8 +553,8 @@ and the bench holds no margin for them.
      - 94.1
      - 83.4
      - 89.9
-     - 94.1
-     - 83.4
+     - 94.0
+     - 83.3
    * - xbuffer.xamplifier.xm13
      - nfet_01v8
      - 4.57
@@ -631,5 +663,5 @@ and the bench holds no margin for them.
      - 1018.9
      - 846.3
      - 936.5
-     - 1017.5
+     - 1017.6
      - 843.9

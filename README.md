@@ -57,12 +57,12 @@ integrated from 100 Hz to 1 GHz at the differential output and divided by the ga
 | enc: ENC, 120 fC range, 10 pF behind 10 ohm | at most 600 e- | 372 e- | 356 e- | 407 e- | `noise` | extracted core |
 | enc_stretch | at most 450 e- (stretch) | 372 e- | | | `noise` | extracted core |
 | peaking_120f | 150 to 250 ns | 193 ns | 222 ns | 170 ns | `pulse_120f` | extracted core |
-| peaking_1p | 150 to 250 ns | 206 ns | 232 ns | 179 ns | `pulse_1p` | extracted core |
+| peaking_1p | 150 to 250 ns | 201 ns | 232 ns | 174 ns | `pulse_1p` | extracted core |
 | inl_120f | at most 1 % | 0.10 % | 0.41 % | 0.92 % | `inl_120f` | extracted core |
-| inl_1p | at most 1 % | 0.76 % | 0.79 % | 0.57 % | `inl_1p` | extracted core |
+| inl_1p | at most 1 % | 0.58 % | 0.49 % | 0.35 % | `inl_1p` | extracted core |
 | undershoot_120f | at most 1 % | 0.019 % | 0.011 % | 0.029 % | `pulse_120f` | extracted core |
 | undershoot_1p | at most 1 % | 0.031 % | 0.024 % | 0.043 % | `pulse_1p` | extracted core |
-| undershoot under mismatch, 16 samples at tt | at most 1 % | 0.104 % (120 fC), 0.058 % (1 pC) | | | `pulse_120f`, `pulse_1p` | extracted core |
+| undershoot under mismatch, 16 samples at tt | at most 1 % | 0.104 % (120 fC), 0.068 % (1 pC) | | | `pulse_120f`, `pulse_1p` | extracted core |
 | gain_ratio | reported | 9.63 | 9.69 | 9.45 | `ranges` | extracted core |
 | wake | at most 5 us | 2.5 us | 2.5 us | 2.5 us | `wake` | extracted core |
 | wake_stretch | at most 2 us (stretch) | 2.5 us | 2.5 us | 2.5 us | `wake` | extracted core |
