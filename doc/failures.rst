@@ -140,7 +140,8 @@ Output boost
    core), and a boost of 2 um instead of 4 um still gave 4.9 mV (op deck by hand at tt) while the
    cascode came back to 50 mV only 2 ns before the window at slow, against 7 ns at 4 um. The
    undershoot rows hold, and the INL of the 1 pC range fell to 0.58, 0.49 and 0.35 percent at tt,
-   slow and fast (inl_1p, extracted core).
+   slow and fast (inl_1p, extracted core). The sleep bench still gives 1.45 uA and the wake bench
+   2.5 us at tt (extracted core).
 
 Bias and references
 -------------------
