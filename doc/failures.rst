@@ -225,6 +225,55 @@ VGF off at the reset release
    above needs no timing and ends on the same replica time constant. VGF is now within 0.05, 1.2
    and 2.2 mV of the awake level at the release at tt, slow and fast (wake, schematic).
 
+VGF kicked by the input's late charge
+   On the extracted core VGF was 1.36, 2.45 and 5.63 mV off the awake channel's level at the
+   reset release at tt, slow and fast (wake, CI run of the main configuration). At fast it was
+   within 1 mV from 0.9 us, then fell 13 mV between 1.2 and 1.3 us. A cut of the wake bench with
+   only the baseline and reference channels, run to 1.8 us on the same extracted core, gives the
+   same three figures and showed the cause. In sleep the CSA input sits at 0.48 V (fast) and
+   0.20 V (slow). During the hold the n-type reset switch alone charged it, ever more slowly as the
+   input rose and the switch's overdrive fell, while the CSA output sat at its upper rail. The
+   input arrived at about 1.15 us at every corner, and the output then fell 0.84 V in 0.1 us. That
+   fall pulled the PZ virtual ground 0.26 V down, VREF_IN and through the bypass the replica's
+   source 3 mV down, and VGF, through Mpz and the replica, 13 mV down, 0.2 us before the release.
+   At tt and slow the same kick landed on VGF's slow approach from above and partly cancelled it.
+   An ideal switch that held the input at its awake level until 0.3 us gave 0.27 mV at slow and
+   5.26 mV at fast (cut bench). The output then still went to its rail while the CSA's bias lines
+   settled and fell at 0.76 us, and at fast VGF, which drops about 110 mV below its level at wake
+   while the replica's source is still low, came back from below on the replica source's current
+   alone.
+
+   A replica of 2400 Mu at the same density read 1.12, 2.97 and 2.90 mV at tt, slow and fast, and
+   3600 Mu read 2.89 and 2.54 mV at slow and fast (cut bench, extracted core). A larger replica
+   follows the kick faster but leaves it in place. A p side on the reset switch alone charged the
+   input by 0.72 us at fast and 0.85 us at slow and read 1.41, 2.88 and 1.56 mV. The kick had then
+   decayed by the release, but at slow VGF still came down from above on the 1200 Mu replica's
+   time constant. Both together read 0.71, 1.09 and 0.10 mV, and the whole wake bench at fast
+   read 0.09 mV with wake at 2.5 us (extracted core). The p side lowered the switch resistance,
+   however, and the reset loop's phase margin at fast fell from 65.7 to 56.4 degrees (loops,
+   extracted core). With R1 edited in the extracted netlist to 20, 30 and 40 um rather than 10 um
+   the margin at fast is 61.6, 64.6 and 66.5 degrees. Drawn at 35 um, R1 gives 65.6 degrees at
+   fast (loops, extracted core), and 74.8 at tt and 80.8 at slow in the edited netlist.
+
+   With the replica doubled, its source switch M38 carried twice the current, and VGF sat 2.8,
+   1.8 and 5.7 mV higher at tt, slow and fast in both channels, which ran Mf1 up to 15 percent
+   below its design at fast. The row then read 0.64, 1.05 and 0.22 mV (wake, extracted core). M38 is now twice as wide, which puts VGF back
+   within 0.03 mV of its earlier level (cut bench, tt and fast). The wider switch lets the replica
+   pull VGF further below its level at wake while the replica's source is still low, so VGF at
+   fast now comes back from below.
+
+   The reset switch now has a p side of the same size as its n side, R1 is 35 um (32 kOhm), and
+   the replica is 2400 Mu fed by four units of the replica source's diode through a source switch
+   of twice the width. The input arrives by about 0.85 us at fast and 0.95 us at slow (cut bench).
+   VGF is within 0.22, 0.46 and 1.49 mV of the awake level at the release at tt, slow and fast,
+   and wake stays at 2.5 us at every corner, with the pulse at 2.0 us now 4.7, 7.7 and 5.9 percent
+   off rather than 34, 80 and 22 percent (wake, extracted core). At fast a full-scale pulse moves
+   VGF by 2.59 mV in the 120 fC range and 2.70 mV in the 1 pC range rather than 3.64 and 3.84 mV,
+   and the undershoot is 0.033 and 0.043 percent rather than 0.029 and 0.043 percent (pulse_120f
+   and pulse_1p, extracted core). The feedback group of the noise bench rose from 68.5 to 71.8 e-
+   at tt and from 79.4 to 82.5 e- at fast, from R1 and from the replica source's diode, which
+   now feeds VGF four times over, and ENC is 373 and 408 e- (noise, extracted core).
+
 Decoupling capacitor on VREF_IN
    With the 2.4 pF capacitor from VGF to VREF_IN, wake at slow rose from 4.09 to 4.44 us (wake,
    schematic). The baseline kept a tail of about -12 mV that decayed with 6.2 us, because the
