@@ -17,47 +17,49 @@ below come from that run on the extracted core, with the other blocks on their s
      - CSA loop, 1 pC range (deg)
      - Smallest margin at full scale (mV)
    * - ss, 1.71 V, 70 C, res and cap high
-     - 0.443
-     - 242.0
-     - 258.8
-     - 397.3
+     - 0.441
+     - 241.9
+     - 254.6
+     - 398.7
      - 48.4
-     - -6.6
+     - -5.7
    * - ff, 1.89 V, -10 C, res and cap low
-     - 0.552
-     - 153.8
-     - 163.8
-     - 360.7
-     - 63.6
-     - 8.2
+     - 0.550
+     - 153.7
+     - 156.5
+     - 362.0
+     - 63.5
+     - 52.7
    * - ff, 1.71 V, 70 C, res and cap low
-     - 0.538
-     - 172.4
-     - 180.5
-     - 421.7
+     - 0.536
+     - 172.3
+     - 174.6
+     - 423.2
      - 59.5
-     - 54.2
+     - 59.8
    * - ss, 1.71 V, -10 C, res and cap low
-     - 0.510
-     - 149.7
-     - 154.5
-     - 379.7
-     - 60.9
-     - -6.4
+     - 0.509
+     - 149.6
+     - 146.3
+     - 380.9
+     - 60.8
+     - -5.2
    * - ff, 1.89 V, 70 C, res and cap high
-     - 0.464
-     - 253.0
-     - 278.6
-     - 391.3
-     - 59.3
-     - 17.8
+     - 0.462
+     - 252.9
+     - 275.7
+     - 393.0
+     - 59.2
+     - 69.0
 
 Undershoot stays under 0.06 percent, and every loop other than the CSA loop in the 1 pC range keeps
 55 degrees or more at these crossings. The peaking time misses the window where the passives cross
-the transistors (149.7 ns in the 120 fC range at ss with res and cap low, 253.0 and 278.6 ns at ff
-with res and cap high) and at ss and 70 C in the 1 pC range (258.8 ns). A resistor and capacitor
-spread of 0.73 to 1.33 against the transistors is wider than the window's ratio, so no nominal
-passes both ends; the remedy is a tuning loop referenced to the clock, beyond the five blocks of the
-specification. The CSA loop in the 1 pC range keeps 48.4 degrees at ss and 70 C, and the fold
-cascode leaves saturation while the CSA output slews after the full-scale test step at four of the
-five crossings. These misses are listed in signoff/pending.
+the transistors, at 149.6 and 146.3 ns in the 120 fC and 1 pC ranges at ss with res and cap low and
+at 252.9 and 275.7 ns at ff with res and cap high, and in the 1 pC range at ss and 70 C, at 254.6 ns.
+A resistor and capacitor spread of 0.73 to 1.33 against the transistors is wider than the window's
+ratio, so no nominal passes both ends. The remedy is a tuning loop referenced to the clock, beyond
+the five blocks of the specification. The CSA loop in the 1 pC range keeps 48.4 degrees at ss and
+70 C. Over a full-scale pulse in the 120 fC range the buffer amplifier's M8 keeps -5.7 mV at ss
+and 70 C, and the shaper amplifier's tail MNT keeps -5.2 mV at ss and -10 C with res and cap low.
+The fold cascode of the CSA keeps its margin at every crossing since the output boost. These
+misses are listed in signoff/pending.

@@ -228,8 +228,8 @@ the fix as built and the run that covers it. Runs are ``signoff sim signoff/cowr
      - high
      - Peaking at the crossings and the earlier 1 pC range left no nominal that fits the window.
      - Rs is split, 12 kOhm shorted by a range switch in the 120 fC range, and the nominal
-       sits at 193 and 206 ns at tt on the extracted core. The passive crossings still miss:
-       149.7 ns at ss with res and cap low, 278.6 ns at ff with res and cap high.
+       sits at 193 and 201 ns at tt on the extracted core. The passive crossings still miss:
+       146.3 ns at ss with res and cap low, 275.7 ns at ff with res and cap high.
      - make crossings (doc/crossings.rst)
      - open, listed as crossings
    * - DR25
