@@ -4,7 +4,9 @@ Crossings
 The shortest bench of each block runs once at the crossings that the supply and temperature ranges
 allow and with the passives against the transistors, through ``make crossings``. Its corners live
 in crossings/cowrie_pulse_crossings.toml, outside signoff/, so CI does not run them. The figures
-below come from that run on the extracted core, with the other blocks on their schematics.
+below come from that run on the extracted core, with the other blocks on their schematics. That run
+still had the 2400 Mu VGF replica and the p side on the CSA reset switch, which were then taken out
+of the design (failures notes, "VGF kicked by the input's late charge"), and it was not repeated.
 
 .. list-table::
    :header-rows: 1

@@ -75,7 +75,7 @@ the fix as built and the run that covers it. Runs are ``signoff sim signoff/cowr
    * - DR7
      - medium
      - With the reset switch closed the CSA is a unity loop into the detector that no bench opened.
-     - The reset switch carries 32 kOhm in series. The loop bench opens it with a Tian probe.
+     - The reset switch carries 10 kOhm in series. The loop bench opens it with a Tian probe.
      - loops (pm_csa_reset_deg)
      - closed
    * - DR8
@@ -194,13 +194,11 @@ the fix as built and the run that covers it. Runs are ``signoff sim signoff/cowr
      - high
      - A decoupled VGF could not be charged by a nA replica within the hold.
      - VGF is pulled to vdda in sleep and the replica discharges it from above, fast while
-       far off and slower near its level, so no precharge driver is needed. The decoupling
-       capacitor goes to vss, since to VREF_IN it slowed wake at slow to 4.44 us. The reset
-       switch has a p side, so that the input charges early in the hold and the CSA output's
-       fall from its rail no longer kicks VGF just before the release, and the replica is
-       2400 Mu.
-     - wake at every corner, project row vgf_at_release on the extracted core
-     - fixed
+       far off and with about 0.3 us near its level, so no precharge driver is needed. The
+       decoupling capacitor goes to vss, since to VREF_IN it slowed wake at slow to 4.44 us.
+     - wake at every corner, project row vgf_at_release: 1.36 and 2.45 mV at tt and slow and
+       5.63 mV at fast on the extracted core, listed as unmet
+     - open, row vgf_at_release listed
    * - DR21
      - medium
      - A fold-sink budget of 110 e- needed more degeneration than the slow corner leaves.

@@ -311,17 +311,22 @@ VGF kicked by the input's late charge
    pull VGF further below its level at wake while the replica's source is still low, so VGF at
    fast now comes back from below.
 
-   The reset switch now has a p side of the same size as its n side, R1 is 35 um (32 kOhm), and
-   the replica is 2400 Mu fed by four units of the replica source's diode through a source switch
-   of twice the width. The input arrives by about 0.85 us at fast and 0.95 us at slow (cut bench).
-   VGF is within 0.22, 0.46 and 1.49 mV of the awake level at the release at tt, slow and fast,
-   and wake stays at 2.5 us at every corner, with the pulse at 2.0 us now 4.7, 7.7 and 5.9 percent
-   off rather than 34, 80 and 22 percent (wake, extracted core). At fast a full-scale pulse moves
-   VGF by 2.59 mV in the 120 fC range and 2.70 mV in the 1 pC range rather than 3.64 and 3.84 mV,
-   and the undershoot is 0.033 and 0.043 percent rather than 0.029 and 0.043 percent (pulse_120f
-   and pulse_1p, extracted core). The feedback group of the noise bench rose from 68.5 to 71.8 e-
-   at tt and from 79.4 to 82.5 e- at fast, from R1 and from the replica source's diode, which
-   now feeds VGF four times over, and ENC is 373 and 408 e- (noise, extracted core).
+   With a p side of the same size as its n side on the reset switch, R1 at 35 um (32 kOhm), and
+   a 2400 Mu replica fed by four units of the replica source's diode through a source switch of
+   twice the width, VGF was within 0.26, 0.38 and 1.53 mV of the awake level at the release at
+   tt, slow and fast, with wake at 2.5 us at every corner (wake, extracted core, with the output
+   boost of csa_amp). At fast a full-scale pulse moved VGF by 2.59 mV in the 120 fC range and
+   2.70 mV in the 1 pC range rather than 3.64 and 3.84 mV (pulse_120f and pulse_1p, extracted
+   core), and ENC was 373 and 408 e- at tt and fast (noise, extracted core).
+
+   The start-up bench then failed at every corner. At the end of its record, 6 us after the
+   supply reached 90 percent, outp and outn were still 17 mV (tt) off their awake levels and
+   closing at about 0.6 mV/us (signoff run, extracted core), where the design without these
+   changes settles in 3.19 us at tt. The error is differential with the common mode in place, like
+   the slow tail of the VREF_IN and VBL filters under "Decoupling capacitor on VREF_IN". The likely
+   cause, not yet confirmed by a run, is the doubled replica's gate capacitance on the replica's
+   source and VREF_IN, with VGF still coming up from below when the bypass releases. The three
+   changes were taken out of the design, and the row stays pending.
 
 Decoupling capacitor on VREF_IN
    With the 2.4 pF capacitor from VGF to VREF_IN, wake at slow rose from 4.09 to 4.44 us (wake,

@@ -32,9 +32,9 @@ which conduct only after a full-scale step in the 1 pC range and are held wherev
      - 1169.3
      - 1118.8
      - 1219.3
-     - 1107.4
-     - 1057.4
-     - 1159.1
+     - 1107.2
+     - 1057.2
+     - 1158.9
    * - xcsa.xamplifier.x8 and 20 more
      - nfet_01v8
      - 40.61
@@ -43,7 +43,7 @@ which conduct only after a full-scale step in the 1 pC range and are held wherev
      - 110.2
      - 140.2
      - 128.9
-     - 99.6
+     - 107.0
      - 143.7
    * - xcsa.xamplifier.x11 and 15 more
      - pfet_01v8
@@ -60,11 +60,11 @@ which conduct only after a full-scale step in the 1 pC range and are held wherev
      - 4.33
      - 0.073
      - 710.5
-     - 819.3
+     - 819.2
      - 588.4
-     - 294.2
-     - 451.1
-     - 117.4
+     - 292.7
+     - 449.9
+     - 115.6
    * - xcsa.xamplifier.x68
      - nfet_01v8
      - 0.00
@@ -72,19 +72,19 @@ which conduct only after a full-scale step in the 1 pC range and are held wherev
      - 587.6
      - 591.7
      - 566.6
-     - 505.5
-     - 404.3
-     - 533.6
+     - 505.8
+     - 425.4
+     - 533.5
    * - xcsa.xamplifier.x77 and 9 more
      - nfet_01v8
      - 4.33
      - 0.098
      - 235.2
-     - 92.7
+     - 92.8
      - 390.0
-     - 395.1
-     - 245.6
-     - 569.1
+     - 395.2
+     - 245.7
+     - 569.2
    * - xcsa.xamplifier.x198
      - nfet_01v8
      - 0.00
@@ -94,37 +94,37 @@ which conduct only after a full-scale step in the 1 pC range and are held wherev
      - 938.6
      - 837.0
      - 754.0
-     - 919.5
+     - 919.4
    * - xcsa.xamplifier.x302
      - pfet_01v8
      - 0.00
      - 0.000
      - 910.2
-     - 1006.9
+     - 1006.8
      - 799.7
-     - 492.0
-     - 637.2
-     - 326.2
+     - 490.5
+     - 636.0
+     - 324.4
    * - xpz.xnetwork.x0 and 1 more
      - nfet_01v8_lvt
      - 3.53
      - 0.051
      - 296.9
-     - 154.2
+     - 154.4
      - 468.6
-     - 289.7
-     - 148.2
+     - 289.8
+     - 148.3
      - 461.0
    * - xpz.xnetwork.x18 and 3 more
      - pfet_01v8_lvt
      - 1.77
      - 0.029
      - 187.6
-     - 162.3
+     - 162.5
      - 238.4
      - 186.3
-     - 161.3
-     - 236.9
+     - 161.4
+     - 236.8
    * - xpz.xnetwork.x19 and 15 more
      - pfet_01v8_lvt
      - 0.00
@@ -133,13 +133,13 @@ which conduct only after a full-scale step in the 1 pC range and are held wherev
      - -368.4
      - -545.8
      - -490.3
-     - -368.4
+     - -368.3
      - -545.8
    * - xpz.xnetwork.x34 and 1 more
      - nfet_01v8_lvt
      - 3.54
      - 0.051
-     - 500.4
+     - 500.3
      - 543.8
      - 450.3
      - 500.1
@@ -153,7 +153,7 @@ which conduct only after a full-scale step in the 1 pC range and are held wherev
      - -458.6
      - -522.5
      - -499.6
-     - -459.5
+     - -459.4
      - -523.8
    * - xpz.xamplifier.x0 and 19 more
      - pfet_01v8_lvt
@@ -179,11 +179,11 @@ which conduct only after a full-scale step in the 1 pC range and are held wherev
      - pfet_01v8_lvt
      - 3.63
      - 0.055
-     - 319.2
-     - 310.1
-     - 328.3
+     - 319.3
+     - 310.2
+     - 328.2
      - 306.4
-     - 299.5
+     - 299.6
      - 314.0
    * - xpz.xamplifier.x4 and 1 more
      - nfet_01v8
@@ -193,27 +193,27 @@ which conduct only after a full-scale step in the 1 pC range and are held wherev
      - 623.1
      - 525.7
      - 564.8
-     - 613.3
+     - 613.2
      - 514.0
    * - xpz.xamplifier.x5 and 5 more
      - pfet_01v8_lvt
      - 3.63
      - 0.055
      - 321.9
-     - 287.7
+     - 287.8
      - 360.2
-     - 234.8
-     - 215.5
-     - 259.3
+     - 234.7
+     - 215.4
+     - 259.2
    * - xpz.xamplifier.x7 and 8 more
      - pfet_01v8_lvt
      - 4.84
      - 0.054
-     - 374.4
-     - 325.5
+     - 374.3
+     - 325.4
      - 417.4
      - 352.7
-     - 307.0
+     - 306.9
      - 392.6
    * - xpz.xamplifier.x13 and 1 more
      - nfet_01v8
@@ -242,9 +242,9 @@ which conduct only after a full-scale step in the 1 pC range and are held wherev
      - 1111.5
      - 894.5
      - 1335.4
-     - 532.3
-     - 383.8
-     - 704.3
+     - 530.6
+     - 382.4
+     - 702.4
    * - xpz.xamplifier.x52
      - nfet_01v8
      - 4.91
@@ -269,12 +269,12 @@ which conduct only after a full-scale step in the 1 pC range and are held wherev
      - nfet_01v8
      - 38.57
      - 0.576
-     - 622.1
+     - 622.2
      - 384.5
      - 871.3
-     - 252.2
-     - 63.6
-     - 456.7
+     - 251.0
+     - 62.7
+     - 455.3
    * - xshaper.xamplifier.xmnl
      - nfet_01v8
      - 50.32
@@ -282,9 +282,9 @@ which conduct only after a full-scale step in the 1 pC range and are held wherev
      - 1207.5
      - 980.3
      - 1442.0
-     - 778.9
-     - 602.6
-     - 966.8
+     - 777.5
+     - 601.5
+     - 965.2
    * - xshaper.xamplifier.xmn1
      - nfet_01v8_lvt
      - 19.35
@@ -299,11 +299,11 @@ which conduct only after a full-scale step in the 1 pC range and are held wherev
      - nfet_01v8_lvt
      - 19.23
      - 0.441
-     - 435.0
+     - 434.9
      - 468.4
      - 391.4
      - 418.0
-     - 455.2
+     - 455.1
      - 372.6
    * - xshaper.xamplifier.xmp1
      - pfet_01v8_lvt
@@ -322,18 +322,18 @@ which conduct only after a full-scale step in the 1 pC range and are held wherev
      - 415.2
      - 574.8
      - 248.0
-     - 350.3
-     - 522.0
-     - 171.5
+     - 350.0
+     - 521.8
+     - 171.1
    * - xshaper.xamplifier.xmpo
      - pfet_01v8_lvt
      - 61.41
      - 0.771
      - 355.7
-     - 526.6
+     - 526.5
      - 171.6
      - 348.0
-     - 521.3
+     - 521.2
      - 162.9
    * - xbuffer.xreference.xmnb
      - nfet_01v8
@@ -349,42 +349,42 @@ which conduct only after a full-scale step in the 1 pC range and are held wherev
      - nfet_01v8
      - 38.17
      - 0.571
-     - 495.9
-     - 292.0
-     - 717.7
-     - 495.5
+     - 495.8
      - 291.7
-     - 717.2
+     - 717.7
+     - 495.4
+     - 291.5
+     - 717.3
    * - xbuffer.xreference.xmnl
      - nfet_01v8
      - 49.81
      - 0.736
-     - 1062.2
-     - 872.4
+     - 1062.0
+     - 872.1
      - 1267.0
-     - 1061.6
-     - 872.0
-     - 1266.1
+     - 1061.5
+     - 871.7
+     - 1266.2
    * - xbuffer.xreference.xmn1
      - nfet_01v8_lvt
      - 19.17
      - 0.437
-     - 527.5
-     - 525.3
+     - 527.6
+     - 525.6
      - 515.9
-     - 527.4
-     - 525.3
+     - 527.6
+     - 525.5
      - 515.8
    * - xbuffer.xreference.xmn2
      - nfet_01v8_lvt
      - 19.00
      - 0.433
-     - 580.0
-     - 573.4
-     - 571.4
-     - 566.2
-     - 562.9
-     - 553.7
+     - 580.1
+     - 573.7
+     - 571.3
+     - 566.3
+     - 563.1
+     - 553.6
    * - xbuffer.xreference.xmp1
      - pfet_01v8_lvt
      - 19.17
@@ -409,12 +409,12 @@ which conduct only after a full-scale step in the 1 pC range and are held wherev
      - pfet_01v8_lvt
      - 51.26
      - 0.670
-     - 511.1
-     - 640.7
-     - 361.7
-     - 503.0
-     - 634.8
-     - 350.7
+     - 511.2
+     - 641.0
+     - 361.6
+     - 503.1
+     - 635.1
+     - 350.6
    * - xbuffer.xamplifier.xm1
      - nfet_01v8
      - 9.59
@@ -430,27 +430,27 @@ which conduct only after a full-scale step in the 1 pC range and are held wherev
      - 122.22
      - 1.558
      - 403.8
-     - 226.4
+     - 226.3
      - 592.2
-     - 268.2
-     - 109.4
-     - 439.7
+     - 267.7
+     - 109.0
+     - 439.2
    * - xbuffer.xamplifier.xm3
      - nfet_01v8_lvt
-     - 55.20
-     - 1.002
-     - 862.7
-     - 999.9
+     - 55.19
+     - 1.001
+     - 862.8
+     - 1000.1
      - 713.2
-     - 862.7
-     - 999.9
-     - 713.3
+     - 862.8
+     - 1000.1
+     - 713.2
    * - xbuffer.xamplifier.xm4
      - nfet_01v8_lvt
      - 67.02
      - 1.163
-     - 827.3
-     - 979.1
+     - 827.4
+     - 979.2
      - 654.6
      - 827.3
      - 979.1
@@ -470,21 +470,21 @@ which conduct only after a full-scale step in the 1 pC range and are held wherev
      - 56.00
      - 0.603
      - 179.0
-     - 152.9
+     - 153.0
      - 211.1
-     - 125.4
-     - 115.2
-     - 131.2
+     - 125.3
+     - 115.1
+     - 131.0
    * - xbuffer.xamplifier.xm24
      - pfet_01v8
      - 31.07
      - 0.385
-     - 175.0
-     - 150.2
+     - 174.9
+     - 150.1
      - 201.2
      - 174.9
-     - 150.2
-     - 201.0
+     - 150.1
+     - 201.1
    * - xbuffer.xamplifier.xm25
      - pfet_01v8
      - 31.24
@@ -492,49 +492,49 @@ which conduct only after a full-scale step in the 1 pC range and are held wherev
      - 203.8
      - 167.1
      - 249.9
-     - 144.6
+     - 144.4
      - 126.2
-     - 161.7
+     - 161.5
    * - xbuffer.xamplifier.xm7
      - pfet_01v8
      - 31.56
      - 0.414
-     - 262.4
-     - 306.6
+     - 262.2
+     - 306.2
      - 228.4
-     - 262.3
-     - 306.5
+     - 262.1
+     - 306.1
      - 228.2
    * - xbuffer.xamplifier.xm8
      - pfet_01v8
      - 20.21
      - 0.299
-     - 621.2
-     - 578.5
+     - 621.4
+     - 578.9
      - 643.8
-     - 144.8
-     - 151.2
-     - 133.0
+     - 143.4
+     - 150.2
+     - 131.1
    * - xbuffer.xamplifier.xm9
      - nfet_01v8
      - 32.17
      - 0.420
-     - 746.8
-     - 661.6
-     - 824.7
-     - 251.3
-     - 225.7
-     - 276.8
+     - 747.0
+     - 662.0
+     - 824.6
+     - 249.8
+     - 224.8
+     - 274.8
    * - xbuffer.xamplifier.xm10
      - nfet_01v8
      - 32.14
      - 0.415
-     - 381.8
-     - 387.0
-     - 394.3
      - 381.7
-     - 386.9
-     - 394.1
+     - 386.6
+     - 394.4
+     - 381.6
+     - 386.5
+     - 394.2
    * - xbuffer.xamplifier.xm11
      - nfet_01v8
      - 32.17
@@ -543,7 +543,7 @@ which conduct only after a full-scale step in the 1 pC range and are held wherev
      - 96.0
      - 86.7
      - 88.6
-     - 92.5
+     - 92.4
      - 82.1
    * - xbuffer.xamplifier.xm12
      - nfet_01v8
@@ -553,7 +553,7 @@ which conduct only after a full-scale step in the 1 pC range and are held wherev
      - 94.1
      - 83.4
      - 89.9
-     - 94.1
+     - 94.0
      - 83.3
    * - xbuffer.xamplifier.xm13
      - nfet_01v8
