@@ -73,7 +73,7 @@ integrated from 100 Hz to 1 GHz at the differential output and divided by the ga
 | reference_current (project) | 9.8 to 10.2 uA | 9.95 uA | 9.92 uA | 9.98 uA | `channel` | extracted core |
 | signal_path_margin_idle (project) | at least 50 mV | 73.4 mV | 71.2 mV | 74.8 mV | `op` | extracted core |
 | signal_path_margin (project) | at least 50 mV | 67.1 mV | 62.7 mV | 68.2 mV | `op` | extracted core |
-| vgf_at_release (project) | at most 5 mV | 1.36 mV | 2.45 mV | 5.63 mV | `wake` | extracted core |
+| vgf_at_release (project) | at most 5 mV | 1.03 mV | 1.88 mV | 5.11 mV | `wake` | extracted core |
 | startup: supply at 90 % to outputs within 10 mV | at most 10 us | 3.19 us | 3.83 us | 2.77 us | `startup` | extracted core |
 | startup_full_hold, finished_state_power_up (project) | at least 1.28 us | 1.34 us | 1.36 us | 1.34 us | `startup` | extracted core |
 | toggle_ready_low, toggle_full_hold, toggle_pulse (project) | ready falls, at least 1.28 us, at most 2 % | 1, 1.40 us, 0.56 % | 1, 1.40 us, 0.47 % | 1, 1.40 us, 0.67 % | `range_toggle` | extracted core |
