@@ -70,6 +70,7 @@ integrated from 100 Hz to 1 GHz at the differential output and divided by the ga
 | sleep_current | at most 5 uA | 1.45 uA | | | `sleep` | extracted core |
 | stability rows, worst loop | at least 55 deg | 56.5 deg (CSA, 1 pC) | 57.0 deg (CSA, 1 pC) | 61.8 deg (PZ) | `loops` | extracted core |
 | logic_reset | 0 unknown outputs | 0 | | | `logic` | RTL in Icarus |
+| flow_violations, flow_setup_slack, flow_hold_slack: sequencer through the OpenROAD flow, 5 % derate | 0, at least 0 ns, at least 0 ns | | 0, 17.11 ns, 0.53 ns | 0, 18.92 ns, 0.10 ns | `flow` | routed sky130hd layout |
 | reference_current (project) | 9.8 to 10.2 uA | 9.95 uA | 9.92 uA | 9.98 uA | `channel` | extracted core |
 | signal_path_margin_idle (project) | at least 50 mV | 73.4 mV | 71.2 mV | 74.8 mV | `op` | extracted core |
 | signal_path_margin (project) | at least 50 mV | 67.1 mV | 62.7 mV | 68.2 mV | `op` | extracted core |
@@ -79,7 +80,7 @@ integrated from 100 Hz to 1 GHz at the differential output and divided by the ga
 | toggle_ready_low, toggle_full_hold, toggle_pulse (project) | ready falls, at least 1.28 us, at most 2 % | 1, 1.40 us, 0.56 % | 1, 1.40 us, 0.47 % | 1, 1.40 us, 0.67 % | `range_toggle` | extracted core |
 | drawn cells, each in its own configuration | DRC, LVS and one row | met | met | met | `signoff run signoff/CELL.toml` | extracted cell |
 
-The rows model_agreement, logic_bench and the flow rows are not built. The startup bench takes the
+The rows model_agreement and logic_bench are not built. The startup bench takes the
 awake output levels from an operating point of the same channel with its reset, bypass and range
 lines tied low. The figures of the table were read from `signoff sim` runs of each bench on this configuration at the three corners,
 and the sign-off run checks them again. The operating point of every signal-path transistor is in
@@ -126,11 +127,12 @@ other value of RANGE stops with an error that names the two accepted values.
 | `make layout` | the core drawn by layout/core.tcl into build/layout, one Magic run for each cell |
 | `make core` | each drawn cell through its own configuration, then the noise and pulse benches |
 | `make pileup` | a second full-scale pulse 1 us after the first, beyond the specification |
+| `make flow` | the sequencer through the stock OpenROAD flow into build/flow, with its routing violations and its slack at slow and fast (doc/flow.rst) |
 | `make plots` | the technique and layout plots; needs gnuplot (`apt-get install gnuplot-nox`) and KLayout |
 | `make signoff` | `signoff run` on the configuration |
 
-Tools: ngspice 45, xschem, Magic, Icarus Verilog, Yosys, Tcl 8.6 with tcllib, GNU make, gnuplot and KLayout for the
-plots, the sky130A kit under `PDK_ROOT`, and `signoff`, the project's sign-off. Only a last line of
+Tools: ngspice 45, xschem, Magic, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `FLOW_HOME`,
+KLayout, Tcl 8.6 with tcllib, GNU make, gnuplot for the plots, the sky130A kit under `PDK_ROOT`, and `signoff`, the project's sign-off. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that all that failed is on the
 pending list.
 
@@ -141,6 +143,7 @@ pending list.
 | cells | leaf cells as xschem schematics |
 | spice | the SPICE levels csa, pz, shaper, buffer, front_end and cowrie_pulse, and the co-simulation wrapper of the sequencer |
 | rtl | the wake-up sequencer in SystemVerilog |
+| flow | the OpenROAD flow configuration and constraints of the sequencer, and the script that runs and times it |
 | synth | the Yosys script and the writer of the transistor-level sequencer netlist |
 | benches | ngspice decks, one per bench, and their fixture |
 | meas | measurements in Tcl: pulse, linearity, noise, settling, loop gain |
