@@ -11,7 +11,7 @@ MISMATCH_BENCHES := pulse_120f pulse_1p
 CROSSING_BENCHES := channel pulse_120f pulse_1p noise loops op
 SAMPLES ?= 16
 
-.PHONY: all netlist synth cosim layout build typ corners mc op crossings pileup core flow test signoff plots clean
+.PHONY: all netlist synth cosim layout build typ corners mc op crossings pileup core flow test signoff plots results datasheet clean
 
 all: build
 
@@ -125,3 +125,17 @@ doc/layout.png: build/layout/.drawn doc/plots/layout.py
 	klayout -zz -r doc/plots/layout.py -rd folder=build/layout -rd output=$@
 
 plots: doc/technique.png doc/layout.png
+
+# figures and typical curves of a sign-off run, after make signoff
+SIGNOFF_FOLDER ?= build/signoff/cowrie_pulse
+CURVES := pulses spectrum wake
+
+results:
+	tclsh doc/datasheet/record.tcl $(SIGNOFF_FOLDER) doc/results
+	@command -v gnuplot > /dev/null || { echo "make results needs gnuplot: apt-get install gnuplot-nox" >&2; exit 1; }
+	@for curve in $(CURVES); do \
+	    gnuplot -e "folder='$(SIGNOFF_FOLDER)'; output='doc/plots/$$curve.png'" doc/plots/$$curve.gp || exit 1; \
+	done
+
+datasheet:
+	tclsh doc/datasheet/write.tcl

@@ -34,6 +34,10 @@ meas tran charge integ i(vtest) from=0.45u to=1.5u
 meas tran iref_current avg i(viref) from=0.25u to=0.45u
 let iref_ua = iref_current * 1e6
 echo "iref_ua = $&iref_ua"
+* output common mode, awake and idle
+let common_mode = (v(outp) + v(outn)) / 2
+meas tran output_common_mode avg common_mode from=0.25u to=0.45u
+echo "output_common_mode_v = $&output_common_mode"
 let charge_fc = charge * 1e15
 let inject_time = 0.5e-6
 echo "inject_time = $&inject_time"

@@ -22,7 +22,7 @@ Vrange range 0 0
 Xchannel in test outp outn iref range enable clk ready vdda vddd 0 cowrie_pulse
 
 * With finished_state = 1 the sequencer's flops are held in the finished state
-* (counter at 48, reset and bypass released, ready high) while the supplies ramp,
+* (counter at 60, reset and bypass released, ready high) while the supplies ramp,
 * and let go at t_force, before the power-on reset releases. The switches reach
 * the slave latch of each kit flop by its flattened node name.
 Vforce force_control 0 pwl(0 {finished_state} {t_force} {finished_state} {t_force + 1n} 0)
@@ -37,8 +37,8 @@ Slatch_b latch_b vddd control 0 force_switch
 .ends force_flop_low
 Xforce_count_0 xchannel.xsequencer.xflop_count_0.a_1108_47# xchannel.xsequencer.xflop_count_0.a_1283_21# vddd 0 force_control force_flop_low
 Xforce_count_1 xchannel.xsequencer.xflop_count_1.a_1108_47# xchannel.xsequencer.xflop_count_1.a_1283_21# vddd 0 force_control force_flop_low
-Xforce_count_2 xchannel.xsequencer.xflop_count_2.a_1108_47# xchannel.xsequencer.xflop_count_2.a_1283_21# vddd 0 force_control force_flop_low
-Xforce_count_3 xchannel.xsequencer.xflop_count_3.a_1108_47# xchannel.xsequencer.xflop_count_3.a_1283_21# vddd 0 force_control force_flop_low
+Xforce_count_2 xchannel.xsequencer.xflop_count_2.a_1108_47# xchannel.xsequencer.xflop_count_2.a_1283_21# vddd 0 force_control force_flop_high
+Xforce_count_3 xchannel.xsequencer.xflop_count_3.a_1108_47# xchannel.xsequencer.xflop_count_3.a_1283_21# vddd 0 force_control force_flop_high
 Xforce_count_4 xchannel.xsequencer.xflop_count_4.a_1108_47# xchannel.xsequencer.xflop_count_4.a_1283_21# vddd 0 force_control force_flop_high
 Xforce_count_5 xchannel.xsequencer.xflop_count_5.a_1108_47# xchannel.xsequencer.xflop_count_5.a_1283_21# vddd 0 force_control force_flop_high
 Xforce_range xchannel.xsequencer.xflop_range_applied_internal.a_1108_47# xchannel.xsequencer.xflop_range_applied_internal.a_1283_21# vddd 0 force_control force_flop_low

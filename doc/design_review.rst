@@ -243,3 +243,13 @@ the fix as built and the run that covers it. Runs are ``signoff sim signoff/cowr
      - vdda/2 is kept so that the next stage on the same supply keeps its range.
      - buffer operating point in the op bench
      - accepted
+   * - DR27
+     - high
+     - ready rose 2.00 us after enable, while the baseline settled within 1 percent of full scale
+       only at 2.12, 2.15 and 2.27 us at fast, tt and slow, and a 60 fC pulse injected as ready
+       rose came out 21, 30 and 77 percent off (wake, sign-off run, extracted core).
+     - READY is 28 cycles rather than 16, so ready rises 1.12 us after the release. At slow it
+       rose at 2.48 us, after the baseline had settled, and the 60 fC pulse at 2.5 us was within
+       0.99 percent (wake, extracted core). The hold and the bypass lag are unchanged.
+     - wake (ready_time), and the sequencer test in ``make test``
+     - closed

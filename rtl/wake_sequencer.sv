@@ -1,6 +1,8 @@
 module wake_sequencer #(
     parameter int HOLD = 32,
-    parameter int READY = 16,
+    // ready rises 1.12 us after the release, once the baseline has settled, which the
+    // wake bench shows 2.27 us after enable at slow
+    parameter int READY = 28,
     parameter int BYPASS_LAG = 8
 ) (
     input  logic clk,

@@ -3,7 +3,7 @@
 module wake_sequencer_test;
 
     localparam int HOLD = 32;
-    localparam int READY = 16;
+    localparam int READY = 28;
     localparam int BYPASS_LAG = 8;
     localparam real PERIOD = 40.0;
 
