@@ -22,12 +22,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 160 0 0 {name=C2 model=cap_mim_m3_1 W=6.32 L
 C {devices/lab_pin.sym} 0 130 0 0 {name=l3 lab=feedback_top}
 C {devices/lab_pin.sym} 0 190 0 0 {name=l4 lab=out}
 T {Cf2 26 Cu, so that 1 pC gives the full-scale output of 120 fC with the faster rise of this range} 60 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=M1 L=0.15 W=4 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=M1 L=0.15 W=12 nf=3 mult=1 ad=2.32 as=2.32 pd=17.16 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l5 lab=feedback_top}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l6 lab=range}
 C {devices/lab_pin.sym} 20 350 0 0 {name=l7 lab=in}
 C {devices/lab_pin.sym} 20 320 0 0 {name=l8 lab=vss}
-T {Cf2 to in, 1 pC range} 60 260 0 0 0.2 0.2 {}
+T {Cf2 to in, 1 pC range, three fingers so that its resistance with Cf2 leaves the 1 pC loop 58 deg at ss and 70 C} 60 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=M2 L=0.15 W=8 nf=4 mult=1 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 510 0 0 {name=l9 lab=in}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l10 lab=range_b}

@@ -143,6 +143,16 @@ Output boost
    slow and fast (inl_1p, extracted core). The sleep bench still gives 1.45 uA and the wake bench
    2.5 us at tt (extracted core).
 
+CSA loop of the 1 pC range at ss and 70 C
+   The CSA loop in the 1 pC range kept 48.3 degrees at ss, 1.71 V, 70 C with res and cap high
+   (loops, slow_hot crossing, extracted core). The range switch M1, 4 um of nfet, sits in series
+   with Cf2, and its resistance with the 2.1 pF of Cf2 adds a pole in the feedback path near the
+   36 MHz crossover. At that crossing the input sits at 0.82 V on 1.71 V, which leaves the switch
+   its least gate drive, and its PMOS half is nearly off. With the switch ten times wider the loop
+   kept 67.4 degrees, and three times wider 60.1 degrees (direct runs of the loops deck on the same
+   extraction). M1 is now three fingers of 4 um, which gives 58.0 degrees at that crossing, 64.7
+   degrees at slow and 66.9 degrees at fast (loops, extracted core).
+
 Bias and references
 -------------------
 
@@ -415,6 +425,28 @@ INL at fast in the 120 fC range
 Full scale of the 1 pC range
    With 12 kOhm of Rs in series with Cpz in the 1 pC range, full scale there is 0.92 V at tt
    (pulse_1p) and the gain ratio is 8.95 (ranges, tt), against 1.03 V in the 120 fC range.
+
+Full-scale margins at the crossings
+   Over a full-scale pulse in the 120 fC range the fda's M8 kept -6.6 mV of Vds over Vdsat at ss,
+   1.71 V, 70 C with res and cap high, and the Sallen-Key tail MNT kept -6.4 mV at ss, 1.71 V,
+   -10 C with res and cap low (op, crossings, extracted core). At 70 C the fold node of the fda sits
+   80 mV lower than at -10 C (1.33 against 1.41 V idle), because the weak cascode diode M14 runs
+   near its zero-temperature point while M8, at a low current density, loses threshold with heat.
+   VBL, a fixed current through an n-diffusion resistor above VREF_IN, rises 38 mV with temperature
+   while the PZ baseline stays, so the buffer baseline shrinks from -0.28 to -0.19 V differential
+   and outp peaks at 1.21 V. With the passives low the Sallen-Key output falls 0.46 V at full scale
+   against 0.38 V at slow, which takes the tail node to 0.09 V.
+
+   A higher PZ baseline helps both, since the buffer baseline grows with it. RREP and its four
+   copies at 490 squares rather than 577, with the Sallen-Key tail at 19 uA rather than 39 uA, gave
+   71.2 mV as the smallest margin at ss and 70 C and 65.2 mV at ss and -10 C with the passives low
+   (op, extracted core). The larger sink current then left the reference follower MFO 1.4 mV at ff,
+   1.71 V, 70 C with the passives low, and ENC rose to 382.8, 361.0 and 418.3 e- at tt, slow and
+   fast (noise). At 475 squares with the tail at 29 uA the ota_p load kept 43.6 mV at ff, 1.89 V,
+   70 C with the passives high (a direct run of the op deck). The
+   baseline lies 0.64 V under vdda at ss and -10 C and 0.32 V under it at ff and 70 C, a spread as
+   wide as the room between the Sallen-Key tail and the ota_p load, so a move of the baseline alone
+   trades one margin for another. The change is not in the design, and both misses stay open.
 
 Sequencer and benches
 ---------------------

@@ -391,7 +391,7 @@ proc draw_csa_network {} {
     # nfet row: range and reset switches, then the feedback units with the three
     # Mf1 units in the middle of the 26 Mf2 units
     set x [row {
-        M1 nfet_01v8 4 0.15 1 in range feedback_top vss
+        M1 nfet_01v8 12 0.15 3 in range feedback_top vss
         M3 nfet_01v8 4 0.15 1 feedback_top range_b out vss
         M7 nfet_01v8 0.42 0.15 1 vgf range vgf_range vss
         M9 nfet_01v8 0.42 0.15 1 vgf_range range_b vss vss
