@@ -150,8 +150,12 @@ CSA loop of the 1 pC range at ss and 70 C
    36 MHz crossover. At that crossing the input sits at 0.82 V on 1.71 V, which leaves the switch
    its least gate drive, and its PMOS half is nearly off. With the switch ten times wider the loop
    kept 67.4 degrees, and three times wider 60.1 degrees (direct runs of the loops deck on the same
-   extraction). M1 is now three fingers of 4 um, which gives 58.0 degrees at that crossing, 64.7
-   degrees at slow and 66.9 degrees at fast (loops, extracted core).
+   extraction). M1 is now three fingers of 4 um, which gives 58.0 degrees at that crossing, and
+   65.3, 64.7 and 66.9 degrees at tt, slow and fast (loops, extracted core). The wider switch adds
+   its off-state capacitance to Cf1 in the 120 fC range, and the 60 fC amplitude fell from 0.495,
+   0.435 and 0.547 V to 0.488, 0.430 and 0.538 V at tt, slow and fast (channel, extracted core),
+   still inside the function rows. ENC rose from 372 to 375 e- at tt and from 407 to 410 e- at
+   fast (noise), and the op, pulse and INL rows that were rerun hold.
 
 Bias and references
 -------------------
