@@ -11,7 +11,7 @@ MISMATCH_BENCHES := pulse_120f pulse_1p
 CROSSING_BENCHES := channel pulse_120f pulse_1p noise loops op
 SAMPLES ?= 16
 
-.PHONY: all netlist synth cosim layout build typ corners mc op crossings pileup core test signoff plots clean
+.PHONY: all netlist synth cosim layout build typ corners mc op crossings pileup model core test signoff plots clean
 
 all: build
 
@@ -100,6 +100,10 @@ crossings: build
 # a second full-scale pulse 1 us after the first, beyond the specification
 pileup: build
 	signoff sim $(CONFIG) pileup
+
+# the real-number model, fitted to block runs, against the channel on transistors
+model: build
+	signoff sim $(CONFIG) model --corner tt
 
 test:
 	tclsh tests/run.tcl

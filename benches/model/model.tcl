@@ -1,0 +1,365 @@
+set root [pwd]
+foreach library {waveform pulse noise fit} {
+    source [file join $root meas $library.tcl]
+}
+
+proc fail {message} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
+    if {![info exists env($name)]} { fail "$name is not set" }
+}
+set levels {csa pz shaper buffer front_end}
+set run $env(SIGNOFF_DIR)
+set step_s 1e-9
+
+proc write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc read_file {path} {
+    if {[catch {open $path} handle]} { fail "cannot read $path" }
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc deck_head {title} {
+    global env root levels
+    set text "$title\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
+    foreach level $levels { append text ".include [file join $root spice $level.spice]\n" }
+    append text ".include [file join $root benches model stages.spice]\n"
+    return $text
+}
+
+# An ngspice run in the run folder: any error, refused command or missing
+# value fails the bench.
+proc ngspice {name} {
+    global run
+    set here [pwd]
+    cd $run
+    set status [catch {exec ngspice -b $name.sp > $name.log 2>@1} message]
+    cd $here
+    if {$status} { fail "ngspice failed on $name.sp, see $name.log: $message" }
+    set log [read_file [file join $run $name.log]]
+    foreach pattern {{^(save|wrdata|let|alterparam|echo): .*} {^Error.*} {.*no such vector.*} {.*not found.*}} {
+        if {[regexp -line $pattern $log refused]} { fail "$name.log: $refused" }
+    }
+    return [waveform::read_scalars [file join $run $name.log]]
+}
+
+proc scalar {scalars name} {
+    if {[catch {waveform::scalar $scalars $name} value]} { fail $value }
+    return $value
+}
+
+proc table {name} {
+    global run
+    if {[catch {waveform::read_table [file join $run $name]} rows]} { fail $rows }
+    return $rows
+}
+
+proc column {rows name} {
+    if {[catch {waveform::column $rows $name} values]} { fail $values }
+    return $values
+}
+
+proc figure {name value} {
+    if {![waveform::is_number $value]} { fail "figure $name is '$value', not a number" }
+    puts [format "%s = %.6g" $name $value]
+}
+
+# Block runs. Each block sits on its own bias cell with its next stage as the
+# load, and its input is driven at the operating level of the block before it.
+#   csa      transimpedance from the test current in each range gives 1/Cf, the Mf
+#            time constant and the CSA rise; its .noise the input charge noise
+#   pz       PZ gain, cancelling zero and poles in each range; its .noise its own noise
+#   shaper   Sallen-Key gain, f0 and Q; its .noise its own noise
+#   buffer   differential gain and pole, output levels; its .noise its own noise
+#   wake     the buffer's outputs from enable with its bias cell, the wake-up time constant
+proc stage_deck {name title circuit analyses} {
+    global run
+    set deck [deck_head "cowrie-pulse model parameters, $title"]
+    append deck "\n* the noise analysis's own operating point needs the gmin of the noise bench at the slow corner\n"
+    append deck ".options gmin=1e-11\n\nVdda vdda 0 {vdd}\nVddd vddd 0 {vddd}\n"
+    append deck $circuit
+    append deck "\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    append deck $analyses
+    append deck ".endc\n.end\n"
+    write_file [file join $run $name.sp] $deck
+    return [ngspice $name]
+}
+
+# small-signal sweep and noise of one output against one input source
+proc sweep_lines {name output source} {
+    return "
+ac dec 20 100 300meg
+let response = $output
+let ${name}_re = real(response)
+let ${name}_im = imag(response)
+wrdata ac_$name.txt ${name}_re ${name}_im
+"
+}
+
+proc noise_lines {name output source} {
+    return "
+noise $output $source dec 10 100 1g
+setplot previous
+wrdata noise_$name.txt onoise_spectrum
+"
+}
+
+set csa [stage_deck csa "CSA in both ranges" {
+Vtest_120f test_source_120f 0 dc 1.2 ac 1
+Rtest_120f test_source_120f test_120f 50
+Xcsa_120f test_120f csa_120f 0 vdda vddd 0 stage_csa
+Vtest_1p test_source_1p 0 dc 1.2 ac 1
+Rtest_1p test_source_1p test_1p 50
+Xcsa_1p test_1p csa_1p vddd vdda vddd 0 stage_csa
+} "op
+let level_120f = v(csa_120f)
+echo \"level_120f = \$&level_120f\"
+let level_1p = v(csa_1p)
+echo \"level_1p = \$&level_1p\"
+[sweep_lines csa_120f {v(csa_120f) / i(vtest_120f)} vtest_120f]
+[sweep_lines csa_1p {v(csa_1p) / i(vtest_1p)} vtest_1p]
+[noise_lines csa v(csa_120f) vtest_120f]"]
+
+set pz [stage_deck pz "PZ stage in both ranges" "
+Vpz_120f pz_in_120f 0 dc [scalar $csa level_120f] ac 1
+Xpz_120f pz_in_120f pz_120f 0 vdda vddd 0 stage_pz
+Vpz_1p pz_in_1p 0 dc [scalar $csa level_1p] ac 1
+Xpz_1p pz_in_1p pz_1p vddd vdda vddd 0 stage_pz
+" "op
+let level_120f = v(pz_120f)
+echo \"level_120f = \$&level_120f\"
+let level_1p = v(pz_1p)
+echo \"level_1p = \$&level_1p\"
+[sweep_lines pz_120f v(pz_120f) vpz_120f]
+[sweep_lines pz_1p v(pz_1p) vpz_1p]
+[noise_lines pz v(pz_120f) vpz_120f]"]
+
+set shaper [stage_deck shaper "Sallen-Key shaper" "
+Vshaper sk_in 0 dc [scalar $pz level_120f] ac 1
+Xshaper sk_in sk_out vdda vddd 0 stage_shaper
+" "op
+let level = v(sk_out)
+echo \"level = \$&level\"
+[sweep_lines shaper v(sk_out) vshaper]
+[noise_lines shaper v(sk_out) vshaper]"]
+
+set buffer [stage_deck buffer "output buffer" "
+Vbuffer buffer_in 0 dc [scalar $shaper level] ac 1
+Xbuffer buffer_in outp outn vddd 0 0 vdda vddd 0 stage_buffer
+" "op
+let outp_level = v(outp)
+echo \"outp_level = \$&outp_level\"
+let outn_level = v(outn)
+echo \"outn_level = \$&outn_level\"
+[sweep_lines buffer {v(outp) - v(outn)} vbuffer]
+[noise_lines buffer {v(outp, outn)} vbuffer]"]
+
+set wake [stage_deck wake "buffer outputs from enable" "
+Vbuffer buffer_in 0 dc [scalar $shaper level]
+Venable enable_source 0 pwl(0 0 10n 0 15n {vddd})
+Renable enable_source enable 50
+* reset and bypass as the sequencer drives them, released after 32 and 40 clock cycles
+Vreset reset 0 pwl(0 {vddd} 1290n {vddd} 1291n 0)
+Vbypass bypass 0 pwl(0 {vddd} 1610n {vddd} 1611n 0)
+Xbuffer buffer_in outp outn enable reset bypass vdda vddd 0 stage_buffer
+" "tran 2n 3u 0 5n
+let enable_time = 10n
+echo \"enable_time = \$&enable_time\"
+let vdiff = v(outp) - v(outn)
+let vcm = (v(outp) + v(outn)) / 2
+wrdata wake.txt vdiff vcm v(outp) v(outn)
+"]
+
+# Fits of the small-signal runs up to 3 MHz, where the pulse has its energy.
+# The CSA needs a zero and a pole pair beside the Mf pole to hold its response
+# within 0.5 percent, so it is fitted up to 10 MHz.
+proc response {name numerator_order denominator_order f_high} {
+    set rows [table ac_$name.txt]
+    if {[catch {fit::rational [column $rows frequency] [column $rows ${name}_re] [column $rows ${name}_im] \
+        $numerator_order $denominator_order 1e3 $f_high} model]} { fail "$name: $model" }
+    return $model
+}
+
+foreach range {120f 1p} {
+    set csa_fit($range) [response csa_$range 1 3 10e6]
+    if {[catch {fit::split_real_pole [dict get $csa_fit($range) denominator]} split]} { fail "csa_$range: $split" }
+    lassign $split feedback_s a1 a2
+    lassign [dict get $csa_fit($range) numerator] resistance zero
+    set parameter(csa_feedback_capacitance_${range}_f) [expr {$feedback_s / $resistance}]
+    set parameter(csa_feedback_time_constant_${range}_s) $feedback_s
+    set parameter(csa_zero_time_constant_${range}_s) [expr {$zero / $resistance}]
+    set parameter(csa_a1_${range}_s) $a1
+    set parameter(csa_a2_${range}_s2) $a2
+
+    set pz_fit($range) [response pz_$range 1 2 3e6]
+    lassign [dict get $pz_fit($range) numerator] gain zero
+    lassign [dict get $pz_fit($range) denominator] one a1 a2
+    set parameter(pz_low_frequency_gain_$range) $gain
+    set parameter(pz_zero_time_constant_${range}_s) [expr {$zero / $gain}]
+    set parameter(pz_a1_${range}_s) $a1
+    set parameter(pz_a2_${range}_s2) $a2
+}
+set shaper_fit [response shaper 0 2 3e6]
+if {[catch {fit::pole_pair [dict get $shaper_fit denominator]} pair]} { fail "shaper: $pair" }
+lassign $pair parameter(shaper_f0_hz) parameter(shaper_q)
+set parameter(shaper_gain) [lindex [dict get $shaper_fit numerator] 0]
+set buffer_fit [response buffer 0 1 3e6]
+set parameter(buffer_gain) [lindex [dict get $buffer_fit numerator] 0]
+set parameter(buffer_pole_time_constant_s) [lindex [dict get $buffer_fit denominator] 1]
+
+# output levels, awake from the buffer run and asleep from the start of the wake run
+set outp_level [scalar $buffer outp_level]
+set outn_level [scalar $buffer outn_level]
+set parameter(output_common_mode_v) [expr {0.5 * ($outp_level + $outn_level)}]
+set parameter(output_baseline_v) [expr {$outp_level - $outn_level}]
+set rows [table wake.txt]
+set times [column $rows time]
+set parameter(outp_sleep_v) [lindex [column $rows v(outp)] 0]
+set parameter(outn_sleep_v) [lindex [column $rows v(outn)] 0]
+
+# wake-up time constant: enable to 63 percent of the way from the sleep level
+# to the awake level of the differential output
+set enable_time [scalar $wake enable_time]
+set vdiff [column $rows vdiff]
+set asleep [lindex $vdiff 0]
+set target [expr {$asleep + (1.0 - exp(-1.0)) * ($parameter(output_baseline_v) - $asleep)}]
+set crossing ""
+foreach t $times v $vdiff {
+    if {$t > $enable_time && ($v - $target) * ($asleep - $target) <= 0} {
+        set crossing $t
+        break
+    }
+}
+if {$crossing eq ""} { fail "the wake run never reaches 63 percent of its awake level" }
+set parameter(wake_time_constant_s) [expr {$crossing - $enable_time}]
+
+# Noise. The CSA's output noise, referred to its test current, is fitted as
+# parallel white, series flicker and series white; the PZ's own output noise and
+# the shaper's and buffer's own noise, referred to their inputs, as white and
+# flicker. Each point counts by its share of the channel's output noise.
+proc density {name} {
+    set rows [table noise_$name.txt]
+    set frequencies [column $rows frequency]
+    set density [column $rows onoise_spectrum]
+    set kept_f {}
+    set kept_s {}
+    foreach f $frequencies s $density {
+        if {$f <= 100e6} {
+            lappend kept_f $f
+            lappend kept_s [expr {$s * $s}]
+        }
+    }
+    return [list $kept_f $kept_s]
+}
+
+proc gain2 {models f} {
+    set product 1.0
+    foreach model $models { set product [expr {$product * [fit::magnitude2 $model $f]}] }
+    return $product
+}
+
+proc input_noise {name own following shapes} {
+    lassign [density $name] frequencies output
+    set target {}
+    set relevance {}
+    foreach f $frequencies s $output {
+        set own_gain [gain2 $own $f]
+        lappend target [expr {$s / $own_gain}]
+        lappend relevance [expr {$s * [gain2 $following $f] * $f}]
+    }
+    if {[catch {fit::noise_shapes $frequencies $target $relevance $shapes} coefficients]} { fail "noise_$name: $coefficients" }
+    return $coefficients
+}
+
+set two_pi [expr {2.0 * acos(-1)}]
+set after_csa [list $pz_fit(120f) $shaper_fit $buffer_fit]
+lassign [input_noise csa [list $csa_fit(120f)] $after_csa {1.0 {$f} {$f * $f}}] parallel flicker series
+set parameter(input_parallel_noise_a2_per_hz) $parallel
+set parameter(input_flicker_noise_c2) [expr {$flicker / $two_pi ** 2}]
+set parameter(input_series_noise_c2_per_hz) [expr {$series / $two_pi ** 2}]
+lassign [input_noise pz {} [list $shaper_fit $buffer_fit] {1.0 {1.0 / $f}}] pz_white pz_flicker
+lassign [input_noise shaper [list $shaper_fit] [list $shaper_fit $buffer_fit] {1.0 {1.0 / $f}}] shaper_white shaper_flicker
+set parameter(shaper_input_noise_v2_per_hz) [expr {$pz_white + $shaper_white}]
+set parameter(shaper_input_flicker_noise_v2) [expr {$pz_flicker + $shaper_flicker}]
+lassign [input_noise buffer [list $buffer_fit] [list $buffer_fit] {1.0 {1.0 / $f}}] \
+    parameter(buffer_input_noise_v2_per_hz) parameter(buffer_input_flicker_noise_v2)
+
+# parameters for the model, one localparam a line
+set lines [list "// written by the model bench at the $env(SIGNOFF_CORNER) corner from its block runs"]
+foreach name [lsort [array names parameter]] {
+    if {![waveform::is_number $parameter($name)]} { fail "parameter $name is '$parameter($name)'" }
+    lappend lines [format "localparam real %s = %.9g;" $name $parameter($name)]
+}
+write_file [file join $run parameters.svh] "[join $lines \n]\n"
+
+# the model in Icarus and in Verilator, built in the run folder
+set sources [list [file join $root model front_end_model.sv] [file join $root benches model model_bench.sv]]
+set here [pwd]
+cd $run
+if {[catch {exec iverilog -g2012 -I $run -o model.vvp {*}$sources > icarus_build.log 2>@1} message]} {
+    fail "iverilog failed, see icarus_build.log: $message"
+}
+if {[catch {exec vvp -n model.vvp +pulse=[file join $run pulse_icarus.txt] > icarus.log 2>@1} message]} {
+    fail "vvp failed, see icarus.log: $message"
+}
+if {[catch {exec verilator --binary --timing -Wall -j 1 -O2 -I$run -Mdir [file join $run verilator] \
+    --top-module model_bench {*}$sources > verilator_build.log 2>@1} message]} {
+    fail "verilator failed, see verilator_build.log: $message"
+}
+if {[catch {exec [file join $run verilator Vmodel_bench] +pulse=[file join $run pulse_verilator.txt] > verilator.log 2>@1} message]} {
+    fail "the Verilator model failed, see verilator.log: $message"
+}
+cd $here
+
+# the whole channel on transistors, the deck of the channel bench
+set text [read_file [file join $root benches channel.sp]]
+set lines [split $text \n]
+set deck "[lindex $lines 0]\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"
+foreach line [lrange $lines 1 end] {
+    if {[regexp {^\.include (\S+)$} $line -> path]} { set line ".include [file join $root $path]" }
+    append deck $line \n
+}
+write_file [file join $run channel.sp] $deck
+set channel [ngspice channel]
+
+# peaks, the transistors' scaled to exactly 60 fC as the channel bench does
+proc measure {file t_inject} {
+    set rows [table $file]
+    set times [column $rows time]
+    set values [column $rows vdiff]
+    if {[catch {
+        set base [pulse::baseline $times $values $t_inject 200e-9]
+        set amplitude [dict get [pulse::peak $times $values $t_inject $base] amplitude]
+        set peaking [pulse::peaking_time $times $values $t_inject $base]
+    } message]} { fail "$file: $message" }
+    return [list $amplitude $peaking]
+}
+
+lassign [measure channel.txt [scalar $channel inject_time]] amplitude peaking
+set transistor_amplitude [expr {$amplitude * 60.0 / [scalar $channel charge_fc]}]
+figure transistor_amplitude_v $transistor_amplitude
+figure transistor_peaking_ns [expr {1e9 * $peaking}]
+
+set electron_charge 1.602176634e-19
+foreach simulator {icarus verilator} {
+    set log [waveform::read_scalars [file join $run $simulator.log]]
+    lassign [measure pulse_$simulator.txt [scalar $log model_inject_time]] amplitude peaking
+    set amplitude [expr {$amplitude * 60.0 / [scalar $log model_charge_fc]}]
+    figure ${simulator}_amplitude_v $amplitude
+    figure ${simulator}_peaking_ns [expr {1e9 * $peaking}]
+    set enc($simulator) [expr {[scalar $log model_noise_rms_v] / ($amplitude / (60e-15 / $electron_charge))}]
+    figure ${simulator}_enc_e $enc($simulator)
+    set error [expr {100.0 * ($amplitude / $transistor_amplitude - 1.0)}]
+    figure ${simulator}_error_signed_pct $error
+    figure error_pct [expr {abs($error)}]
+}
+figure model_enc_e $enc(icarus)

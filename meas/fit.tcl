@@ -1,0 +1,242 @@
+source [file join [file dirname [info script]] waveform.tcl]
+
+namespace eval fit {}
+
+# Least squares by Householder reflections: the x that minimises |A x - b|,
+# with A a list of rows. Each column is scaled to unit length first, since the
+# powers of frequency in a rational fit differ by many decades.
+proc fit::least_squares {rows rhs} {
+    set m [llength $rows]
+    set n [llength [lindex $rows 0]]
+    if {$m < $n} { waveform::fail "$m equations for $n unknowns" }
+    set scales {}
+    for {set j 0} {$j < $n} {incr j} {
+        set sum 0.0
+        foreach row $rows { set sum [expr {$sum + [lindex $row $j] ** 2}] }
+        if {$sum == 0} { waveform::fail "column $j of the fit is zero" }
+        lappend scales [expr {sqrt($sum)}]
+    }
+    set a {}
+    foreach row $rows {
+        set scaled {}
+        foreach value $row scale $scales { lappend scaled [expr {$value / $scale}] }
+        lappend a $scaled
+    }
+    set b $rhs
+
+    for {set k 0} {$k < $n} {incr k} {
+        set norm 0.0
+        for {set i $k} {$i < $m} {incr i} { set norm [expr {$norm + [lindex $a $i $k] ** 2}] }
+        set norm [expr {sqrt($norm)}]
+        if {$norm == 0} { waveform::fail "the fit is singular" }
+        set alpha [expr {[lindex $a $k $k] > 0 ? -$norm : $norm}]
+        set v {}
+        for {set i 0} {$i < $m} {incr i} {
+            lappend v [expr {$i < $k ? 0.0 : ($i == $k ? [lindex $a $i $k] - $alpha : [lindex $a $i $k])}]
+        }
+        set vv 0.0
+        foreach value $v { set vv [expr {$vv + $value * $value}] }
+        if {$vv == 0} { continue }
+        for {set j $k} {$j < $n} {incr j} {
+            set dot 0.0
+            for {set i $k} {$i < $m} {incr i} { set dot [expr {$dot + [lindex $v $i] * [lindex $a $i $j]}] }
+            set factor [expr {2.0 * $dot / $vv}]
+            for {set i $k} {$i < $m} {incr i} {
+                lset a $i $j [expr {[lindex $a $i $j] - $factor * [lindex $v $i]}]
+            }
+        }
+        set dot 0.0
+        for {set i $k} {$i < $m} {incr i} { set dot [expr {$dot + [lindex $v $i] * [lindex $b $i]}] }
+        set factor [expr {2.0 * $dot / $vv}]
+        for {set i $k} {$i < $m} {incr i} { lset b $i [expr {[lindex $b $i] - $factor * [lindex $v $i]}] }
+    }
+
+    # back substitution
+    set x [lrepeat $n 0.0]
+    for {set k [expr {$n - 1}]} {$k >= 0} {incr k -1} {
+        set sum [lindex $b $k]
+        for {set j [expr {$k + 1}]} {$j < $n} {incr j} { set sum [expr {$sum - [lindex $a $k $j] * [lindex $x $j]}] }
+        set diagonal [lindex $a $k $k]
+        if {abs($diagonal) < 1e-12} { waveform::fail "the fit is singular" }
+        lset x $k [expr {$sum / $diagonal}]
+    }
+    set result {}
+    foreach value $x scale $scales { lappend result [expr {$value / $scale}] }
+    return $result
+}
+
+# Value of a polynomial with real coefficients, lowest power first, at s = j w:
+# a list of its real and imaginary parts.
+proc fit::polynomial {coefficients w} {
+    set re 0.0
+    set im 0.0
+    set power 0
+    foreach c $coefficients {
+        switch [expr {$power % 4}] {
+            0 { set re [expr {$re + $c * $w ** $power}] }
+            1 { set im [expr {$im + $c * $w ** $power}] }
+            2 { set re [expr {$re - $c * $w ** $power}] }
+            3 { set im [expr {$im - $c * $w ** $power}] }
+        }
+        incr power
+    }
+    return [list $re $im]
+}
+
+# A rational transfer function N(s)/D(s) with D(0) = 1, fitted to a measured
+# complex response between f_low and f_high. Levy's linearised fit, repeated
+# with the weight of the previous denominator (Sanathanan and Koerner), so that
+# the relative error of the response is what is minimised. Frequencies are
+# scaled to 1 MHz inside the fit. Returns a dict of numerator and denominator
+# coefficients, lowest power first, in seconds to the power.
+proc fit::rational {frequencies re im numerator_order denominator_order f_low f_high {iterations 6}} {
+    waveform::check_axis $frequencies $re 1
+    waveform::check_axis $frequencies $im 1
+    set scale [expr {2.0 * acos(-1) * 1e6}]
+    set points {}
+    foreach f $frequencies hr $re hi $im {
+        if {$f < $f_low || $f > $f_high} { continue }
+        if {$hr == 0 && $hi == 0} { waveform::fail "the response is zero at $f Hz" }
+        lappend points [expr {2.0 * acos(-1) * $f / $scale}] $hr $hi
+    }
+    set unknowns [expr {$numerator_order + 1 + $denominator_order}]
+    if {[llength $points] / 3 < $unknowns} { waveform::fail "too few points between $f_low and $f_high Hz" }
+
+    set denominator [concat 1.0 [lrepeat $denominator_order 0.0]]
+    for {set pass 0} {$pass < $iterations} {incr pass} {
+        set rows {}
+        set rhs {}
+        foreach {w hr hi} $points {
+            lassign [polynomial $denominator $w] dr di
+            set weight [expr {1.0 / hypot($dr * $hr - $di * $hi, $dr * $hi + $di * $hr)}]
+
+            # N(jw) - H(jw) (D(jw) - 1) = H(jw), split into real and imaginary rows
+            set row_re {}
+            set row_im {}
+            for {set k 0} {$k <= $numerator_order} {incr k} {
+                lassign [polynomial [concat [lrepeat $k 0.0] 1.0] $w] pr pi
+                lappend row_re [expr {$weight * $pr}]
+                lappend row_im [expr {$weight * $pi}]
+            }
+            for {set k 1} {$k <= $denominator_order} {incr k} {
+                lassign [polynomial [concat [lrepeat $k 0.0] 1.0] $w] pr pi
+                lappend row_re [expr {-$weight * ($hr * $pr - $hi * $pi)}]
+                lappend row_im [expr {-$weight * ($hr * $pi + $hi * $pr)}]
+            }
+            lappend rows $row_re $row_im
+            lappend rhs [expr {$weight * $hr}] [expr {$weight * $hi}]
+        }
+        set x [least_squares $rows $rhs]
+        set numerator [lrange $x 0 $numerator_order]
+        set denominator [concat 1.0 [lrange $x [expr {$numerator_order + 1}] end]]
+    }
+
+    set result [dict create]
+    foreach name {numerator denominator} {
+        set unscaled {}
+        set power 0
+        foreach c [set $name] {
+            lappend unscaled [expr {$c / $scale ** $power}]
+            incr power
+        }
+        dict set result $name $unscaled
+    }
+    return $result
+}
+
+# Magnitude squared of a fitted N(s)/D(s) at frequency f.
+proc fit::magnitude2 {model f} {
+    set w [expr {2.0 * acos(-1) * $f}]
+    lassign [polynomial [dict get $model numerator] $w] nr ni
+    lassign [polynomial [dict get $model denominator] $w] dr di
+    return [expr {($nr * $nr + $ni * $ni) / ($dr * $dr + $di * $di)}]
+}
+
+# The two time constants of 1 + a1 s + a2 s^2 with real roots, larger first.
+proc fit::real_poles {denominator} {
+    lassign $denominator one a1 a2
+    if {[llength $denominator] != 3} { waveform::fail "a second-order denominator is needed" }
+    set discriminant [expr {$a1 * $a1 - 4.0 * $a2}]
+    if {$discriminant < 0 || $a2 <= 0 || $a1 <= 0} {
+        waveform::fail "the denominator 1 + $a1 s + $a2 s^2 has no two real poles in the left half-plane"
+    }
+    set root [expr {sqrt($discriminant)}]
+    return [list [expr {0.5 * ($a1 + $root)}] [expr {0.5 * ($a1 - $root)}]]
+}
+
+# f0 and Q of 1 + a1 s + a2 s^2.
+proc fit::pole_pair {denominator} {
+    lassign $denominator one a1 a2
+    if {[llength $denominator] != 3 || $a1 <= 0 || $a2 <= 0} {
+        waveform::fail "the denominator 1 + $a1 s + $a2 s^2 is not a stable pole pair"
+    }
+    return [list [expr {1.0 / (2.0 * acos(-1) * sqrt($a2))}] [expr {sqrt($a2) / $a1}]]
+}
+
+# Noise density as a sum of shapes, sum_k c_k basis_k(f), fitted to a target
+# density where it matters: each point is weighted by its share of the output
+# noise power per logarithmic frequency bin, and the error is relative. A shape
+# that comes out negative is dropped and the rest fitted again. Returns the
+# coefficients, zero for a dropped shape.
+proc fit::noise_shapes {frequencies target relevance shapes} {
+    waveform::check_axis $frequencies $target 1
+    set count [llength $shapes]
+    set active [lrepeat $count 1]
+    while 1 {
+        set rows {}
+        set rhs {}
+        foreach f $frequencies s $target u $relevance {
+            if {$s <= 0} { waveform::fail "noise density $s at $f Hz is not positive" }
+            if {$u <= 0} { continue }
+            set row {}
+            foreach shape $shapes on $active {
+                if {$on} { lappend row [expr {sqrt($u) * [apply [list f [list expr $shape]] $f] / $s}] }
+            }
+            lappend rows $row
+            lappend rhs [expr {sqrt($u)}]
+        }
+        if {[llength [lindex $rows 0]] == 0} { waveform::fail "no noise shape fits" }
+        set solution [least_squares $rows $rhs]
+        set coefficients {}
+        set dropped 0
+        foreach on $active {
+            if {$on} {
+                set value [lindex $solution 0]
+                set solution [lrange $solution 1 end]
+                if {$value < 0} {
+                    set value 0.0
+                    incr dropped
+                }
+            } else {
+                set value 0.0
+            }
+            lappend coefficients $value
+        }
+        if {!$dropped} { return $coefficients }
+        set active [lmap value $coefficients { expr {$value > 0} }]
+    }
+}
+
+# The slowest real pole of a third-order denominator 1 + d1 s + d2 s^2 + d3 s^3,
+# found by Newton's method from s = -1/d1, and the second-order rest that
+# remains: a list of its time constant, a1 and a2.
+proc fit::split_real_pole {denominator} {
+    if {[llength $denominator] != 4} { waveform::fail "a third-order denominator is needed" }
+    lassign $denominator one d1 d2 d3
+    if {$d1 <= 0} { waveform::fail "the denominator has no slow pole in the left half-plane" }
+    set s [expr {-1.0 / $d1}]
+    for {set i 0} {$i < 50} {incr i} {
+        set value [expr {1.0 + $d1 * $s + $d2 * $s * $s + $d3 * $s * $s * $s}]
+        set slope [expr {$d1 + 2.0 * $d2 * $s + 3.0 * $d3 * $s * $s}]
+        if {$slope == 0} { waveform::fail "Newton's method stalls on the denominator" }
+        set s [expr {$s - $value / $slope}]
+    }
+    if {$s >= 0 || abs(1.0 + $d1 * $s + $d2 * $s * $s + $d3 * $s * $s * $s) > 1e-9} {
+        waveform::fail "the denominator has no real pole in the left half-plane near -1/d1"
+    }
+    set time_constant [expr {-1.0 / $s}]
+    set a1 [expr {$d1 - $time_constant}]
+    set a2 [expr {$d2 - $time_constant * $a1}]
+    if {$a1 <= 0 || $a2 <= 0} { waveform::fail "the rest of the denominator, 1 + $a1 s + $a2 s^2, is not stable" }
+    return [list $time_constant $a1 $a2]
+}
