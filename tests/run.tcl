@@ -1,5 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach library {pulse linearity noise settle loop op sequence} {
+foreach library {pulse linearity noise settle loop op sequence fit} {
     source [file join $root meas $library.tcl]
 }
 set cases [file join $root tests cases]
@@ -324,6 +324,80 @@ expect_error margin_below_unity {loop::phase_margin $frequencies $real $imaginar
 lassign [two_pole 1000 1e3 1e6 1] frequencies real imaginary
 expect_error margin_swapped_parts {loop::phase_margin $frequencies $imaginary $real} "*not negative*"
 expect_error margin_short_axis {loop::phase_margin {1 2} {1 2 3} {0 0 0}} "*abscissae*"
+
+# rational fits of responses with known poles and zeros
+proc response_of {numerator denominator f_low f_high} {
+    set frequencies {}
+    set real {}
+    set imaginary {}
+    for {set k 0} {$k <= 80} {incr k} {
+        set f [expr {$f_low * ($f_high / $f_low) ** ($k / 80.0)}]
+        set w [expr {2.0 * acos(-1) * $f}]
+        lassign [fit::polynomial $numerator $w] nr ni
+        lassign [fit::polynomial $denominator $w] dr di
+        set d [expr {$dr * $dr + $di * $di}]
+        lappend frequencies $f
+        lappend real [expr {($nr * $dr + $ni * $di) / $d}]
+        lappend imaginary [expr {($ni * $dr - $nr * $di) / $d}]
+    }
+    return [list $frequencies $real $imaginary]
+}
+set table [waveform::read_table [file join $cases ac_one_pole.txt]]
+set model [fit::rational [waveform::column $table frequency] [waveform::column $table buffer_re] [waveform::column $table buffer_im] 0 1 1e3 10e6]
+expect_near fit_one_pole_gain {lindex [dict get $model numerator] 0} -2.5 1e-6
+expect_near fit_one_pole_time {lindex [dict get $model denominator] 1} 50e-9 1e-13
+set negated_re [lmap value [waveform::column $table buffer_re] { expr {-$value} }]
+set negated_im [lmap value [waveform::column $table buffer_im] { expr {-$value} }]
+expect_near fit_one_pole_negated {lindex [dict get [fit::rational [waveform::column $table frequency] $negated_re $negated_im 0 1 1e3 10e6] numerator] 0} 2.5 1e-6
+expect_error fit_garbled_table {waveform::read_table [file join $cases ac_one_pole_garbled.txt]} "*not a number*"
+expect_error fit_missing_table {waveform::read_table [file join $cases no_such_response.txt]} "*does not exist*"
+expect_error fit_empty_band {fit::rational [waveform::column $table frequency] [waveform::column $table buffer_re] [waveform::column $table buffer_im] 0 1 1e9 1e10} "*too few points*"
+expect_error fit_short_axis {fit::rational {1e3 2e3} {1 2 3} {0 0 0} 0 1 1 1e4} "*abscissae*"
+
+# a CSA-like response, Mf pole, pole pair and zero
+set csa_numerator {13.5e6 0.38}
+set csa_denominator [list 1.0 [expr {3.8e-6 + 65e-9}] [expr {3.8e-6 * 65e-9 + 3.7e-16}] [expr {3.8e-6 * 3.7e-16}]]
+lassign [response_of $csa_numerator $csa_denominator 1e3 10e6] frequencies real imaginary
+set model [fit::rational $frequencies $real $imaginary 1 3 1e3 10e6]
+expect_near fit_csa_resistance {lindex [dict get $model numerator] 0} 13.5e6 1
+lassign [fit::split_real_pole [dict get $model denominator]] feedback a1 a2
+expect_near fit_csa_feedback_pole {set feedback} 3.8e-6 1e-12
+expect_near fit_csa_pair_a1 {set a1} 65e-9 1e-13
+expect_near fit_csa_pair_a2 {set a2} 3.7e-16 1e-21
+expect_error split_unstable {fit::split_real_pole {1.0 -1e-6 1e-13 1e-21}} "*no slow pole*"
+expect_error split_second_order {fit::split_real_pole {1.0 1e-6 1e-13}} "*third-order*"
+
+# Sallen-Key pole pair, 3 MHz and Q 0.55, against one of 6 MHz and Q 1.1
+foreach {name f0 q} {sallen_key 3e6 0.55 sallen_key_doubled 6e6 1.1} {
+    set a2 [expr {1.0 / (2.0 * acos(-1) * $f0) ** 2}]
+    set a1 [expr {1.0 / (2.0 * acos(-1) * $f0 * $q)}]
+    lassign [response_of {1.0} [list 1.0 $a1 $a2] 1e3 10e6] frequencies real imaginary
+    lassign [fit::pole_pair [dict get [fit::rational $frequencies $real $imaginary 0 2 1e3 10e6] denominator]] fitted_f0 fitted_q
+    expect_near fit_${name}_f0 {set fitted_f0} $f0 [expr {1e-6 * $f0}]
+    expect_near fit_${name}_q {set fitted_q} $q 1e-6
+}
+expect_error pole_pair_unstable {fit::pole_pair {1.0 -1e-7 1e-14}} "*not a stable pole pair*"
+expect_error real_poles_complex {fit::real_poles {1.0 1e-8 1e-14}} "*no two real poles*"
+
+# noise shapes, white and flicker with known weights; a negative shape is dropped
+set frequencies {}
+set target {}
+set relevance {}
+foreach k {0 1 2 3 4 5 6 7 8 9 10 11 12} {
+    set f [expr {100.0 * 10 ** ($k / 2.0)}]
+    lappend frequencies $f
+    lappend target [expr {4e-16 + 2e-10 / $f}]
+    lappend relevance 1.0
+}
+lassign [fit::noise_shapes $frequencies $target $relevance {1.0 {1.0 / $f}}] white flicker
+expect_near noise_fit_white {set white} 4e-16 1e-21
+expect_near noise_fit_flicker {set flicker} 2e-10 1e-15
+lassign [fit::noise_shapes $frequencies $target $relevance {{1.0 / $f} 1.0}] flicker white
+expect_near noise_fit_swapped_shapes {set white} 4e-16 1e-21
+lassign [fit::noise_shapes $frequencies $target $relevance {1.0 {1.0 / $f} {$f * $f}}] white flicker rising
+expect_near noise_fit_unused_shape {set rising} 0.0 1e-25
+expect_error noise_fit_negative_density {fit::noise_shapes {1 2 3} {1 -1 1} {1 1 1} {1.0}} "*not positive*"
+expect_error noise_fit_garbled {fit::noise_shapes {1 2 3} {1 abc 1} {1 1 1} {1.0}} "*pair of numbers*"
 
 # tables from files
 expect_near table_read {llength [waveform::column [waveform::read_table [file join $cases pulse_good.txt]] vdiff]} 5 0
