@@ -87,28 +87,32 @@ proc fit::polynomial {coefficients w} {
 # complex response between f_low and f_high. Levy's linearised fit, repeated
 # with the weight of the previous denominator (Sanathanan and Koerner), so that
 # the relative error of the response is what is minimised. Frequencies are
-# scaled to 1 MHz inside the fit. Returns a dict of numerator and denominator
-# coefficients, lowest power first, in seconds to the power.
-proc fit::rational {frequencies re im numerator_order denominator_order f_low f_high {iterations 6}} {
+# scaled to 1 MHz inside the fit. A relevance for each frequency, where given,
+# multiplies the weight of its point. Returns a dict of numerator and
+# denominator coefficients, lowest power first, in seconds to the power.
+proc fit::rational {frequencies re im numerator_order denominator_order f_low f_high {relevance {}} {iterations 6}} {
     waveform::check_axis $frequencies $re 1
     waveform::check_axis $frequencies $im 1
+    if {$relevance eq ""} { set relevance [lrepeat [llength $frequencies] 1.0] }
+    waveform::check_axis $frequencies $relevance 1
     set scale [expr {2.0 * acos(-1) * 1e6}]
     set points {}
-    foreach f $frequencies hr $re hi $im {
+    foreach f $frequencies hr $re hi $im r $relevance {
         if {$f < $f_low || $f > $f_high} { continue }
         if {$hr == 0 && $hi == 0} { waveform::fail "the response is zero at $f Hz" }
-        lappend points [expr {2.0 * acos(-1) * $f / $scale}] $hr $hi
+        if {$r < 0} { waveform::fail "relevance $r at $f Hz is negative" }
+        lappend points [expr {2.0 * acos(-1) * $f / $scale}] $hr $hi $r
     }
     set unknowns [expr {$numerator_order + 1 + $denominator_order}]
-    if {[llength $points] / 3 < $unknowns} { waveform::fail "too few points between $f_low and $f_high Hz" }
+    if {[llength $points] / 4 < $unknowns} { waveform::fail "too few points between $f_low and $f_high Hz" }
 
     set denominator [concat 1.0 [lrepeat $denominator_order 0.0]]
     for {set pass 0} {$pass < $iterations} {incr pass} {
         set rows {}
         set rhs {}
-        foreach {w hr hi} $points {
+        foreach {w hr hi r} $points {
             lassign [polynomial $denominator $w] dr di
-            set weight [expr {1.0 / hypot($dr * $hr - $di * $hi, $dr * $hi + $di * $hr)}]
+            set weight [expr {$r / hypot($dr * $hr - $di * $hi, $dr * $hi + $di * $hr)}]
 
             # N(jw) - H(jw) (D(jw) - 1) = H(jw), split into real and imaginary rows
             set row_re {}
@@ -217,24 +221,28 @@ proc fit::noise_shapes {frequencies target relevance shapes} {
     }
 }
 
-# The slowest real pole of a third-order denominator 1 + d1 s + d2 s^2 + d3 s^3,
-# found by Newton's method from s = -1/d1, and the second-order rest that
-# remains: a list of its time constant, a1 and a2.
+# The slowest real pole of a third-order denominator 1 + d1 s + d2 s^2 + d3 s^3
+# and the second-order rest: a list of its time constant, a1 and a2. The pole
+# is the first sign change of D(s) on the negative axis from s = 0, found by
+# doubling steps from -1/(10 d1) and then by bisection.
 proc fit::split_real_pole {denominator} {
     if {[llength $denominator] != 4} { waveform::fail "a third-order denominator is needed" }
     lassign $denominator one d1 d2 d3
     if {$d1 <= 0} { waveform::fail "the denominator has no slow pole in the left half-plane" }
-    set s [expr {-1.0 / $d1}]
-    for {set i 0} {$i < 50} {incr i} {
-        set value [expr {1.0 + $d1 * $s + $d2 * $s * $s + $d3 * $s * $s * $s}]
-        set slope [expr {$d1 + 2.0 * $d2 * $s + 3.0 * $d3 * $s * $s}]
-        if {$slope == 0} { waveform::fail "Newton's method stalls on the denominator" }
-        set s [expr {$s - $value / $slope}]
+    set value {{s} {uplevel 1 [list expr "1.0 + \$d1 * $s + \$d2 * $s * $s + \$d3 * $s * $s * $s"]}}
+    set inner 0.0
+    set outer [expr {-0.1 / $d1}]
+    set steps 0
+    while {[apply $value $outer] > 0} {
+        set inner $outer
+        set outer [expr {2.0 * $outer}]
+        if {[incr steps] > 200} { waveform::fail "the denominator has no real pole in the left half-plane" }
     }
-    if {$s >= 0 || abs(1.0 + $d1 * $s + $d2 * $s * $s + $d3 * $s * $s * $s) > 1e-9} {
-        waveform::fail "the denominator has no real pole in the left half-plane near -1/d1"
+    for {set i 0} {$i < 200} {incr i} {
+        set middle [expr {0.5 * ($inner + $outer)}]
+        if {[apply $value $middle] > 0} { set inner $middle } else { set outer $middle }
     }
-    set time_constant [expr {-1.0 / $s}]
+    set time_constant [expr {-1.0 / (0.5 * ($inner + $outer))}]
     set a1 [expr {$d1 - $time_constant}]
     set a2 [expr {$d2 - $time_constant * $a1}]
     if {$a1 <= 0 || $a2 <= 0} { waveform::fail "the rest of the denominator, 1 + $a1 s + $a2 s^2, is not stable" }

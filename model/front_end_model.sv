@@ -4,7 +4,8 @@
 // hold), so the response does not depend on the step as forward Euler would.
 module front_end_model #(
     parameter bit NOISE = 1'b1,
-    parameter int unsigned SEED = 1
+    parameter int unsigned SEED = 1,
+    parameter real DETECTOR_CAPACITANCE_F = 10e-12
 ) (
     input  logic enable,   // 1 awake
     input  logic reset,    // 1 holds the CSA in reset (from the sequencer)
@@ -75,15 +76,17 @@ module front_end_model #(
     real csa_phi [2][4];
     real pz_gain [2];
     real pz_zero_s [2];
+    real pz_decay [2];
     real pz_phi [2][4];
     real shaper_phi [4];
-    real buffer_decay;
+    real buffer_phi [4];
     real wake_decay;
 
     // noise: white charge and voltage densities become a variance per step, and
     // each flicker density is a sum of first-order processes one decade apart
     real parallel_charge_c;
     real series_charge_c;
+    real series_scale;
     real flicker_decay [flicker_poles];
     real flicker_drive [flicker_poles];
     real series_flicker [flicker_poles];
@@ -102,18 +105,23 @@ module front_end_model #(
         pz_gain[1] = pz_low_frequency_gain_1p;
         pz_zero_s[0] = pz_zero_time_constant_120f_s;
         pz_zero_s[1] = pz_zero_time_constant_1p_s;
+        pz_decay[0] = decay(pz_pole_time_constant_120f_s);
+        pz_decay[1] = decay(pz_pole_time_constant_1p_s);
         for (int k = 0; k < 4; k++) begin
             csa_phi[0][k] = transition(csa_a1_120f_s, csa_a2_120f_s2, 1'(k / 2), 1'(k % 2));
             csa_phi[1][k] = transition(csa_a1_1p_s, csa_a2_1p_s2, 1'(k / 2), 1'(k % 2));
             pz_phi[0][k] = transition(pz_a1_120f_s, pz_a2_120f_s2, 1'(k / 2), 1'(k % 2));
             pz_phi[1][k] = transition(pz_a1_1p_s, pz_a2_1p_s2, 1'(k / 2), 1'(k % 2));
+            buffer_phi[k] = transition(buffer_a1_s, buffer_a2_s2, 1'(k / 2), 1'(k % 2));
             shaper_phi[k] = transition(1.0 / (2.0 * pi * shaper_f0_hz * shaper_q), 1.0 / (2.0 * pi * shaper_f0_hz) ** 2, 1'(k / 2), 1'(k % 2));
         end
-        buffer_decay = decay(buffer_pole_time_constant_s);
         wake_decay = decay(wake_time_constant_s);
 
         parallel_charge_c = $sqrt(input_parallel_noise_a2_per_hz * step_s / 2.0);
-        series_charge_c = $sqrt(input_series_noise_c2_per_hz / (2.0 * step_s));
+        // series noise charge in proportion to the capacitance on the input
+        series_scale = (DETECTOR_CAPACITANCE_F + csa_input_capacitance_f)
+            / (noise_detector_capacitance_f + csa_input_capacitance_f);
+        series_charge_c = series_scale * $sqrt(input_series_noise_c2_per_hz / (2.0 * step_s));
         for (int k = 0; k < flicker_poles; k++) begin
             flicker_decay[k] = $exp(-2.0 * pi * 100.0 * 10.0 ** k * step_s);
             // a process of variance K ln(10) for each decade sums to K / f
@@ -131,12 +139,15 @@ module front_end_model #(
     real csa_v = 0.0;
     real csa_rate_v_per_s = 0.0;
     real csa_out_v = 0.0;
+    real pz_pole_v = 0.0;
     real pz_v = 0.0;
     real pz_rate_v_per_s = 0.0;
     real pz_out_v = 0.0;
     real shaper_v = 0.0;
     real shaper_rate_v_per_s = 0.0;
     real buffer_v = 0.0;
+    real buffer_rate_v_per_s = 0.0;
+    real buffer_out_v = 0.0;
     real wake = 0.0;
     real series_previous_c = 0.0;
 
@@ -164,7 +175,7 @@ module front_end_model #(
                     series_flicker[k] = flicker_decay[k] * series_flicker[k] + flicker_drive[k] * normal();
                     shaper_input_flicker[k] = flicker_decay[k] * shaper_input_flicker[k] + flicker_drive[k] * normal();
                     buffer_flicker[k] = flicker_decay[k] * buffer_flicker[k] + flicker_drive[k] * normal();
-                    flicker_c += $sqrt(input_flicker_noise_c2) * series_flicker[k];
+                    flicker_c += series_scale * $sqrt(input_flicker_noise_c2) * series_flicker[k];
                     shaper_noise_v += $sqrt(shaper_input_flicker_noise_v2) * shaper_input_flicker[k];
                     buffer_noise_v += $sqrt(buffer_input_flicker_noise_v2) * buffer_flicker[k];
                 end
@@ -192,9 +203,10 @@ module front_end_model #(
             csa_out_v = csa_v + csa_zero_s[index] * csa_rate_v_per_s;
 
             // PZ stage: the zero on Mpz and Cpz cancels the Mf pole
-            deviation_v = pz_v - csa_out_v;
+            pz_pole_v = csa_out_v + pz_decay[index] * (pz_pole_v - csa_out_v);
+            deviation_v = pz_v - pz_pole_v;
             rate_v_per_s = pz_rate_v_per_s;
-            pz_v = csa_out_v + pz_phi[index][0] * deviation_v + pz_phi[index][1] * rate_v_per_s;
+            pz_v = pz_pole_v + pz_phi[index][0] * deviation_v + pz_phi[index][1] * rate_v_per_s;
             pz_rate_v_per_s = pz_phi[index][2] * deviation_v + pz_phi[index][3] * rate_v_per_s;
             pz_out_v = pz_gain[index] * (pz_v + pz_zero_s[index] * pz_rate_v_per_s) + shaper_noise_v;
 
@@ -204,26 +216,32 @@ module front_end_model #(
             shaper_v = pz_out_v + shaper_phi[0] * deviation_v + shaper_phi[1] * rate_v_per_s;
             shaper_rate_v_per_s = shaper_phi[2] * deviation_v + shaper_phi[3] * rate_v_per_s;
 
-            // buffer gain and pole
+            // buffer, a pole pair and a zero
             difference_v = shaper_gain * shaper_v + buffer_noise_v;
-            buffer_v = difference_v + buffer_decay * (buffer_v - difference_v);
+            deviation_v = buffer_v - difference_v;
+            rate_v_per_s = buffer_rate_v_per_s;
+            buffer_v = difference_v + buffer_phi[0] * deviation_v + buffer_phi[1] * rate_v_per_s;
+            buffer_rate_v_per_s = buffer_phi[2] * deviation_v + buffer_phi[3] * rate_v_per_s;
+            buffer_out_v = buffer_gain * (buffer_v + buffer_zero_time_constant_s * buffer_rate_v_per_s);
 
             // outputs about their common mode, outp below outn at idle
             if (!enable) begin
                 csa_v = 0.0;
                 csa_rate_v_per_s = 0.0;
+                pz_pole_v = 0.0;
                 pz_v = 0.0;
                 pz_rate_v_per_s = 0.0;
                 shaper_v = 0.0;
                 shaper_rate_v_per_s = 0.0;
                 buffer_v = 0.0;
+                buffer_rate_v_per_s = 0.0;
                 outp = outp_sleep_v;
                 outn = outn_sleep_v;
             end else begin
                 outp = outp_sleep_v + wake * (output_common_mode_v + 0.5 * output_baseline_v - outp_sleep_v)
-                    + 0.5 * wake * buffer_gain * buffer_v;
+                    + 0.5 * wake * buffer_out_v;
                 outn = outn_sleep_v + wake * (output_common_mode_v - 0.5 * output_baseline_v - outn_sleep_v)
-                    - 0.5 * wake * buffer_gain * buffer_v;
+                    - 0.5 * wake * buffer_out_v;
             end
         end
     end

@@ -73,14 +73,21 @@ proc figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-# Block runs. Each block sits on its own bias cell with its next stage as the
-# load, and its input is driven at the operating level of the block before it.
-#   csa      transimpedance from the test current in each range gives 1/Cf, the Mf
-#            time constant and the CSA rise; its .noise the input charge noise
-#   pz       PZ gain, cancelling zero and poles in each range; its .noise its own noise
-#   shaper   Sallen-Key gain, f0 and Q; its .noise its own noise
-#   buffer   differential gain and pole, output levels; its .noise its own noise
-#   wake     the buffer's outputs from enable with its bias cell, the wake-up time constant
+# Block runs. Each block sits on its own bias cell with the stages after it as
+# its load, and its input is driven at the operating level of the block before
+# it. What each run gives the model:
+#   csa, csa_1p  transimpedance from the test current: 1/Cf, the Mf time constant,
+#                and the pole pair and zero of the CSA loop, in each range; the
+#                .noise of csa, the input charge noise (parallel, series, flicker)
+#   csa_wide     the same with 20 pF on the input: the CSA's own input capacitance,
+#                which scales the series noise with the detector
+#   pz           gain, cancelling zero, pole and pole pair in each range; its
+#                .noise, the noise at the shaper input
+#   shaper       Sallen-Key gain, f0 and Q; its .noise, referred to its input
+#   buffer       differential gain, pole pair and zero, awake output levels; its
+#                .noise, referred to its input
+#   wake         sleep levels, and the wake-up time constant of the outputs with
+#                their bias cell after enable
 proc stage_deck {name title circuit analyses} {
     global run
     set deck [deck_head "cowrie-pulse model parameters, $title"]
@@ -113,26 +120,38 @@ wrdata noise_$name.txt onoise_spectrum
 "
 }
 
-set csa [stage_deck csa "CSA in both ranges" {
+# one CSA a deck, since every noise analysis evaluates every device of its deck
+set csa [stage_deck csa "CSA, 120 fC range" {
 Vtest_120f test_source_120f 0 dc 1.2 ac 1
 Rtest_120f test_source_120f test_120f 50
 Xcsa_120f test_120f csa_120f 0 vdda vddd 0 stage_csa
+} "op
+let level_120f = v(csa_120f)
+echo \"level_120f = \$&level_120f\"
+[sweep_lines csa_120f {v(csa_120f) / i(vtest_120f)} vtest_120f]
+[noise_lines csa v(csa_120f) vtest_120f]"]
+
+set csa_1p [stage_deck csa_1p "CSA, 1 pC range" {
 Vtest_1p test_source_1p 0 dc 1.2 ac 1
 Rtest_1p test_source_1p test_1p 50
 Xcsa_1p test_1p csa_1p vddd vdda vddd 0 stage_csa
 } "op
-let level_120f = v(csa_120f)
-echo \"level_120f = \$&level_120f\"
 let level_1p = v(csa_1p)
 echo \"level_1p = \$&level_1p\"
-[sweep_lines csa_120f {v(csa_120f) / i(vtest_120f)} vtest_120f]
-[sweep_lines csa_1p {v(csa_1p) / i(vtest_1p)} vtest_1p]
-[noise_lines csa v(csa_120f) vtest_120f]"]
+[sweep_lines csa_1p {v(csa_1p) / i(vtest_1p)} vtest_1p]"]
+
+set csa_wide [stage_deck csa_wide "CSA, 120 fC range, 20 pF on the input" {
+Vtest_wide test_source_wide 0 dc 1.2 ac 1
+Rtest_wide test_source_wide test_wide 50
+Xcsa_wide test_wide csa_wide 0 vdda vddd 0 stage_csa detector=20p
+} "op
+[sweep_lines csa_wide {v(csa_wide) / i(vtest_wide)} vtest_wide]
+[noise_lines csa_wide v(csa_wide) vtest_wide]"]
 
 set pz [stage_deck pz "PZ stage in both ranges" "
 Vpz_120f pz_in_120f 0 dc [scalar $csa level_120f] ac 1
 Xpz_120f pz_in_120f pz_120f 0 vdda vddd 0 stage_pz
-Vpz_1p pz_in_1p 0 dc [scalar $csa level_1p] ac 1
+Vpz_1p pz_in_1p 0 dc [scalar $csa_1p level_1p] ac 1
 Xpz_1p pz_in_1p pz_1p vddd vdda vddd 0 stage_pz
 " "op
 let level_120f = v(pz_120f)
@@ -179,18 +198,33 @@ let vcm = (v(outp) + v(outn)) / 2
 wrdata wake.txt vdiff vcm v(outp) v(outn)
 "]
 
-# Fits of the small-signal runs up to 3 MHz, where the pulse has its energy.
-# The CSA needs a zero and a pole pair beside the Mf pole to hold its response
-# within 0.5 percent, so it is fitted up to 10 MHz.
-proc response {name numerator_order denominator_order f_high} {
+# Fits of the small-signal runs from 1 kHz to 30 MHz. Each point counts by
+# the channel's response there, estimated as the product of the block runs,
+# times the square root of its frequency, since the points are spaced evenly
+# in log frequency while a pulse's peak weighs every hertz alike. A floor of
+# 2 percent keeps the Mf pole and its cancellation in the fit.
+set rows [table ac_csa_120f.txt]
+set frequencies [column $rows frequency]
+set chain [lrepeat [llength $frequencies] 1.0]
+foreach name {csa_120f pz_120f shaper buffer} {
+    set rows [table ac_$name.txt]
+    if {[column $rows frequency] ne $frequencies} { fail "ac_$name.txt is not on the frequency grid of the CSA run" }
+    set chain [lmap value $chain re [column $rows ${name}_re] im [column $rows ${name}_im] { expr {$value * hypot($re, $im)} }]
+}
+set chain [lmap value $chain f $frequencies { expr {$value * sqrt($f)} }]
+set largest [tcl::mathfunc::max {*}$chain]
+set relevance [lmap value $chain { expr {$value / $largest + 0.02} }]
+
+proc response {name numerator_order denominator_order} {
+    global relevance
     set rows [table ac_$name.txt]
     if {[catch {fit::rational [column $rows frequency] [column $rows ${name}_re] [column $rows ${name}_im] \
-        $numerator_order $denominator_order 1e3 $f_high} model]} { fail "$name: $model" }
+        $numerator_order $denominator_order 1e3 30e6 $relevance} model]} { fail "$name: $model" }
     return $model
 }
 
 foreach range {120f 1p} {
-    set csa_fit($range) [response csa_$range 1 3 10e6]
+    set csa_fit($range) [response csa_$range 1 3]
     if {[catch {fit::split_real_pole [dict get $csa_fit($range) denominator]} split]} { fail "csa_$range: $split" }
     lassign $split feedback_s a1 a2
     lassign [dict get $csa_fit($range) numerator] resistance zero
@@ -200,21 +234,24 @@ foreach range {120f 1p} {
     set parameter(csa_a1_${range}_s) $a1
     set parameter(csa_a2_${range}_s2) $a2
 
-    set pz_fit($range) [response pz_$range 1 2 3e6]
+    set pz_fit($range) [response pz_$range 1 3]
+    if {[catch {fit::split_real_pole [dict get $pz_fit($range) denominator]} split]} { fail "pz_$range: $split" }
+    lassign $split pole_s a1 a2
     lassign [dict get $pz_fit($range) numerator] gain zero
-    lassign [dict get $pz_fit($range) denominator] one a1 a2
     set parameter(pz_low_frequency_gain_$range) $gain
     set parameter(pz_zero_time_constant_${range}_s) [expr {$zero / $gain}]
+    set parameter(pz_pole_time_constant_${range}_s) $pole_s
     set parameter(pz_a1_${range}_s) $a1
     set parameter(pz_a2_${range}_s2) $a2
 }
-set shaper_fit [response shaper 0 2 3e6]
+set shaper_fit [response shaper 0 2]
 if {[catch {fit::pole_pair [dict get $shaper_fit denominator]} pair]} { fail "shaper: $pair" }
 lassign $pair parameter(shaper_f0_hz) parameter(shaper_q)
 set parameter(shaper_gain) [lindex [dict get $shaper_fit numerator] 0]
-set buffer_fit [response buffer 0 1 3e6]
-set parameter(buffer_gain) [lindex [dict get $buffer_fit numerator] 0]
-set parameter(buffer_pole_time_constant_s) [lindex [dict get $buffer_fit denominator] 1]
+set buffer_fit [response buffer 1 2]
+lassign [dict get $buffer_fit numerator] parameter(buffer_gain) zero
+set parameter(buffer_zero_time_constant_s) [expr {$zero / $parameter(buffer_gain)}]
+lassign [dict get $buffer_fit denominator] one parameter(buffer_a1_s) parameter(buffer_a2_s2)
 
 # output levels, awake from the buffer run and asleep from the start of the wake run
 set outp_level [scalar $buffer outp_level]
@@ -286,6 +323,16 @@ lassign [input_noise csa [list $csa_fit(120f)] $after_csa {1.0 {$f} {$f * $f}}] 
 set parameter(input_parallel_noise_a2_per_hz) $parallel
 set parameter(input_flicker_noise_c2) [expr {$flicker / $two_pi ** 2}]
 set parameter(input_series_noise_c2_per_hz) [expr {$series / $two_pi ** 2}]
+
+# The series noise charge grows with the capacitance on the input, its own
+# and the detector's; the run with 20 pF in place of 10 pF gives its own.
+set csa_fit(wide) [response csa_wide 1 3]
+lassign [input_noise csa_wide [list $csa_fit(wide)] $after_csa {1.0 {$f} {$f * $f}}] wide_parallel wide_flicker wide_series
+if {$series <= 0 || $wide_series <= $series} { fail "the series noise does not grow with the detector capacitance" }
+set ratio [expr {sqrt($wide_series / $series)}]
+set parameter(csa_input_capacitance_f) [expr {(20e-12 - 10e-12 * $ratio) / ($ratio - 1.0)}]
+set parameter(noise_detector_capacitance_f) 10e-12
+
 lassign [input_noise pz {} [list $shaper_fit $buffer_fit] {1.0 {1.0 / $f}}] pz_white pz_flicker
 lassign [input_noise shaper [list $shaper_fit] [list $shaper_fit $buffer_fit] {1.0 {1.0 / $f}}] shaper_white shaper_flicker
 set parameter(shaper_input_noise_v2_per_hz) [expr {$pz_white + $shaper_white}]
