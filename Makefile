@@ -11,7 +11,7 @@ MISMATCH_BENCHES := pulse_120f pulse_1p
 CROSSING_BENCHES := channel pulse_120f pulse_1p noise loops op
 SAMPLES ?= 16
 
-.PHONY: all netlist synth cosim layout build typ corners mc op crossings pileup model core test signoff plots clean
+.PHONY: all netlist synth cosim layout build typ corners mc op crossings pileup model sweep core test signoff plots clean
 
 all: build
 
@@ -104,6 +104,10 @@ pileup: build
 # the real-number model, fitted to block runs, against the channel on transistors
 model: build
 	signoff sim $(CONFIG) model --corner tt
+
+# INL, ENC against detector capacitance and duty-cycled spills on the model, outside CI
+sweep:
+	tclsh benches/model/sweep.tcl
 
 test:
 	tclsh tests/run.tcl

@@ -556,3 +556,35 @@ Wire loads taken out with the drawn cells
    The estimated wire loads on the CSA input and output sat in csa_network, and they had to leave it
    for its LVS. Without them inl_1p read 1.54 percent at fast (signoff run, schematic). The loads now
    sit at the SPICE level of the CSA and PZ stages, and inl_1p reads 0.865 percent at fast again.
+
+Channel model
+-------------
+
+CSA fitted with one rise pole
+   The first model took the CSA as the Mf pole and one real rise pole, fitted from 1 kHz to 3 MHz.
+   The fit read the CSA response 1.8 percent low at 100 kHz and 11 percent high at 3.3 MHz, and the
+   model gave 0.5055 V against 0.4950 V for 60 fC at tt, 2.1 percent high (model bench, extracted
+   core). With 10 pF on its input the CSA loop has a pole pair and a zero beside the Mf pole. A fit
+   with one zero and three poles holds the CSA run within 0.5 percent to 6 MHz, and the model read
+   0.30 percent at tt, 1.44 percent at fast and 4.24 percent at slow.
+
+Fits that ended at 3 MHz
+   With each block loaded only by the stage after it and the PZ stage, shaper and buffer fitted up
+   to 3 MHz, the model's peaking at tt was 196.5 ns against 191.7 ns on transistors (model bench,
+   extracted core). Three changes were made together: every block run now carries all the stages
+   after it, since the input impedance of a stage depends on its own load at the shaping
+   frequencies; the PZ stage gained a real pole and the buffer a pole pair and a zero; and the fits run to
+   30 MHz with each frequency counted by the channel's response there. The model's peaking is now
+   189.8 ns at tt, the fitted chain follows the channel's own .ac response within 0.2 percent up to
+   2 MHz at slow (a direct ngspice run of the channel deck, used only for this check), and the bench
+   reads 0.59 percent at tt, 0.08 percent at fast and 4.77 percent at slow.
+
+60 fC pulse compressed at slow
+   The model bench misses model_agreement at slow, 4.77 percent against 3 percent (extracted core).
+   The model's 0.4561 V agrees with the channel's small-signal response, 0.4569 V from 0.6 fC scaled
+   to 60 fC, while 6 fC gives 0.4469 V and 60 fC 0.4354 V (direct ngspice runs of the channel deck at
+   slow). Over the same charges the PZ output peak falls by 7.6 percent and the CSA output peak
+   rises by 2.8 percent, so the PZ stage compresses at the slow corner from the smallest charges.
+   A small-signal model cannot carry it. The remedy is a large-signal term of the PZ stage taken
+   from a block transient of the CSA and PZ stages at two charges, which is not built, and the row
+   stays on the pending list with these figures.

@@ -26,9 +26,9 @@ module front_end_model #(
     localparam real pi = 3.14159265358979;
     localparam int flicker_poles = 6;
 
-    // One of two time constants of a real pole pair, or the transition matrix of
-    // 1 + a1 s + a2 s^2 over one step, acting on the deviation from the held
-    // input and its rate of change.
+    // The decay of a first-order section over one step, and the transition matrix
+    // of 1 + a1 s + a2 s^2 over one step, which acts on the deviation from the
+    // held input and on its rate of change. The pair may be real or complex.
     function automatic real decay(input real time_constant_s);
         return $exp(-step_s / time_constant_s);
     endfunction
@@ -145,6 +145,7 @@ module front_end_model #(
     real pz_out_v = 0.0;
     real shaper_v = 0.0;
     real shaper_rate_v_per_s = 0.0;
+    real shaper_out_v = 0.0;
     real buffer_v = 0.0;
     real buffer_rate_v_per_s = 0.0;
     real buffer_out_v = 0.0;
@@ -180,7 +181,7 @@ module front_end_model #(
                     buffer_noise_v += $sqrt(buffer_input_flicker_noise_v2) * buffer_flicker[k];
                 end
 
-                // series noise enters as the detector capacitance charged by a voltage
+                // series noise enters as the input capacitance charged by a voltage
                 input_c += parallel_charge_c * normal() + (series_c + flicker_c) - series_previous_c;
                 series_previous_c = series_c + flicker_c;
             end
@@ -215,9 +216,10 @@ module front_end_model #(
             rate_v_per_s = shaper_rate_v_per_s;
             shaper_v = pz_out_v + shaper_phi[0] * deviation_v + shaper_phi[1] * rate_v_per_s;
             shaper_rate_v_per_s = shaper_phi[2] * deviation_v + shaper_phi[3] * rate_v_per_s;
+            shaper_out_v = shaper_gain * shaper_v;
 
             // buffer, a pole pair and a zero
-            difference_v = shaper_gain * shaper_v + buffer_noise_v;
+            difference_v = shaper_out_v + buffer_noise_v;
             deviation_v = buffer_v - difference_v;
             rate_v_per_s = buffer_rate_v_per_s;
             buffer_v = difference_v + buffer_phi[0] * deviation_v + buffer_phi[1] * rate_v_per_s;

@@ -367,7 +367,17 @@ if {[catch {exec [file join $run verilator Vmodel_bench] +pulse=[file join $run 
 }
 cd $here
 
-# the whole channel on transistors, the deck of the channel bench
+# every line of a model run is a figure or the simulator's own closing report
+foreach simulator {icarus verilator} {
+    foreach line [split [string trim [read_file [file join $run $simulator.log]]] \n] {
+        if {[regexp {^[a-z_]+ = \S+$} $line]} { continue }
+        if {[regexp {\$finish called at|^- } $line]} { continue }
+        fail "$simulator.log: unparsed line '$line'"
+    }
+}
+
+# the whole channel on transistors, the deck of the channel bench; its pulse is
+# only compared with, never fitted
 set text [read_file [file join $root benches channel.sp]]
 set lines [split $text \n]
 set deck "[lindex $lines 0]\n.include $env(SIGNOFF_HEADER)\n.include $env(SIGNOFF_NETLIST)\n"

@@ -1,0 +1,207 @@
+Channel model
+=============
+
+The channel model is real-number SystemVerilog that runs in Icarus and in Verilator from one source.
+model/front_end_model.sv holds the analog channel and model/cowrie_pulse_model.sv wraps it with the
+wake-up sequencer of rtl/wake_sequencer.sv and a power-on delay. The model advances on a fixed step of
+1 ns. Every pole is discretised exactly for an input held over the step (zero-order hold), using the
+exponential of each first-order section and the transition matrix of each pole pair, so its response
+does not depend on the step: a run at 0.25 ns gave the same 60 fC peak within 0.02 %.
+
+Both files compile with ``iverilog -g2012`` and with ``verilator --binary --timing -Wall``. The
+sequencer's source holds a second module (clock_gate), so Verilator needs ``-Wno-DECLFILENAME`` where
+cowrie_pulse_model is built, and front_end_model waives its unused bypass input in its source.
+
+Equations
+---------
+
+Each step applies, in order:
+
+#. The charge of the step lands on Cf, and the Mf feedback discharges it with its time constant.
+#. The CSA loop's pole pair and zero shape that voltage into the CSA output.
+#. The PZ stage applies its gain and its zero, which cancels the Mf pole, then a real pole and a pole
+   pair.
+#. The Sallen-Key shaper applies its gain and its complex pole pair.
+#. The buffer applies its differential gain, a pole pair and a zero.
+#. The outputs sit about their common mode with outp below outn by the awake baseline, and the
+   differential signal is split equally between them.
+
+The range pin selects the CSA and PZ coefficients of its range. While enable is low the outputs sit at
+their sleep levels and every state is cleared. After enable a wake factor rises from 0 to 1 with the
+wake-up time constant and scales the step from the sleep levels to the awake levels and the signal.
+While reset is high the charge on Cf is held at zero. The bypass input is accepted but has no term
+of its own, because the wake-up time constant is fitted with the bypass driven as the sequencer drives
+it.
+
+Noise is injected where the block runs place it: charge at the CSA input (parallel white, series
+white and series flicker, the series parts as the input capacitance charged by a voltage), a voltage
+at the shaper input for the PZ stage and the shaper, and a voltage at the buffer input. Each flicker
+density is a sum of six first-order processes one decade apart from 100 Hz. The random numbers come
+from a 32-bit linear congruential generator and the Box-Muller transform, so that Icarus and
+Verilator draw the same sequence from the same seed. The series noise scales with the detector
+capacitance (parameter DETECTOR_CAPACITANCE_F, 10 pF unless set) and the CSA's own input capacitance.
+
+Module parameters
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - NOISE
+     - 1
+     - 1 adds the seeded noise sources
+   * - SEED
+     - 1
+     - seed of the noise generator
+   * - DETECTOR_CAPACITANCE_F
+     - 10e-12
+     - detector capacitance that scales the series noise
+   * - POWER_ON_DELAY_NS (cowrie_pulse_model only)
+     - 200
+     - time from the start of the simulation to power_good
+
+Fitted parameters
+-----------------
+
+The model bench writes parameters.svh into its run folder, one ``localparam real`` a line under a
+first line that names the corner. model/parameters.svh is the file of the tt run, for compiling the
+model outside the bench. Each block runs on its own bias cell, with the stages after it as its load
+and its input driven at the operating level of the block before it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Unit
+     - Block run
+   * - csa_feedback_capacitance_{120f,1p}_f, csa_feedback_time_constant_{120f,1p}_s
+     - F, s
+     - .ac of the CSA, transimpedance from the test current, in each range
+   * - csa_a1_{120f,1p}_s, csa_a2_{120f,1p}_s2, csa_zero_time_constant_{120f,1p}_s
+     - s, s², s
+     - the same run, the CSA loop beside the Mf pole
+   * - pz_low_frequency_gain_{120f,1p}, pz_zero_time_constant_*, pz_pole_time_constant_*, pz_a1_*, pz_a2_*
+     - 1, s, s, s, s²
+     - .ac of the PZ stage in each range
+   * - shaper_gain, shaper_f0_hz, shaper_q
+     - 1, Hz, 1
+     - .ac of the shaper
+   * - buffer_gain, buffer_a1_s, buffer_a2_s2, buffer_zero_time_constant_s
+     - 1, s, s², s
+     - .ac of the buffer, differential output
+   * - output_common_mode_v, output_baseline_v
+     - V
+     - operating point of the buffer run
+   * - outp_sleep_v, outn_sleep_v, wake_time_constant_s
+     - V, V, s
+     - 3 us transient of the buffer with its bias cell from enable, reset and bypass released after 32
+       and 40 clock cycles; the time constant is the time to 63 % of the way from the sleep level to
+       the awake level of the differential output
+   * - input_parallel_noise_a2_per_hz, input_series_noise_c2_per_hz, input_flicker_noise_c2
+     - A²/Hz, C²/Hz, C²
+     - .noise of the CSA at its output, referred to the test current by the CSA fit
+   * - csa_input_capacitance_f, noise_detector_capacitance_f
+     - F
+     - .noise of the CSA with 20 pF on its input in place of 10 pF
+   * - shaper_input_noise_v2_per_hz, shaper_input_flicker_noise_v2
+     - V²/Hz, V²
+     - .noise of the PZ stage at its output and of the shaper referred to its input
+   * - buffer_input_noise_v2_per_hz, buffer_input_flicker_noise_v2
+     - V²/Hz, V²
+     - .noise of the buffer referred to its input
+
+The transfer functions are fitted from 1 kHz to 30 MHz by a linearised least-squares fit repeated
+with the weight of the previous denominator (meas/fit.tcl). Each frequency counts by the channel's
+response there, estimated as the product of the block runs, times the square root of the frequency,
+with a floor of 2 % of the largest weight that keeps the Mf pole in the fit. The noise densities are
+fitted the same way, each frequency counting by its share of the channel's output noise. The
+whole-channel pulse is never used in a fit.
+
+Model bench
+-----------
+
+``make model`` runs the command bench ``model`` at tt through ``signoff sim``, and CI runs it at tt,
+slow and fast. At each corner it runs the block decks, writes parameters.svh, runs the model with a
+60 fC test charge in the 120 fC range in Icarus and in Verilator (built into the run folder), runs the
+deck of the channel bench on transistors, and measures both pulses with meas/pulse.tcl. It prints
+error_pct once for each simulator, with the amplitude, peaking time and ENC of each, and model_enc_e.
+A run takes about 3 minutes on one core.
+
+The figures below come from ``signoff sim signoff/cowrie_pulse.toml model`` with the drawn cells
+(csa_amp, csa_network, pz_network, ota_p) extracted and the other cells on their schematics. Icarus
+and Verilator gave the same figures at every corner. The transistor amplitude is scaled to exactly
+60 fC from the charge that the test source delivered, as the channel bench does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors (V)
+     - Model (V)
+     - error_pct
+     - Peaking, transistors (ns)
+     - Peaking, model (ns)
+     - Model ENC (e-)
+   * - tt
+     - 0.4950
+     - 0.4980
+     - 0.59
+     - 191.7
+     - 189.8
+     - 351.7
+   * - slow
+     - 0.4354
+     - 0.4561
+     - 4.77
+     - 220.3
+     - 213.1
+     - 317.8
+   * - fast
+     - 0.5469
+     - 0.5465
+     - 0.08
+     - 168.1
+     - 168.3
+     - 393.2
+
+The model_agreement row of 3 % holds at tt and fast and misses at slow, so it stays on the pending
+list. The model follows the channel's small-signal response at slow: direct ngspice runs of the
+channel deck at slow (extracted core) gave 0.4569 V from 0.6 fC and 0.4469 V from 6 fC, each scaled
+to 60 fC, against 0.4354 V from 60 fC. The PZ output peak, scaled alike, falls from 0.2604 V to
+0.2540 V and 0.2405 V over the same charges while the CSA output peak rises from 0.1804 V to 0.1854 V,
+so the compression is in the PZ stage at the slow corner. The model has no large-signal term for it.
+
+The model's ENC at tt is 351.7 e- from a 200 us noise record, against 371.7 e- from the noise bench
+(``signoff sim ... noise --corner tt``, extracted core), 5.4 % lower. The record sees nothing below
+about 5 kHz, where the buffer's flicker noise still adds to the output rms that the noise bench
+integrates from 100 Hz.
+
+Sweeps
+------
+
+``make sweep`` runs the model in Icarus with model/parameters.svh (tt) outside CI, in about 7 minutes.
+The figures below come from the model alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sweep
+     - Result
+   * - INL, 100 charges from 1.2 fC to 120 fC
+     - 0.000004 % of 1 V, full scale 0.996 V
+   * - INL, 100 charges from 10 fC to 1 pC
+     - 0.00065 % of 1 V, full scale 0.872 V
+   * - ENC at 0, 5, 10, 15, 20, 25 and 30 pF
+     - 249, 290, 348, 421, 489, 578 and 643 e-
+   * - Spills: 4 cycles of 20 us asleep and 100 us awake, pulses of 10 to 110 fC from 3 us after enable, 4 us mean spacing
+     - 90 pulses, all after ready, 78.9 % within 2 %, 19 lost to pile-up, worst +176 %
+
+The model is linear, so its INL shows only the peak sampling on the 1 ns step; the INL of the channel
+comes from the transistor benches. The full-scale amplitude of the 1 pC range, 0.872 V, is that of
+the fitted 1 pC blocks and was not compared with a transistor run. The ENC sweep scales only the
+series noise with the detector capacitance, and keeps the gain and the CSA response of 10 pF. A
+spill pulse counts as lost to pile-up when its amplitude, from the output at its injection to its
+highest point within 600 ns, is more than 2 % from the isolated pulse's gain times its charge.

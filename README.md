@@ -76,15 +76,16 @@ integrated from 100 Hz to 1 GHz at the differential output and divided by the ga
 | vgf_at_release (project) | at most 5 mV | 1.03 mV | 1.88 mV | 5.11 mV | `wake` | extracted core |
 | startup: supply at 90 % to outputs within 10 mV | at most 10 us | 3.19 us | 3.83 us | 2.77 us | `startup` | extracted core |
 | startup_full_hold, finished_state_power_up (project) | at least 1.28 us | 1.34 us | 1.36 us | 1.34 us | `startup` | extracted core |
+| model_agreement: model against transistors, 60 fC peak | at most 3 % | 0.59 % | 4.77 % | 0.08 % | `model` | model against extracted core |
 | toggle_ready_low, toggle_full_hold, toggle_pulse (project) | ready falls, at least 1.28 us, at most 2 % | 1, 1.40 us, 0.56 % | 1, 1.40 us, 0.47 % | 1, 1.40 us, 0.67 % | `range_toggle` | extracted core |
 | drawn cells, each in its own configuration | DRC, LVS and one row | met | met | met | `signoff run signoff/CELL.toml` | extracted cell |
 
-The rows model_agreement, logic_bench and the flow rows are not built. The startup bench takes the
+The rows logic_bench and the flow rows are not built, and model_agreement misses at slow (doc/model.rst). The startup bench takes the
 awake output levels from an operating point of the same channel with its reset, bypass and range
 lines tied low. The figures of the table were read from `signoff sim` runs of each bench on this configuration at the three corners,
 and the sign-off run checks them again. The operating point of every signal-path transistor is in
 doc/operating_point.rst (`make op`), the crossings of supply, temperature and passives in
-doc/crossings.rst (`make crossings`), and the core layout in doc/layout.png (`make plots`).
+doc/crossings.rst (`make crossings`), the channel model in doc/model.rst (`make model`, `make sweep`), and the core layout in doc/layout.png (`make plots`).
 
 ![the drawn core: csa_amp, csa_network, pz_network and ota_p](doc/layout.png)
 
@@ -126,6 +127,8 @@ other value of RANGE stops with an error that names the two accepted values.
 | `make layout` | the core drawn by layout/core.tcl into build/layout, one Magic run for each cell |
 | `make core` | each drawn cell through its own configuration, then the noise and pulse benches |
 | `make pileup` | a second full-scale pulse 1 us after the first, beyond the specification |
+| `make model` | the real-number channel model, fitted to block runs at tt, against the channel on transistors |
+| `make sweep` | INL, ENC against detector capacitance and duty-cycled spills on the model, outside CI |
 | `make plots` | the technique and layout plots; needs gnuplot (`apt-get install gnuplot-nox`) and KLayout |
 | `make signoff` | `signoff run` on the configuration |
 
@@ -141,6 +144,7 @@ pending list.
 | cells | leaf cells as xschem schematics |
 | spice | the SPICE levels csa, pz, shaper, buffer, front_end and cowrie_pulse, and the co-simulation wrapper of the sequencer |
 | rtl | the wake-up sequencer in SystemVerilog |
+| model | the real-number channel model in SystemVerilog and its parameters at tt |
 | synth | the Yosys script and the writer of the transistor-level sequencer netlist |
 | benches | ngspice decks, one per bench, and their fixture |
 | meas | measurements in Tcl: pulse, linearity, noise, settling, loop gain |
