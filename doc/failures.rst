@@ -585,6 +585,10 @@ Fits that ended at 3 MHz
    to 60 fC, while 6 fC gives 0.4469 V and 60 fC 0.4354 V (direct ngspice runs of the channel deck at
    slow). Over the same charges the PZ output peak falls by 7.6 percent and the CSA output peak
    rises by 2.8 percent, so the PZ stage compresses at the slow corner from the smallest charges.
-   A small-signal model cannot carry it. The remedy is a large-signal term of the PZ stage taken
+   The PZ stage alone shows it too: driven at its input by 40 ns ramps of 1.8, 18 and 180 mV with
+   the shaper and buffer as its load, its output peak per volt of step fell from 1.692 to 1.675 and
+   1.536, its steepest fall per volt by 19 percent, and the shaper output peak per volt from 1.159
+   to 1.150 and 1.110 (direct ngspice run of the model bench's PZ stage at slow). A small-signal
+   model cannot carry it. The remedy is a large-signal term of the PZ stage taken
    from a block transient of the CSA and PZ stages at two charges, which is not built, and the row
    stays on the pending list with these figures.

@@ -172,7 +172,9 @@ list. The model follows the channel's small-signal response at slow: direct ngsp
 channel deck at slow (extracted core) gave 0.4569 V from 0.6 fC and 0.4469 V from 6 fC, each scaled
 to 60 fC, against 0.4354 V from 60 fC. The PZ output peak, scaled alike, falls from 0.2604 V to
 0.2540 V and 0.2405 V over the same charges while the CSA output peak rises from 0.1804 V to 0.1854 V,
-so the compression is in the PZ stage at the slow corner. The model has no large-signal term for it.
+so the compression is in the PZ stage at the slow corner. Driven alone by 40 ns ramps of 1.8 mV and
+180 mV, the PZ stage's shaper output peak per volt falls by 4.2 % at slow. The model has no
+large-signal term for it.
 
 The model's ENC at tt is 351.7 e- from a 200 us noise record, against 371.7 e- from the noise bench
 (``signoff sim ... noise --corner tt``, extracted core), 5.4 % lower. The record sees nothing below
