@@ -11,7 +11,7 @@ MISMATCH_BENCHES := pulse_120f pulse_1p
 CROSSING_BENCHES := channel pulse_120f pulse_1p noise loops op
 SAMPLES ?= 16
 
-.PHONY: all netlist synth cosim layout build typ corners mc op crossings pileup core flow test signoff plots results datasheet clean
+.PHONY: all netlist synth cosim layout build typ corners mc op crossings pileup model sweep core flow test signoff plots results datasheet clean
 
 all: build
 
@@ -104,6 +104,14 @@ pileup: build
 # the sequencer through the stock OpenROAD flow in build/flow, timed at slow and fast
 flow:
 	tclsh flow/flow.tcl
+
+# the real-number model, fitted to block runs, against the channel on transistors
+model: build
+	signoff sim $(CONFIG) model --corner tt
+
+# INL, ENC against detector capacitance and duty-cycled spills on the model, outside CI
+sweep:
+	tclsh benches/model/sweep.tcl
 
 test:
 	tclsh tests/run.tcl
