@@ -161,7 +161,8 @@ module front_end_model #(
         outn = outn_sleep_v;
         forever begin
             #1;
-            index = range;
+            // an unknown line, as under the power-on reset, selects the 120 fC range and holds the reset
+            index = range === 1'b1;
 
             // noise sources
             input_c = charge;
@@ -190,7 +191,7 @@ module front_end_model #(
             wake = enable ? 1.0 - wake_decay * (1.0 - wake) : 0.0;
 
             // charge onto Cf and the Mf discharge
-            if (!enable || reset) begin
+            if (enable !== 1'b1 || reset !== 1'b0) begin
                 csa_charge_v = 0.0;
             end else begin
                 csa_charge_v = mf_decay[index] * csa_charge_v + input_c / cf_f[index];
