@@ -10,6 +10,7 @@ BENCHES := channel pulse_120f pulse_1p inl_120f inl_1p noise ranges wake range_t
 MISMATCH_BENCHES := pulse_120f pulse_1p
 CROSSING_BENCHES := channel pulse_120f pulse_1p noise loops op
 SAMPLES ?= 16
+SWEEP_FIGURES := build/sweep/figures.txt
 
 .PHONY: all netlist synth cosim layout build typ corners mc op crossings pileup model sweep core flow test signoff plots results datasheet clean
 
@@ -111,7 +112,9 @@ model: build
 
 # INL, ENC against detector capacitance and duty-cycled spills on the model, outside CI
 sweep:
-	tclsh benches/model/sweep.tcl
+	@mkdir -p build/sweep
+	tclsh benches/model/sweep.tcl > $(SWEEP_FIGURES) || { cat $(SWEEP_FIGURES); exit 1; }
+	@cat $(SWEEP_FIGURES)
 
 test:
 	tclsh tests/run.tcl
@@ -134,16 +137,18 @@ doc/layout.png: build/layout/.drawn doc/plots/layout.py
 
 plots: doc/technique.png doc/layout.png
 
-# figures and typical curves of a sign-off run, after make signoff
+# figures and typical curves of a sign-off run and of the model's sweeps, after make signoff and make sweep
 SIGNOFF_FOLDER ?= build/signoff/cowrie_pulse
 CURVES := pulses spectrum wake
 
 results:
-	tclsh doc/datasheet/record.tcl $(SIGNOFF_FOLDER) doc/results
+	tclsh doc/datasheet/record.tcl $(SIGNOFF_FOLDER) $(SWEEP_FIGURES) doc/results
 	@command -v gnuplot > /dev/null || { echo "make results needs gnuplot: apt-get install gnuplot-nox" >&2; exit 1; }
 	@for curve in $(CURVES); do \
 	    gnuplot -e "folder='$(SIGNOFF_FOLDER)'; output='doc/plots/$$curve.png'" doc/plots/$$curve.gp || exit 1; \
 	done
+	gnuplot -e "data='doc/results/inl.csv'; output='doc/plots/inl.png'" doc/plots/inl.gp
+	gnuplot -e "data='doc/results/enc.csv'; output='doc/plots/enc.png'" doc/plots/enc.gp
 
 datasheet:
 	tclsh doc/datasheet/write.tcl

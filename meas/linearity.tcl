@@ -5,6 +5,15 @@ namespace eval linearity {}
 # Integral nonlinearity: the largest deviation of the amplitudes from their
 # least-squares line against charge, in percent of the full-scale swing.
 proc linearity::inl {charges amplitudes full_scale} {
+    set worst 0.0
+    foreach deviation [linearity::deviations $charges $amplitudes $full_scale] {
+        if {abs($deviation) > $worst} { set worst [expr {abs($deviation)}] }
+    }
+    return $worst
+}
+
+# signed deviation of each point from the least-squares line, in percent of full scale
+proc linearity::deviations {charges amplitudes full_scale} {
     if {[llength $charges] < 3} { waveform::fail "a linearity fit needs three points or more" }
     waveform::check_axis $charges $amplitudes 1
     if {![waveform::is_number $full_scale] || $full_scale <= 0} {
@@ -27,10 +36,6 @@ proc linearity::inl {charges amplitudes full_scale} {
     }
     set slope [expr {$sxy / $sxx}]
     set offset [expr {$mean_y - $slope * $mean_x}]
-    set worst 0.0
-    foreach x $charges y $amplitudes {
-        set deviation [expr {abs($y - ($offset + $slope * $x))}]
-        if {$deviation > $worst} { set worst $deviation }
-    }
-    return [expr {100.0 * $worst / $full_scale}]
+    return [lmap x $charges y $amplitudes { expr {100.0 * ($y - ($offset + $slope * $x)) / $full_scale} }]
 }
+

@@ -78,6 +78,7 @@ proc measure_inl {} {
     for {set point 1} {$point <= 9} {incr point} {
         lappend charges [waveform::scalar $log charge_fc_$point]
         lappend amplitudes [pulse_amplitude inl_$point.txt $t_inject]
+        figure amplitude_v_$point [lindex $amplitudes end]
     }
     figure full_scale_amplitude_v [lindex $amplitudes end]
     figure inl_pct [linearity::inl $charges $amplitudes 1.0]

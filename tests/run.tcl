@@ -140,6 +140,10 @@ expect_near inl_worst_either_order {expr {[linearity::inl $charges $two 1.0] - [
 expect_error inl_unsorted_charges {linearity::inl [lreverse $charges] $line 1.0} "*monotonic*"
 expect_error inl_two_points {linearity::inl {1 2} {1 2} 1.0} "*three points*"
 expect_error inl_zero_full_scale {linearity::inl $charges $line 0} "*positive*"
+set bent [lreplace $line 4 4 [expr {[lindex $line 4] + 0.009}]]
+expect_near deviation_middle_high {lindex [linearity::deviations $charges $bent 1.0] 4} 0.8 1e-6
+expect_near deviation_ends_low {lindex [linearity::deviations $charges $bent 1.0] 0} -0.1 1e-6
+expect_error deviation_garbled {linearity::deviations $charges [lreplace $line 3 3 x] 1.0} "*not a pair of numbers*"
 
 # equivalent noise charge
 set frequencies {}

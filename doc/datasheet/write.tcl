@@ -25,9 +25,28 @@ proc read_csv {path header} {
     return $rows
 }
 
+foreach row [read_csv [file join $results sweep.csv] name,value] {
+    lassign $row name value
+    set sweep($name) $value
+}
+
+proc swept {name} {
+    global sweep
+    if {![info exists sweep($name)]} { fail "make sweep printed no $name" }
+    return $sweep($name)
+}
+
 foreach row [read_csv [file join $results figures.csv] bench,where,name,value] {
     lassign $row bench where name value
     set figure($bench.$name.$where) $value
+}
+
+# a figure of a bench that runs once, whatever its folder is named
+proc single {key} {
+    global figure
+    set found [array names figure $key.*]
+    if {[llength $found] != 1} { fail "the sign-off run printed [llength $found] values of $key, not one" }
+    return $figure([lindex $found 0])
 }
 
 proc value {key corner} {
@@ -38,6 +57,7 @@ proc value {key corner} {
 
 proc number {value scale} {
     set value [expr {$value * $scale}]
+    if {$value == round($value) && abs($value) < 1e6} { return [format %.0f $value] }
     set size [expr {abs($value)}]
     if {$size >= 100} { return [format %.0f $value] }
     if {$size >= 10} { return [format %.1f $value] }
@@ -114,6 +134,7 @@ set characteristics {
     {"Phase margin, CSA loop, 1 pC range" "detector attached" loops.pm_csa_1p_deg 1 deg "at least 55" 0}
     {"Phase margin, pole-zero loop" "" loops.pm_pz_deg 1 deg "at least 55" 0}
     {"Phase margin, common-mode loop" "2 pF per side" loops.pm_cmfb_deg 1 deg "at least 55" 0}
+    {"Model against transistors" "60 fC peak, same corner" model.error_pct 1 % "at most 3" 0}
 }
 
 set out [open [file join $root doc datasheet.rst] w]
@@ -211,18 +232,47 @@ foreach item $characteristics {
 table $out {Parameter Conditions Min Typ Max Unit Limit Source Run} $rows
 
 heading $out "Output common mode" -
-paragraph $out "The common-mode loop holds the outputs' mean at half of vdda. The figure is the mean of outp\
-    and outn, awake and idle, from the ``channel`` bench."
+paragraph $out "The common-mode loop sets the outputs' mean to half of vdda, which is 0.9 V at tt. The table\
+    gives the mean of outp and outn, awake and idle, from the ``channel`` bench."
 set rows {}
 foreach corner $corners {
     lappend rows [list $corner [number [value channel.output_common_mode_v $corner] 1]]
 }
 table $out {Corner "Output common mode (V)"} $rows
 
+heading $out "Model figures" -
+paragraph $out "The real-number model takes its parameters from block runs at tt (model/parameters.svh, written\
+    by the model bench) and carries the records too long for the transistors, through make sweep. Its\
+    agreement with the transistors is in the table above."
+set rows {}
+foreach capacitance {0 5 10 15 20 25 30} {
+    lappend rows [list $capacitance [number [swept enc_${capacitance}pf_e] 1]]
+}
+table $out {"Detector (pF)" "ENC (e-), model at tt"} $rows
+paragraph $out "In duty-cycled spill records of seeded random pulses, [number [swept spill_pulses] 1] pulses were\
+    measured after ready, [number [expr {100.0 * [swept spill_within_2pct_fraction]}] 1] % of them within\
+    2 % of their charge, and [number [swept spill_pileup_losses] 1] were lost to pile-up, the worst by\
+    [number [swept spill_worst_error_pct] 1] %."
+
+heading $out "Sequencer" -
+paragraph $out "The sequencer is rtl/wake_sequencer.sv. Its bench around the channel model made\
+    [number [single logic.checks] 1] checks with [number [single logic.failures] 1] failures, and its\
+    reset test left [number [single logic.unknown_outputs] 1] outputs unknown (logic bench, Icarus). The\
+    stock OpenROAD flow places and routes it on sky130hd in [number [single flow.cells] 1] cells over\
+    [number [single flow.area_um2] 1] um2 with [number [single flow.violations] 1] routing violations\
+    (flow bench, doc/flow.rst). Its slack with a 5 % derate, timed at the kit's slow and fast\
+    libraries one at a time, is in the table below."
+table $out {Corner "Setup slack (ns)" "Hold slack (ns)"} [list \
+    [list "slow, ss 100 C 1.60 V" [number [single flow.setup_slack_slow_ns] 1] [number [single flow.hold_slack_slow_ns] 1]] \
+    [list "fast, ff -40 C 1.95 V" [number [single flow.setup_slack_fast_ns] 1] [number [single flow.hold_slack_fast_ns] 1]] \
+]
+
 heading $out "Typical curves" -
 foreach {image caption} {
-    doc/plots/pulses.png "Differential pulse for 60 fC in each range at the three corners (pulse_120f and pulse_1p benches)."
+    doc/plots/pulses.png "Differential pulse above the baseline at full scale in each range, 120 fC and 1 pC, at the three corners (pulse_120f and pulse_1p benches)."
+    doc/plots/inl.png "Deviation of the nine INL charges from their straight line in each range at the three corners (inl_120f and inl_1p benches)."
     doc/plots/spectrum.png "Output noise density at the three corners (noise bench)."
+    doc/plots/enc.png "ENC against detector capacitance, from the model with its parameters at tt (make sweep)."
     doc/plots/wake.png "Baseline of a waking channel against an awake one, and the wake bench's trial pulses at tt (wake bench)."
     doc/layout.png "The drawn core: csa_amp, csa_network, pz_network and ota_p."
 } {
@@ -236,8 +286,8 @@ heading $out "Application notes" -
 paragraph $out "Detector. The noise figures hold for 10 pF behind the 10 ohm spark-protection resistor. The\
     ENC grows with the detector capacitance through the input device's series noise. Keep the pad\
     trace short, since its capacitance adds to the detector's."
-paragraph $out "Reference. Feed 10 uA into iref from a PMOS mirror on vdda with at least 0.2 V of\
-    compliance. The channel opens the pin in sleep, so the mirror's output rises to its rail between\
+paragraph $out "Reference. Feed 10 uA into iref from a current source on vdda, as the benches do with a PMOS\
+    mirror. The channel opens the pin in sleep, so the source's output rises to its rail between\
     spills."
 paragraph $out "Clock. The sequencer counts a 25 MHz clock. Its period sets the hold and the ready lag, and a\
     slower clock lengthens the wake-up in proportion. The clock may run in sleep, since the counter\
