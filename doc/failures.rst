@@ -556,3 +556,57 @@ Wire loads taken out with the drawn cells
    The estimated wire loads on the CSA input and output sat in csa_network, and they had to leave it
    for its LVS. Without them inl_1p read 1.54 percent at fast (signoff run, schematic). The loads now
    sit at the SPICE level of the CSA and PZ stages, and inl_1p reads 0.865 percent at fast again.
+
+Start-up bench paced by clock breakpoints
+   The start-up bench runs at 0.1 ns steps for the kit flops. A clock whose PWL corners are
+   breakpoints was tried in their place, first on a cut of the bench that keeps the power-on reset,
+   the sequencer, the clock buffer, the enable tie and the supply ramp (direct ngspice runs with the
+   sign-off corner headers, power-on reset from its schematic). After each breakpoint ngspice cuts
+   the step to a tenth of the gap to the next one, so corners every 0.1 ns give about four steps per
+   0.1 ns. With such corners from each edge to 3 ns after it and a 1 ns maximum step the cut counted
+   correctly at tt but took 126,563 steps against 108,158 with the pulse clock. Corners every 0.2 ns
+   from 0.6 ns to 4 ns after the start of each edge hold the step to 0.1 ns where the flops switch,
+   since the counter bits settle by 2.1 ns at slow, and halve the steps to about 53,400. The table
+   gives the analysis time of the cut and its hold from the power-on reset release to the CSA reset
+   release. The machine ran other simulations at the same time, so the times compare only within a
+   column.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Cut of the start-up bench
+        - tt
+        - slow
+        - fast
+      * - pulse clock, 0.1 ns step
+        - 1236 s, 1.3405 us
+        - 1267 s, 1.3605 us
+        - 1211 s, 1.3368 us
+      * - corners every 0.1 ns, 1 ns step
+        - 1364 s, 1.3410 us
+        - not run
+        - not run
+      * - corners every 0.2 ns, 1 ns step
+        - 592 s, 1.3412 us
+        - 628 s, 1.3216 us
+        - 610 s, 1.3370 us
+      * - corners every 0.2 ns, 1 ns step, finished_state = 1
+        - not run
+        - 398 s, 1.3216 us
+        - 605 s, 1.3370 us
+
+   At every corner the paced cut counted from 0 to 48 without a jump, the forced state cleared at
+   4 us, and reset and ready changed after counts 31 and 47, as with the pulse clock. At slow it
+   counted from one clock edge earlier. The power-on reset switches on its own time, here within a
+   1 ns step just before an edge, and power_good crossed 0.9 V at 6.5605 us instead of 6.5616 us,
+   ahead of that edge's buffered clock rather than behind it. Both holds lie above the 1.28 us limit.
+
+   In the whole bench at fast (signoff sim, extracted core) the paced clock took the plain run from
+   38 to 17 minutes and the forced-state run from 26 to 12 minutes, and both runs read
+   hold_after_power_good_us 1.3369 us. The outputs did not settle, however. At 10.5 us outp and
+   outn stood 17 and 16 mV from their awake levels, against 7 mV at 0.1 ns steps, so the run gave no
+   settle_us. The two records part at 5.05 us, after the supply ramp ends and before the power-on
+   reset releases, and a differential offset of about 10 mV remains to the end. The front end's
+   start-up needs the short steps too, and the clock's corners do not reach it, so the bench keeps
+   the pulse clock at 0.1 ns. The sleep bench with the paced clock read 1.4489 against 1.4524 uA at
+   tt with half the steps (signoff sim), and keeps its pulse clock with the start-up bench.
