@@ -13,7 +13,14 @@ cowrie-pulse power-up with enable high, sequencer at transistor level
 * both supplies ramp from zero, enable follows vddd
 Vdda vdda 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 Vddd vddd 0 dc {vddd} pwl(0 0 {ramp} {vddd})
-Vclock clock_source 0 pulse(0 {vddd} 0 2n 2n 18n 40n)
+* The clock's corners every 0.2 ns from 0.6 ns to 4 ns after the start of each
+* edge are breakpoints, which hold the step short while the kit flops switch.
+Vclock clock_source 0 pwl(
++ 0 0 0.6n {0.3*vddd} 0.8n {0.4*vddd} 1n {0.5*vddd} 1.2n {0.6*vddd} 1.4n {0.7*vddd} 1.6n {0.8*vddd} 1.8n {0.9*vddd} 2n {vddd} 2.2n {vddd}
++ 2.4n {vddd} 2.6n {vddd} 2.8n {vddd} 3n {vddd} 3.2n {vddd} 3.4n {vddd} 3.6n {vddd} 3.8n {vddd} 4n {vddd} 20n {vddd}
++ 20.6n {0.7*vddd} 20.8n {0.6*vddd} 21n {0.5*vddd} 21.2n {0.4*vddd} 21.4n {0.3*vddd} 21.6n {0.2*vddd} 21.8n {0.1*vddd} 22n 0 22.2n 0 22.4n 0
++ 22.6n 0 22.8n 0 23n 0 23.2n 0 23.4n 0 23.6n 0 23.8n 0 24n 0 40n 0
++ ) r=0
 Rclock clock_source clock_gated 50
 Xclock_buffer clock_gated 0 0 vddd vddd clk sky130_fd_sc_hd__buf_2
 Xenable_tie 0 0 vddd vddd enable_high enable_low sky130_fd_sc_hd__conb_1
@@ -72,16 +79,18 @@ let awake_outp_v = v(outp)
 let awake_outn_v = v(outn)
 echo "awake_outp_v = $&awake_outp_v"
 echo "awake_outn_v = $&awake_outn_v"
-* The kit flops need steps of 0.1 ns at the fast corner, or ngspice steps over
-* their switching. The record ends 5.5 us after the ramp. A channel that has not
-* settled by then fails the row, which is stricter than its 10 us limit.
+* The clock's breakpoints give the kit flops the steps of 0.1 ns they need at
+* the fast corner. A maximum step of 1 ns put the power-on reset release 1.3 ns
+* early at slow, ahead of a clock edge that it follows at 0.1 ns, and 0.5 ns
+* keeps it within 0.3 ns. The record ends 5.5 us after the ramp. A channel that
+* has not settled by then fails the row, which is stricter than its 10 us limit.
 if finished_state > 0.5
   * the forced-state run ends at the CSA reset release after the power-on reset
   stop when v(xchannel.reset) lt 0.9 when v(xchannel.power_good) gt 0.9
-  tran 0.1n 10.5u 0 0.1n
+  tran 0.1n 10.5u 0 0.5n
   echo "forced_state_run = 1"
 else
-  tran 0.1n 10.5u 0 0.1n
+  tran 0.1n 10.5u 0 0.5n
   echo "forced_state_run = 0"
   meas tran supply_final find v(vdda) at=7u
   let supply_90 = 0.9 * supply_final

@@ -431,7 +431,8 @@ Transistor-level counter stuck at 31
    With a 1 ns maximum step ngspice stepped over the switching of the kit flops, and the counter
    wrapped from 31 to 0. At the fast corner 0.25 ns was still too coarse: the counter jumped from 2
    to 48 after the power-on reset, so ready rose with the reset release, which the row
-   startup_full_hold caught. Benches with transistor logic run with 0.1 ns steps. The counter clock
+   startup_full_hold caught. Benches with transistor logic run with 0.1 ns steps, or with the
+   breakpoints of "Start-up bench paced by clock breakpoints". The counter clock
    gate is the kit's dlclkp_4, for one sharp edge.
 
 Several sequencers in one co-simulation
@@ -558,7 +559,7 @@ Wire loads taken out with the drawn cells
    sit at the SPICE level of the CSA and PZ stages, and inl_1p reads 0.865 percent at fast again.
 
 Start-up bench paced by clock breakpoints
-   The start-up bench runs at 0.1 ns steps for the kit flops. A clock whose PWL corners are
+   The start-up bench ran at 0.1 ns steps for the kit flops. A clock whose PWL corners are
    breakpoints was tried in their place, first on a cut of the bench that keeps the power-on reset,
    the sequencer, the clock buffer, the enable tie and the supply ramp (direct ngspice runs with the
    sign-off corner headers, power-on reset from its schematic). After each breakpoint ngspice cuts
@@ -601,12 +602,91 @@ Start-up bench paced by clock breakpoints
    1 ns step just before an edge, and power_good crossed 0.9 V at 6.5605 us instead of 6.5616 us,
    ahead of that edge's buffered clock rather than behind it. Both holds lie above the 1.28 us limit.
 
-   In the whole bench at fast (signoff sim, extracted core) the paced clock took the plain run from
-   38 to 17 minutes and the forced-state run from 26 to 12 minutes, and both runs read
-   hold_after_power_good_us 1.3369 us. The outputs did not settle, however. At 10.5 us outp and
-   outn stood 17 and 16 mV from their awake levels, against 7 mV at 0.1 ns steps, so the run gave no
-   settle_us. The two records part at 5.05 us, after the supply ramp ends and before the power-on
-   reset releases, and a differential offset of about 10 mV remains to the end. The front end's
-   start-up needs the short steps too, and the clock's corners do not reach it, so the bench keeps
-   the pulse clock at 0.1 ns. The sleep bench with the paced clock read 1.4489 against 1.4524 uA at
-   tt with half the steps (signoff sim), and keeps its pulse clock with the start-up bench.
+   In the whole bench at fast (signoff sim, extracted core), on the design with the VGF release
+   changes of "VGF kicked by the input's late charge", the paced clock took the plain run from 38 to
+   17 minutes and the forced-state run from 26 to 12 minutes, and both runs read
+   hold_after_power_good_us 1.3369 us. At 10.5 us outp and outn stood 17 and 16 mV from their awake
+   levels against 7 mV at 0.1 ns steps, so that run gave no settle_us. Its record parted from the
+   0.1 ns one at 5.05 us and kept a differential offset of about 10 mV to the end. That design's
+   outputs still drifted at the end of the record, and it was not run again.
+
+   On the design without those changes the paced clock agrees with the 0.1 ns record at fast. The
+   power-on reset needs a shorter step than 1 ns, however. Its timer ramps for 6.5 us at slow, the
+   truncation error lets the step grow to the maximum there, and the release comes early. A cut with
+   the power-on reset, the clock buffer, an and2_0 load and the supply ramp (direct ngspice runs at
+   slow, schematic) gives the power_good crossing against 6.5616 us at 0.1 ns steps, where 0.02 ns
+   steps give 6.5617 us.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Power-on reset cut at slow
+        - power_good crossing against 0.1 ns steps
+        - steps
+      * - 1 ns step
+        - -1.35 ns
+        - 35,698
+      * - 1 ns step, trtol=1
+        - -0.53 ns
+        - 35,601
+      * - 1 ns step, method=gear
+        - -1.56 ns
+        - 35,432
+      * - 1 ns step, reltol=1e-4
+        - -1.07 ns
+        - 35,786
+      * - 1 ns step, breakpoints every 0.2 ns from 6.4 to 6.6 us
+        - -0.54 ns
+        - 39,069
+      * - 0.5 ns step
+        - -0.27 ns
+        - 40,999
+      * - 0.4 ns step
+        - -0.19 ns
+        - 43,418
+      * - 0.3 ns step
+        - -0.12 ns
+        - 48,306
+      * - pulse clock, 0.1 ns step
+        - 0
+        - 72,105
+
+   The buffered clock crosses 0.9 V at 6.5613 us, so and2_0's output follows that edge at 0.1 ns
+   steps and at 0.5 ns, and comes ahead of it at 1 ns. At tt and fast the release lies 20 and 16 ns
+   before the next edge, and 1 ns steps move it by 1.2 and 0.2 ns. The bench therefore runs the
+   paced clock at a 0.5 ns maximum step. The table gives the whole bench's figures (extracted core)
+   as settle_us and hold_after_power_good_us of the plain run, the hold of the forced-state run, and
+   the wall time of the plain and forced-state runs. The direct runs at fast are ngspice runs of the
+   deck with more saved nodes. The 0.1 ns run took 1926 s of analysis over 108,161 steps, against
+   976 s over 53,211 steps at 1 ns and 1397 s over 61,620 steps at 0.5 ns with more load on the
+   machine. The other paced rows come from signoff sim with other simulations running beside them.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Start-up bench
+        - tt
+        - slow
+        - fast
+      * - pulse clock, 0.1 ns step (signoff run)
+        - 3.19, 1.341 us, 31 and 25 to 30 min
+        - 3.83, 1.360 us, 37 and 25 to 30 min
+        - 2.77, 1.337 us, 39 and 25 to 30 min
+      * - pulse clock, 0.1 ns step (direct run)
+        - not run
+        - not run
+        - 2.7669, 1.3368 us, 32 min
+      * - paced clock, 1 ns step
+        - 3.1887, 1.3411, 1.3411 us, 20 and 15 min
+        - 3.7930, 1.3216, 1.3216 us, 20 and 15 min
+        - 2.7669, 1.3370, 1.3371 us, 16 and 10 min
+      * - paced clock, 0.5 ns step
+        - 3.1887, 1.3408, 1.3408 us, 20 and 15 min
+        - 3.8330, 1.3607, 1.3607 us, 23 and 17 min
+        - 2.7668, 1.3369 us (direct run), 23 min
+
+   At fast with 0.5 ns steps outp and outn lie within 0.18 mV of the 0.1 ns record from 5.5 us on
+   and within 2 uV at 10.5 us, and VGF within 6 uV. The sleep bench with the paced clock at a 1 ns
+   step read 1.4489 against 1.4527 uA at tt in 6 instead of 9 minutes (signoff sim and a direct
+   run, extracted core). It keeps its pulse clock and 0.1 ns steps, since it is not the long pole
+   and the figure moved by 0.26 percent.
