@@ -628,3 +628,28 @@ Fits that ended at 3 MHz
    model cannot carry it. The remedy is a large-signal term of the PZ stage taken
    from a block transient of the CSA and PZ stages at two charges, which is not built, and the row
    stays on the pending list with these figures.
+
+Range switch of the PZ stage at slow
+   Transients of the model bench's PZ stage alone at slow (extracted core), driven by the CSA block
+   run's output at 0.6 fC scaled to 6, 60 and 120 fC, gave 0.4377, 0.4237 and 0.4276 V at the
+   buffer output for 60 fC against 0.4481 V, and driven by the CSA's own output at each charge
+   0.4384, 0.4273 and 0.4303 V, the figures of the CSA block run with its loads. The shaper and the
+   buffer alone, driven alike, stay within 0.1 percent. Over the 60 fC pulse ota_p keeps at least
+   250 mV of Vds-Vdsat and the level-shift sink 151 mV. Mpz leaves its idle point of -3.6 mV for
+   saturation, as Mf does in the CSA, and the CSA's output cancels all but 0.8 percent of it. The
+   rest sits in the range switch that shorts the larger part of Rs in the 120 fC range. Its NMOS
+   (W 2 um, L 0.15 um) has 130 mV of Vdsat at a CSA output idling at 0.664 V with a 1.71 V gate,
+   and the PMOS sits near its threshold, so the CSA output's rise takes the NMOS overdrive away:
+   the switch's drop against that of the other part of Rs rose from 0.55 at 0.6 fC to 0.58 at 6 fC,
+   1.03 at 60 fC and 1.31 at 120 fC, where the PMOS takes over. With the switch shorted in a study
+   deck the compression at 60 fC fell from 4.6 to 2.1 percent. At tt (CSA output at 0.846 V) the
+   ratio went from 0.53 to 0.72 at 60 fC, and at fast from 0.48. The compression is not only at
+   slow: the channel deck at 0.6 fC scaled to 60 fC gave 0.5078, 0.4509 and 0.5444 V at tt, slow
+   and fast against 0.4878, 0.4298 and 0.5383 V from 60 fC, 3.9, 4.7 and 1.1 percent less. The
+   model's agreement at tt had come from a small-signal gain 3.4 percent low, which the gmin of
+   the noise decks gave the .ac runs: a CSA block transient at 0.6 fC at tt read 0.5049 V with the
+   default gmin and 0.4879 V with 1e-11. The .ac runs now keep the default gmin, and the model has
+   a gain that falls with the PZ output swing, fitted from CSA block transients at 0.6, 6, 30 and
+   120 fC. The model bench reads 0.24 percent at tt, 1.09 percent at slow and 2.70 percent at
+   fast (extracted core). At fast the model's small-signal gain stands 3.0 percent above the
+   channel's, a fit error not yet found, so the row keeps 0.3 percent of margin there.

@@ -20,7 +20,8 @@ Each step applies, in order:
 #. The charge of the step lands on Cf, and the Mf feedback discharges it with its time constant.
 #. The CSA loop's pole pair and zero shape that voltage into the CSA output.
 #. The PZ stage applies its gain and its zero, which cancels the Mf pole, then a real pole and a pole
-   pair.
+   pair. In the 120 fC range its output x then passes a gain that falls with its swing,
+   1 - c (1 - exp(-|x| / v)), described under Large-signal term.
 #. The Sallen-Key shaper applies its gain and its complex pole pair.
 #. The buffer applies its differential gain, a pole pair and a zero.
 #. The outputs sit about their common mode with outp below outn by the awake baseline, and the
@@ -86,6 +87,9 @@ and its input driven at the operating level of the block before it.
    * - pz_low_frequency_gain_{120f,1p}, pz_zero_time_constant_*, pz_pole_time_constant_*, pz_a1_*, pz_a2_*
      - 1, s, s, s, s²
      - .ac of the PZ stage in each range
+   * - pz_compression_120f, pz_compression_swing_120f_v
+     - 1, V
+     - transients of the CSA with its loads at 0.6, 6, 30 and 120 fC, read at the PZ output
    * - shaper_gain, shaper_f0_hz, shaper_q
      - 1, Hz, 1
      - .ac of the shaper
@@ -120,6 +124,42 @@ with a floor of 2 % of the largest weight that keeps the Mf pole in the fit. The
 fitted the same way, each frequency counting by its share of the channel's output noise. The
 whole-channel pulse is never used in a fit.
 
+The operating points and .ac sweeps of the block runs use the default gmin, as the channel bench
+does. Only the noise analyses set gmin to 1e-11, which their own operating point needs at the slow
+corner. That gmin moves the idle CSA output by about 3 mV, and with it the drain-source voltages of
+Mf and Mpz, which sit in weak inversion at a few millivolts, and it lowered the small-signal gain of
+the block chain at tt by 3.4 %.
+
+Large-signal term
+-----------------
+
+The PZ stage does not follow its small-signal response over the charge range at any corner. The
+bench fits its swing-dependent gain from transients of the CSA block run (the CSA with the PZ stage,
+shaper and buffer as its load, on its own bias cell), read at the PZ output only. The 0.6 fC run
+gives the small-signal PZ output, which is scaled to each larger charge by the charge that the test
+source delivered. Each PZ output, scaled and measured, is shaped by the fitted shaper and buffer, and
+c and v are fitted (meas/fit.tcl) so that the model's term gives the measured shaped peaks of the 6,
+30 and 120 fC runs. The 1 pC range keeps a linear PZ stage, since it has no large-signal runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - c
+     - v (mV)
+   * - tt
+     - 0.0367
+     - 13.3
+   * - slow
+     - 0.0349
+     - 22.4
+   * - fast
+     - 0.0139
+     - 11.2
+
+Within a few millivolts of the idle level the gain is that of the small-signal response, so the
+noise passes the same channel as before.
+
 Model bench
 -----------
 
@@ -130,10 +170,10 @@ deck of the channel bench on transistors, and measures both pulses with meas/pul
 error_pct once for each simulator, with the amplitude, peaking time and ENC of each, and model_enc_e.
 A run takes about 3 minutes on one core.
 
-The figures below come from ``signoff sim signoff/cowrie_pulse.toml model`` with the drawn cells
-(csa_amp, csa_network, pz_network, ota_p) extracted and the other cells on their schematics. Icarus
-and Verilator gave the same figures at every corner. The transistor amplitude is scaled to exactly
-60 fC from the charge that the test source delivered, as the channel bench does.
+The figures below come from ``signoff sim signoff/cowrie_pulse.toml model --corner CORNER`` with the
+drawn cells (csa_amp, csa_network, pz_network, ota_p) extracted and the other cells on their
+schematics. Icarus and Verilator gave the same figures at every corner. The transistor amplitude is
+scaled to exactly 60 fC from the charge that the test source delivered, as the channel bench does.
 
 .. list-table::
    :header-rows: 1
@@ -146,38 +186,39 @@ and Verilator gave the same figures at every corner. The transistor amplitude is
      - Peaking, model (ns)
      - Model ENC (e-)
    * - tt
-     - 0.4950
-     - 0.4980
-     - 0.59
-     - 191.7
-     - 189.8
-     - 351.7
+     - 0.4878
+     - 0.4890
+     - 0.24
+     - 191.4
+     - 189.1
+     - 362.3
    * - slow
-     - 0.4354
-     - 0.4561
-     - 4.77
-     - 220.3
-     - 213.1
-     - 317.8
+     - 0.4298
+     - 0.4344
+     - 1.09
+     - 220.0
+     - 212.9
+     - 331.6
    * - fast
-     - 0.5469
-     - 0.5465
-     - 0.08
-     - 168.1
-     - 168.3
-     - 393.2
+     - 0.5383
+     - 0.5528
+     - 2.70
+     - 167.7
+     - 167.4
+     - 395.0
 
-The model_agreement row of 3 % holds at tt and fast and misses at slow, so it stays on the pending
-list. The model follows the channel's small-signal response at slow: direct ngspice runs of the
-channel deck at slow (extracted core) gave 0.4569 V from 0.6 fC and 0.4469 V from 6 fC, each scaled
-to 60 fC, against 0.4354 V from 60 fC. The PZ output peak, scaled alike, falls from 0.2604 V to
-0.2540 V and 0.2405 V over the same charges while the CSA output peak rises from 0.1804 V to 0.1854 V,
-so the compression is in the PZ stage at the slow corner. Driven alone by 40 ns ramps of 1.8 mV and
-180 mV, the PZ stage's shaper output peak per volt falls by 4.2 % at slow. The model has no
-large-signal term for it.
+The model_agreement row of 3 % holds at the three corners. Before the large-signal term and the
+default gmin of the .ac runs, the same bench read 0.59 % at tt, 4.75 % at slow and 0.08 % at fast.
+The small-signal figures of the channel, from direct ngspice runs of the channel deck at 0.6 fC
+scaled to 60 fC (extracted core), are 0.5078 V at tt, 0.4509 V at slow and 0.5444 V at fast, so the
+60 fC pulse is compressed by 3.9 %, 4.7 % and 1.1 %. The agreement at tt had come from a
+small-signal gain 3.4 % low, the effect of gmin on the .ac runs, against that compression.
+At fast the model's small-signal gain, 0.5606 V from its 0.5528 V and its fitted compression, now
+stands 3.0 % above the channel's, which leaves the row 0.3 % of margin there. Its cause is not yet
+found.
 
-The model's ENC at tt is 351.7 e- from a 200 us noise record, against 371.7 e- from the noise bench
-(``signoff sim ... noise --corner tt``, extracted core), 5.4 % lower. The record sees nothing below
+The model's ENC at tt is 362.3 e- from a 200 us noise record, against 371.7 e- from the noise bench
+(``signoff sim ... noise --corner tt``, extracted core), 2.5 % lower. The record sees nothing below
 about 5 kHz, where the buffer's flicker noise still adds to the output rms that the noise bench
 integrates from 100 Hz.
 
@@ -185,7 +226,8 @@ Sweeps
 ------
 
 ``make sweep`` runs the model in Icarus with model/parameters.svh (tt) outside CI, in about 7 minutes.
-The figures below come from the model alone.
+The figures below come from the model alone, with the parameters of the tt run before the
+large-signal term, and have not been made again since.
 
 .. list-table::
    :header-rows: 1

@@ -248,3 +248,129 @@ proc fit::split_real_pole {denominator} {
     if {$a1 <= 0 || $a2 <= 0} { waveform::fail "the rest of the denominator, 1 + $a1 s + $a2 s^2, is not stable" }
     return [list $time_constant $a1 $a2]
 }
+
+# Values of a record at every step from t_start to t_stop, by linear
+# interpolation.
+proc fit::resample {times values t_start t_stop step} {
+    waveform::check_axis $times $values
+    if {$step <= 0 || $t_stop <= $t_start} { waveform::fail "no samples from $t_start to $t_stop at a step of $step" }
+    if {$t_start < [lindex $times 0] || $t_stop > [lindex $times end]} {
+        waveform::fail "samples from $t_start to $t_stop lie outside the record"
+    }
+    set samples {}
+    set index 0
+    set last [expr {[llength $times] - 1}]
+    set count [expr {int(floor(($t_stop - $t_start) / $step + 1e-9))}]
+    for {set k 0} {$k <= $count} {incr k} {
+        set t [expr {$t_start + $k * $step}]
+        while {$index < $last - 1 && [lindex $times [expr {$index + 1}]] <= $t} { incr index }
+        set t0 [lindex $times $index]
+        set t1 [lindex $times [expr {$index + 1}]]
+        set v0 [lindex $values $index]
+        set v1 [lindex $values [expr {$index + 1}]]
+        lappend samples [expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+    }
+    return $samples
+}
+
+# Response of (1 + zero s) / (1 + a1 s + a2 s^2) to samples held over each step
+# (zero-order hold), computed with the transition matrix of the pole pair as
+# the channel model computes it.
+proc fit::pole_pair_response {samples step a1 a2 {zero 0.0}} {
+    if {$a1 <= 0 || $a2 <= 0} { waveform::fail "1 + $a1 s + $a2 s^2 is not a stable pole pair" }
+    set sigma [expr {$a1 / (2.0 * $a2)}]
+    set omega2 [expr {1.0 / $a2}]
+    set scale [expr {exp(-$sigma * $step)}]
+    if {$sigma * $sigma < $omega2} {
+        set root [expr {sqrt($omega2 - $sigma * $sigma)}]
+        set c [expr {cos($root * $step)}]
+        set s [expr {sin($root * $step) / $root}]
+    } else {
+        set root [expr {sqrt($sigma * $sigma - $omega2)}]
+        set c [expr {cosh($root * $step)}]
+        set s [expr {$root > 0 ? sinh($root * $step) / $root : $step}]
+    }
+    set p00 [expr {$scale * ($c + $sigma * $s)}]
+    set p01 [expr {$scale * $s}]
+    set p10 [expr {-$scale * $omega2 * $s}]
+    set p11 [expr {$scale * ($c - $sigma * $s)}]
+    set v 0.0
+    set rate 0.0
+    set response {}
+    foreach x $samples {
+        if {![waveform::is_number $x]} { waveform::fail "'$x' is not a number" }
+        set deviation [expr {$v - $x}]
+        set v [expr {$x + $p00 * $deviation + $p01 * $rate}]
+        set rate [expr {$p10 * $deviation + $p11 * $rate}]
+        lappend response [expr {$v + $zero * $rate}]
+    }
+    return $response
+}
+
+# The PZ output's swing-dependent gain of the channel model,
+#   1 - compression (1 - exp(-|x| / swing)),
+# fitted to large-signal runs at several charges. linear holds each charge's
+# small-signal PZ output (the smallest charge's run scaled), measured the
+# shaped peak of each charge's own run, and shape a command prefix that returns
+# a PZ output shaped by the stages after it. For each swing on a grid of 40 a
+# decade the compression is solved by least squares of the relative peak
+# errors, the peak times following the solution, and the best swing is kept.
+proc fit::compression {linear measured shape {iterations 4}} {
+    if {[llength $linear] < 2} { waveform::fail "[llength $linear] charges, at least two are needed" }
+    if {[llength $linear] != [llength $measured]} {
+        waveform::fail "[llength $linear] waveforms for [llength $measured] measured peaks"
+    }
+    foreach peak $measured {
+        if {![waveform::is_number $peak] || $peak <= 0} { waveform::fail "measured peak '$peak' is not a positive number" }
+    }
+    set direct {}
+    foreach x $linear { lappend direct [{*}$shape $x] }
+    set best ""
+    for {set k 0} {$k <= 160} {incr k} {
+        set swing [expr {10.0 ** (-3.0 + $k / 40.0)}]
+        set bent {}
+        foreach x $linear {
+            lappend bent [{*}$shape [lmap value $x { expr {$value * (1.0 - exp(-abs($value) / $swing))} }]]
+        }
+        set compression 0.0
+        for {set pass 0} {$pass < $iterations} {incr pass} {
+            set numerator 0.0
+            set denominator 0.0
+            foreach y0 $direct y1 $bent peak $measured {
+                set index [extreme [lmap a $y0 b $y1 { expr {$a - $compression * $b} }]]
+                set value0 [lindex $y0 $index]
+                set sign [expr {$value0 < 0 ? -1.0 : 1.0}]
+                set slope [expr {$sign * [lindex $y1 $index] / $peak}]
+                set error [expr {$sign * $value0 / $peak - 1.0}]
+                set numerator [expr {$numerator + $error * $slope}]
+                set denominator [expr {$denominator + $slope * $slope}]
+            }
+            if {$denominator == 0} { break }
+            set compression [expr {$numerator / $denominator}]
+        }
+        set residual 0.0
+        foreach y0 $direct y1 $bent peak $measured {
+            set shaped [lmap a $y0 b $y1 { expr {$a - $compression * $b} }]
+            set residual [expr {$residual + (abs([lindex $shaped [extreme $shaped]]) / $peak - 1.0) ** 2}]
+        }
+        if {$best eq "" || $residual < [lindex $best 2]} { set best [list $compression $swing $residual] }
+    }
+    lassign $best compression swing
+    if {abs($compression) >= 1.0} { waveform::fail "no swing-dependent gain fits: compression $compression" }
+    return [list $compression $swing]
+}
+
+# index of the largest magnitude
+proc fit::extreme {values} {
+    set index 0
+    set largest -1.0
+    set k 0
+    foreach value $values {
+        if {abs($value) > $largest} {
+            set largest [expr {abs($value)}]
+            set index $k
+        }
+        incr k
+    }
+    return $index
+}

@@ -78,6 +78,8 @@ module front_end_model #(
     real pz_zero_s [2];
     real pz_decay [2];
     real pz_phi [2][4];
+    real pz_compression [2];
+    real pz_compression_swing_v [2];
     real shaper_phi [4];
     real buffer_phi [4];
     real wake_decay;
@@ -107,6 +109,11 @@ module front_end_model #(
         pz_zero_s[1] = pz_zero_time_constant_1p_s;
         pz_decay[0] = decay(pz_pole_time_constant_120f_s);
         pz_decay[1] = decay(pz_pole_time_constant_1p_s);
+        pz_compression[0] = pz_compression_120f;
+        pz_compression_swing_v[0] = pz_compression_swing_120f_v;
+        // the large-signal runs are made in the 120 fC range only
+        pz_compression[1] = 0.0;
+        pz_compression_swing_v[1] = 1.0;
         for (int k = 0; k < 4; k++) begin
             csa_phi[0][k] = transition(csa_a1_120f_s, csa_a2_120f_s2, 1'(k / 2), 1'(k % 2));
             csa_phi[1][k] = transition(csa_a1_1p_s, csa_a2_1p_s2, 1'(k / 2), 1'(k % 2));
@@ -142,6 +149,7 @@ module front_end_model #(
     real pz_pole_v = 0.0;
     real pz_v = 0.0;
     real pz_rate_v_per_s = 0.0;
+    real pz_linear_v = 0.0;
     real pz_out_v = 0.0;
     real shaper_v = 0.0;
     real shaper_rate_v_per_s = 0.0;
@@ -210,7 +218,12 @@ module front_end_model #(
             rate_v_per_s = pz_rate_v_per_s;
             pz_v = pz_pole_v + pz_phi[index][0] * deviation_v + pz_phi[index][1] * rate_v_per_s;
             pz_rate_v_per_s = pz_phi[index][2] * deviation_v + pz_phi[index][3] * rate_v_per_s;
-            pz_out_v = pz_gain[index] * (pz_v + pz_zero_s[index] * pz_rate_v_per_s) + shaper_noise_v;
+            pz_linear_v = pz_gain[index] * (pz_v + pz_zero_s[index] * pz_rate_v_per_s);
+
+            // gain that falls with the PZ output swing, from the large-signal runs
+            pz_out_v = pz_linear_v * (1.0 - pz_compression[index]
+                * (1.0 - $exp(-(pz_linear_v < 0.0 ? -pz_linear_v : pz_linear_v) / pz_compression_swing_v[index])))
+                + shaper_noise_v;
 
             // Sallen-Key pole pair
             deviation_v = shaper_v - pz_out_v;

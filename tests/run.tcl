@@ -399,6 +399,49 @@ expect_near noise_fit_unused_shape {set rising} 0.0 1e-25
 expect_error noise_fit_negative_density {fit::noise_shapes {1 2 3} {1 -1 1} {1 1 1} {1.0}} "*not positive*"
 expect_error noise_fit_garbled {fit::noise_shapes {1 2 3} {1 abc 1} {1 1 1} {1.0}} "*pair of numbers*"
 
+# resampling and the held pole pair: 1/(1 + 50 ns s)^2 and (1 + 50 ns s)/(1 + 50 ns s)^2 after 100 ns of a unit step
+expect_near resample_count {llength [fit::resample {0 1 2} {0 10 20} 0.5 1.5 0.5]} 3 0
+expect_near resample_values {lindex [fit::resample {0 1 2} {0 10 20} 0.5 1.5 0.5] 2} 15.0 1e-12
+expect_error resample_outside {fit::resample {0 1 2} {0 10 20} 0.5 2.5 0.5} "*outside the record*"
+set unit_step [lrepeat 200 1.0]
+expect_near pole_pair_double_real {lindex [fit::pole_pair_response $unit_step 1e-9 100e-9 2.5e-15] 99} [expr {1.0 - 3.0 * exp(-2.0)}] 1e-9
+expect_near pole_pair_with_zero {lindex [fit::pole_pair_response $unit_step 1e-9 100e-9 2.5e-15 50e-9] 99} [expr {1.0 - exp(-2.0)}] 1e-9
+expect_error pole_pair_response_unstable {fit::pole_pair_response $unit_step 1e-9 -100e-9 2.5e-15} "*not a stable pole pair*"
+expect_error pole_pair_response_garbled {fit::pole_pair_response {1.0 abc 1.0} 1e-9 100e-9 2.5e-15} "*not a number*"
+
+# swing-dependent gain: PZ-like pulses at three charges through a known compression
+proc compressed_shape {samples} {
+    return [fit::pole_pair_response $samples 1e-9 100e-9 2.5e-15]
+}
+proc compression_case {compression swing amplitudes} {
+    set pulse {}
+    for {set k 0} {$k < 400} {incr k} {
+        set x [expr {$k / 40.0}]
+        lappend pulse [expr {-$x * exp(1.0 - $x)}]
+    }
+    set linear {}
+    set measured {}
+    foreach amplitude $amplitudes {
+        set waveform [lmap value $pulse { expr {$amplitude * $value} }]
+        lappend linear $waveform
+        set bent [lmap value $waveform { expr {$value * (1.0 - $compression * (1.0 - exp(-abs($value) / $swing)))} }]
+        set response [compressed_shape $bent]
+        lappend measured [expr {abs([lindex $response [fit::extreme $response]])}]
+    }
+    return [list $linear $measured]
+}
+lassign [compression_case 0.04 0.03 {0.025 0.125 0.5}] linear measured
+lassign [fit::compression $linear $measured compressed_shape] compression swing
+expect_near compression_known {set compression} 0.04 0.002
+expect_near compression_swing_known {set swing} 0.03 0.003
+lassign [compression_case -0.04 0.03 {0.025 0.125 0.5}] linear expanded
+expect_near compression_negated {lindex [fit::compression $linear $expanded compressed_shape] 0} -0.04 0.002
+lassign [compression_case 0.0 0.03 {0.025 0.125 0.5}] linear straight
+expect_near compression_linear {lindex [fit::compression $linear $straight compressed_shape] 0} 0.0 1e-6
+expect_error compression_one_charge {fit::compression [lrange $linear 0 0] [lrange $measured 0 0] compressed_shape} "*at least two*"
+expect_error compression_missing_peak {fit::compression $linear [lrange $measured 0 1] compressed_shape} "*waveforms for*"
+expect_error compression_garbled_peak {fit::compression $linear [lreplace $measured 1 1 abc] compressed_shape} "*not a positive number*"
+
 # tables from files
 expect_near table_read {llength [waveform::column [waveform::read_table [file join $cases pulse_good.txt]] vdiff]} 5 0
 expect_error table_missing {waveform::read_table [file join $cases no_such_file.txt]} "*does not exist*"

@@ -88,11 +88,12 @@ proc figure {name value} {
 #                .noise, referred to its input
 #   wake         sleep levels, and the wake-up time constant of the outputs with
 #                their bias cell after enable
+#   swing_*      transients of the CSA with its loads at 0.6, 6, 30 and 120 fC,
+#                read at the PZ output: its swing-dependent gain in the 120 fC range
 proc stage_deck {name title circuit analyses} {
     global run
     set deck [deck_head "cowrie-pulse model parameters, $title"]
-    append deck "\n* the noise analysis's own operating point needs the gmin of the noise bench at the slow corner\n"
-    append deck ".options gmin=1e-11\n\nVdda vdda 0 {vdd}\nVddd vddd 0 {vddd}\n"
+    append deck "\nVdda vdda 0 {vdd}\nVddd vddd 0 {vddd}\n"
     append deck $circuit
     append deck "\n.control\nset wr_singlescale\nset wr_vecnames\n"
     append deck $analyses
@@ -112,8 +113,13 @@ wrdata ac_$name.txt ${name}_re ${name}_im
 "
 }
 
+# The noise analysis's own operating point needs the gmin of the noise bench at
+# the slow corner. It is set only here, after the operating point and the .ac
+# sweep, since it moves the idle drain-source voltages of Mf and Mpz by a few
+# millivolts and the small-signal gain of the channel by up to 3.4 percent.
 proc noise_lines {name output source} {
     return "
+option gmin=1e-11
 noise $output $source dec 10 100 1g
 setplot previous
 wrdata noise_$name.txt onoise_spectrum
@@ -253,6 +259,71 @@ lassign [dict get $buffer_fit numerator] parameter(buffer_gain) zero
 set parameter(buffer_zero_time_constant_s) [expr {$zero / $parameter(buffer_gain)}]
 lassign [dict get $buffer_fit denominator] one parameter(buffer_a1_s) parameter(buffer_a2_s2)
 
+# Large-signal runs. The PZ output of the CSA block run at each charge is
+# shaped by the fitted shaper and buffer, and its peak is compared with the
+# smallest charge's output scaled to the same charge.
+set swing_charges_fc {0.6 6 30 120}
+set swing_inject_s 300e-9
+foreach charge $swing_charges_fc {
+    set name [string map {. p} $charge]
+    set swing($charge) [stage_deck swing_$name "CSA transient of $charge fC, read at the PZ output" "
+.param test_step=1m
+Vtest test_source 0 pwl(0 1.2 $swing_inject_s 1.2 [expr {$swing_inject_s + 5e-9}] {1.2 - test_step}) ac 1
+Rtest test_source test 50
+Xcsa test csa_out 0 vdda vddd 0 stage_csa
+" "ac lin 1 10k 10k
+let test_capacitance = abs(imag(i(vtest))) / (2 * pi * 10k)
+let step = ${charge}e-15 / test_capacitance
+alterparam test_step = \$&step
+reset
+tran 1n 1.3u 0 1n
+meas tran delivered integ i(vtest) from=[expr {$swing_inject_s - 50e-9}] to=1.3u
+let charge_fc = delivered * 1e15
+echo \"charge_fc = \$&charge_fc\"
+wrdata swing_$name.txt v(xcsa.pz_out)
+"]
+}
+
+set two_pi [expr {2.0 * acos(-1)}]
+set shaper_a1 [expr {1.0 / ($two_pi * $parameter(shaper_f0_hz) * $parameter(shaper_q))}]
+set shaper_a2 [expr {1.0 / ($two_pi * $parameter(shaper_f0_hz)) ** 2}]
+proc shaped {samples} {
+    global shaper_a1 shaper_a2 parameter step_s
+    set gain [expr {$parameter(shaper_gain) * $parameter(buffer_gain)}]
+    if {[catch {
+        set response [fit::pole_pair_response $samples $step_s $shaper_a1 $shaper_a2]
+        set response [fit::pole_pair_response $response $step_s $parameter(buffer_a1_s) $parameter(buffer_a2_s2) \
+            $parameter(buffer_zero_time_constant_s)]
+    } message]} { fail "shaping the PZ output: $message" }
+    return [lmap value $response { expr {$gain * $value} }]
+}
+
+proc pz_swing {charge} {
+    global swing swing_inject_s step_s
+    set file swing_[string map {. p} $charge].txt
+    set rows [table $file]
+    set times [column $rows time]
+    set values [column $rows v(xcsa.pz_out)]
+    if {[catch {
+        set base [pulse::baseline $times $values $swing_inject_s 200e-9]
+        set samples [fit::resample $times $values $swing_inject_s [expr {$swing_inject_s + 1e-6}] $step_s]
+    } message]} { fail "$file: $message" }
+    set delivered [expr {abs([scalar $swing($charge) charge_fc])}]
+    return [list [lmap value $samples { expr {$value - $base} }] $delivered]
+}
+
+lassign [pz_swing [lindex $swing_charges_fc 0]] reference reference_fc
+set linear {}
+set measured {}
+foreach charge [lrange $swing_charges_fc 1 end] {
+    lassign [pz_swing $charge] samples delivered
+    lappend linear [lmap value $reference { expr {$value * $delivered / $reference_fc} }]
+    set response [shaped $samples]
+    lappend measured [expr {abs([lindex $response [fit::extreme $response]])}]
+}
+if {[catch {fit::compression $linear $measured shaped} compression]} { fail "PZ swing: $compression" }
+lassign $compression parameter(pz_compression_120f) parameter(pz_compression_swing_120f_v)
+
 # output levels, awake from the buffer run and asleep from the start of the wake run
 set outp_level [scalar $buffer outp_level]
 set outn_level [scalar $buffer outn_level]
@@ -317,7 +388,6 @@ proc input_noise {name own following shapes} {
     return $coefficients
 }
 
-set two_pi [expr {2.0 * acos(-1)}]
 set after_csa [list $pz_fit(120f) $shaper_fit $buffer_fit]
 lassign [input_noise csa [list $csa_fit(120f)] $after_csa {1.0 {$f} {$f * $f}}] parallel flicker series
 set parameter(input_parallel_noise_a2_per_hz) $parallel
