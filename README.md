@@ -77,11 +77,11 @@ integrated from 100 Hz to 1 GHz at the differential output and divided by the ga
 | vgf_at_release (project) | at most 5 mV | 1.03 mV | 1.88 mV | 5.11 mV | `wake` | extracted core |
 | startup: supply at 90 % to outputs within 10 mV | at most 10 us | 3.19 us | 3.83 us | 2.77 us | `startup` | extracted core |
 | startup_full_hold, finished_state_power_up (project) | at least 1.28 us | 1.34 us | 1.36 us | 1.34 us | `startup` | extracted core |
-| model_agreement: model against transistors, 60 fC peak | at most 3 % | 0.59 % | 4.77 % | 0.08 % | `model` | model against extracted core |
+| model_agreement: model against transistors, 60 fC peak | at most 3 % | 0.24 % | 1.09 % | 2.70 % | `model` | model against extracted core |
 | toggle_ready_low, toggle_full_hold, toggle_pulse (project) | ready falls, at least 1.28 us, at most 2 % | 1, 1.40 us, 0.56 % | 1, 1.40 us, 0.47 % | 1, 1.40 us, 0.67 % | `range_toggle` | extracted core |
 | drawn cells, each in its own configuration | DRC, LVS and one row | met | met | met | `signoff run signoff/CELL.toml` | extracted cell |
 
-The row logic_bench is not built, and model_agreement misses at slow (doc/model.rst). The startup bench takes the
+The row logic_bench is not built. The startup bench takes the
 awake output levels from an operating point of the same channel with its reset, bypass and range
 lines tied low. The figures of the table were read from `signoff sim` runs of each bench on this configuration at the three corners,
 and the sign-off run checks them again. The operating point of every signal-path transistor is in
