@@ -81,7 +81,7 @@ integrated from 100 Hz to 1 GHz at the differential output and divided by the ga
 | toggle_ready_low, toggle_full_hold, toggle_pulse (project) | ready falls, at least 1.28 us, at most 2 % | 1, 1.40 us, 0.56 % | 1, 1.40 us, 0.47 % | 1, 1.40 us, 0.67 % | `range_toggle` | extracted core |
 | drawn cells, each in its own configuration | DRC, LVS and one row | met | met | met | `signoff run signoff/CELL.toml` | extracted cell |
 
-The row logic_bench is not built. The startup bench takes the
+The startup bench takes the
 awake output levels from an operating point of the same channel with its reset, bypass and range
 lines tied low. The figures of the table were read from `signoff sim` runs of each bench on this configuration at the three corners,
 and the sign-off run checks them again. The operating point of every signal-path transistor is in
