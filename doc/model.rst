@@ -226,8 +226,8 @@ Sweeps
 ------
 
 ``make sweep`` runs the model in Icarus with model/parameters.svh (tt) outside CI, in about 7 minutes.
-The figures below come from the model alone, with the parameters of the tt run before the
-large-signal term, and have not been made again since.
+The figures below come from the model alone, with the parameters of the tt run that has the
+large-signal term of the PZ stage.
 
 .. list-table::
    :header-rows: 1
@@ -235,17 +235,20 @@ large-signal term, and have not been made again since.
    * - Sweep
      - Result
    * - INL, 100 charges from 1.2 fC to 120 fC
-     - 0.000004 % of 1 V, full scale 0.996 V
+     - 0.027 % of 1 V, full scale 0.978 V
    * - INL, 100 charges from 10 fC to 1 pC
-     - 0.00065 % of 1 V, full scale 0.872 V
+     - 0.0005 % of 1 V, full scale 0.872 V
    * - ENC at 0, 5, 10, 15, 20, 25 and 30 pF
-     - 249, 290, 348, 421, 489, 578 and 643 e-
+     - 257, 299, 359, 433, 502, 593 and 659 e-
    * - Spills: 4 cycles of 20 us asleep and 100 us awake, pulses of 10 to 110 fC from 3 us after enable, 4 us mean spacing
      - 90 pulses, all after ready, 78.9 % within 2 %, 19 lost to pile-up, worst +176 %
 
-The model is linear, so its INL shows only the peak sampling on the 1 ns step; the INL of the channel
-comes from the transistor benches. The full-scale amplitude of the 1 pC range, 0.872 V, is that of
-the fitted 1 pC blocks and was not compared with a transistor run. The ENC sweep scales only the
+The large-signal term bends only the 120 fC range, and mostly below 10 fC, where its exponent
+settles. Its INL is 0.027 % against the channel's 0.10 % at tt (inl_120f, extracted core), so the
+model does not carry the channel's curvature near full scale. The 1 pC range is linear in the model, so its INL shows only the peak
+sampling on the 1 ns step, and the INL of the channel comes from the transistor benches. The
+full-scale amplitude of the 1 pC range, 0.872 V, is that of the fitted 1 pC blocks and was not
+compared with a transistor run. The ENC sweep scales only the
 series noise with the detector capacitance, and keeps the gain and the CSA response of 10 pF. A
 spill pulse counts as lost to pile-up when its amplitude, from the output at its injection to its
 highest point within 600 ns, is more than 2 % from the isolated pulse's gain times its charge.

@@ -134,7 +134,7 @@ set characteristics {
     {"Phase margin, CSA loop, 1 pC range" "detector attached" loops.pm_csa_1p_deg 1 deg "at least 55" 0}
     {"Phase margin, pole-zero loop" "" loops.pm_pz_deg 1 deg "at least 55" 0}
     {"Phase margin, common-mode loop" "2 pF per side" loops.pm_cmfb_deg 1 deg "at least 55" 0}
-    {"Model against transistors" "60 fC peak, same corner" model.error_pct 1 % "at most 3" 0}
+    {"Model against transistors" "60 fC peak, same corner" model.error_pct 1 % "at most 3" 0 "model against extracted core"}
 }
 
 set out [open [file join $root doc datasheet.rst] w]
@@ -224,10 +224,11 @@ paragraph $out "The conditions are those of the sign-off corners, tt at 1.8 V an
     sign-off run that printed the figure."
 set rows {}
 foreach item $characteristics {
-    lassign $item parameter conditions key scale unit limit only_tt
+    lassign $item parameter conditions key scale unit limit only_tt source
+    if {$source eq ""} { set source "extracted core" }
     lassign [spread $key $scale $only_tt] low typ high
     set bench [lindex [split $key .] 0]
-    lappend rows [list $parameter $conditions $low $typ $high $unit $limit "extracted core" "``$bench``"]
+    lappend rows [list $parameter $conditions $low $typ $high $unit $limit $source "``$bench``"]
 }
 table $out {Parameter Conditions Min Typ Max Unit Limit Source Run} $rows
 

@@ -53,40 +53,44 @@ integrated from 100 Hz to 1 GHz at the differential output and divided by the ga
 
 | Row | Limit | tt | slow | fast | Run | Source |
 |---|---|---|---|---|---|---|
-| function_typ, function_corners: 60 fC amplitude | 0.45 to 0.55 V at tt, 0.425 to 0.575 V | 0.495 V | 0.435 V | 0.547 V | `channel` | extracted core |
-| enc: ENC, 120 fC range, 10 pF behind 10 ohm | at most 600 e- | 372 e- | 356 e- | 407 e- | `noise` | extracted core |
-| enc_stretch | at most 450 e- (stretch) | 372 e- | | | `noise` | extracted core |
+| function_typ, function_corners: 60 fC amplitude | 0.45 to 0.55 V at tt, 0.425 to 0.575 V | 0.488 V | 0.430 V | 0.538 V | `channel` | extracted core |
+| enc: ENC, 120 fC range, 10 pF behind 10 ohm | at most 600 e- | 375 e- | 359 e- | 410 e- | `noise` | extracted core |
+| enc_stretch | at most 450 e- (stretch) | 375 e- | | | `noise` | extracted core |
 | peaking_120f | 150 to 250 ns | 193 ns | 222 ns | 170 ns | `pulse_120f` | extracted core |
 | peaking_1p | 150 to 250 ns | 201 ns | 232 ns | 174 ns | `pulse_1p` | extracted core |
-| inl_120f | at most 1 % | 0.10 % | 0.41 % | 0.92 % | `inl_120f` | extracted core |
-| inl_1p | at most 1 % | 0.58 % | 0.49 % | 0.35 % | `inl_1p` | extracted core |
-| undershoot_120f | at most 1 % | 0.019 % | 0.011 % | 0.029 % | `pulse_120f` | extracted core |
+| inl_120f | at most 1 % | 0.10 % | 0.40 % | 0.93 % | `inl_120f` | extracted core |
+| inl_1p | at most 1 % | 0.56 % | 0.48 % | 0.32 % | `inl_1p` | extracted core |
+| undershoot_120f | at most 1 % | 0.029 % | 0.017 % | 0.044 % | `pulse_120f` | extracted core |
 | undershoot_1p | at most 1 % | 0.031 % | 0.024 % | 0.043 % | `pulse_1p` | extracted core |
-| undershoot under mismatch, 16 samples at tt | at most 1 % | 0.104 % (120 fC), 0.068 % (1 pC) | | | `pulse_120f`, `pulse_1p` | extracted core |
-| gain_ratio | reported | 9.63 | 9.69 | 9.45 | `ranges` | extracted core |
+| undershoot under mismatch, 16 samples at tt | at most 1 % | 0.078 % (120 fC), 0.070 % (1 pC) | | | `pulse_120f`, `pulse_1p` | extracted core |
+| gain_ratio | reported | 9.53 | 9.56 | 9.31 | `ranges` | extracted core |
 | wake | at most 5 us | 2.5 us | 2.5 us | 2.5 us | `wake` | extracted core |
 | wake_stretch | at most 2 us (stretch) | 2.5 us | 2.5 us | 2.5 us | `wake` | extracted core |
 | awake_power | at most 3 mW | 2.71 mW | | | `power` | extracted core |
 | sleep_current | at most 5 uA | 1.45 uA | | | `sleep` | extracted core |
-| stability rows, worst loop | at least 55 deg | 56.5 deg (CSA, 1 pC) | 57.0 deg (CSA, 1 pC) | 61.8 deg (PZ) | `loops` | extracted core |
+| stability rows, worst loop | at least 55 deg | 62.9 deg (PZ) | 64.7 deg (CSA, 1 pC) | 61.9 deg (PZ) | `loops` | extracted core |
 | logic_reset | 0 unknown outputs | 0 | | | `logic` | RTL in Icarus |
-| flow_violations, flow_setup_slack, flow_hold_slack: sequencer through the OpenROAD flow, 5 % derate | 0, at least 0 ns, at least 0 ns | | 0, 17.11 ns, 0.53 ns | 0, 18.92 ns, 0.10 ns | `flow` | routed sky130hd layout |
+| logic_bench: sequencer bench around the channel model | 0 failures | 0 of 188 checks | | | `logic` | RTL and model in Icarus |
+| flow_violations, flow_setup_slack, flow_hold_slack: sequencer through the OpenROAD flow, 5 % derate | 0, at least 0 ns, at least 0 ns | | 0, 17.13 ns, 0.49 ns | 0, 18.94 ns, 0.10 ns | `flow` | routed sky130hd layout |
 | reference_current (project) | 9.8 to 10.2 uA | 9.95 uA | 9.92 uA | 9.98 uA | `channel` | extracted core |
 | signal_path_margin_idle (project) | at least 50 mV | 73.4 mV | 71.2 mV | 74.8 mV | `op` | extracted core |
-| signal_path_margin (project) | at least 50 mV | 67.1 mV | 62.7 mV | 68.2 mV | `op` | extracted core |
-| vgf_at_release (project) | at most 5 mV | 1.03 mV | 1.88 mV | 5.11 mV | `wake` | extracted core |
-| startup: supply at 90 % to outputs within 10 mV | at most 10 us | 3.19 us | 3.83 us | 2.77 us | `startup` | extracted core |
+| signal_path_margin (project) | at least 50 mV | 67.1 mV | 65.1 mV | 68.2 mV | `op` | extracted core |
+| vgf_at_release (project) | at most 5 mV | 1.07 mV | 2.02 mV | 5.17 mV | `wake` | extracted core |
+| startup: supply at 90 % to outputs within 10 mV | at most 10 us | 3.19 us | 3.83 us | 2.76 us | `startup` | extracted core |
 | startup_full_hold, finished_state_power_up (project) | at least 1.28 us | 1.34 us | 1.36 us | 1.34 us | `startup` | extracted core |
 | model_agreement: model against transistors, 60 fC peak | at most 3 % | 0.24 % | 1.09 % | 2.70 % | `model` | model against extracted core |
 | toggle_ready_low, toggle_full_hold, toggle_pulse (project) | ready falls, at least 1.28 us, at most 2 % | 1, 1.40 us, 0.56 % | 1, 1.40 us, 0.47 % | 1, 1.40 us, 0.67 % | `range_toggle` | extracted core |
 | drawn cells, each in its own configuration | DRC, LVS and one row | met | met | met | `signoff run signoff/CELL.toml` | extracted cell |
 
-The startup bench takes the
-awake output levels from an operating point of the same channel with its reset, bypass and range
-lines tied low. The figures of the table were read from `signoff sim` runs of each bench on this configuration at the three corners,
-and the sign-off run checks them again. The operating point of every signal-path transistor is in
-doc/operating_point.rst (`make op`), the crossings of supply, temperature and passives in
-doc/crossings.rst (`make crossings`), the channel model in doc/model.rst (`make model`, `make sweep`), and the core layout in doc/layout.png (`make plots`).
+The figures of the table come from one run of `bash .ci/run` on this design, and
+doc/results keeps every figure that its benches printed (`make results`). The startup bench takes
+the awake output levels from an operating point of the same channel with its reset, bypass and
+range lines tied low. The datasheet, doc/datasheet.rst (`make datasheet`), gives the electrical
+characteristics over the corners with their typical curves. The operating point of every
+signal-path transistor is in doc/operating_point.rst (`make op`), the crossings of supply,
+temperature and passives in doc/crossings.rst (`make crossings`), the channel model in
+doc/model.rst (`make model`, `make sweep`), the sequencer bench in doc/sequencer.rst, the flow in
+doc/flow.rst, and the core layout in doc/layout.png (`make plots`).
 
 ![the drawn core: csa_amp, csa_network, pz_network and ota_p](doc/layout.png)
 
@@ -132,6 +136,8 @@ other value of RANGE stops with an error that names the two accepted values.
 | `make model` | the real-number channel model, fitted to block runs at tt, against the channel on transistors |
 | `make sweep` | INL, ENC against detector capacitance and duty-cycled spills on the model, outside CI |
 | `make plots` | the technique and layout plots; needs gnuplot (`apt-get install gnuplot-nox`) and KLayout |
+| `make results` | after `make signoff` and `make sweep`, the figures of the sign-off run and the sweeps into doc/results and the typical curves into doc/plots; needs gnuplot |
+| `make datasheet` | doc/datasheet.rst from the figures in doc/results |
 | `make signoff` | `signoff run` on the configuration |
 
 Tools: ngspice 45, xschem, Magic, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `FLOW_HOME`,
@@ -155,4 +161,4 @@ pending list.
 | signoff | the configuration, its copy of the locked limits, the configurations of the drawn cells and the pending list |
 | layout | the Magic script that draws the core |
 | crossings | the configuration of the crossing corners, kept outside signoff/ |
-| doc | design review, failures note and plots |
+| doc | datasheet, design review, failures notes, the notes of the model, sequencer bench, flow, operating point and crossings, recorded figures in doc/results and plots |
