@@ -82,11 +82,17 @@ C {devices/lab_pin.sym} 280 480 0 0 {name=l42 lab=reset}
 C {devices/lab_pin.sym} 320 510 0 0 {name=l43 lab=reset_mid}
 C {devices/lab_pin.sym} 320 480 0 0 {name=l44 lab=vss}
 T {minimum size for low charge injection} 360 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 640 0 0 {name=R1 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 600 480 0 0 {name=M11 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 510 0 0 {name=l56 lab=out}
+C {devices/lab_pin.sym} 580 480 0 0 {name=l57 lab=reset_b}
+C {devices/lab_pin.sym} 620 450 0 0 {name=l58 lab=reset_mid}
+C {devices/lab_pin.sym} 620 480 0 0 {name=l59 lab=vdda}
+T {p side of the reset switch, so that the input charges from its sleep level early in the hold rather than just before the release} 660 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 640 0 0 {name=R1 W=0.35 L=35 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 610 0 0 {name=l45 lab=reset_mid}
 C {devices/lab_pin.sym} 300 670 0 0 {name=l46 lab=in}
 C {devices/lab_pin.sym} 280 640 0 0 {name=l47 lab=vss}
-T {10 kOhm, damps the reset loop and charges the input within the hold time} 360 580 0 0 0.2 0.2 {}
+T {32 kOhm, keeps the reset loop at 65 degrees or more with the p side of the switch and lets the input charge by 1 us} 360 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 800 0 0 {name=C3 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 770 0 0 {name=l48 lab=in}
 C {devices/lab_pin.sym} 300 830 0 0 {name=l49 lab=test}

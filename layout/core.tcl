@@ -403,15 +403,16 @@ proc draw_csa_network {} {
         lappend units U$unit nfet_01v8 0.42 4 1 out [expr {$unit in {12 14 16} ? "vgf" : "vgf_range"}] in vss
     }
     set x [row $units $x 0 gate low]
-    set x [resistor R1 sky130_fd_pr__res_high_po_0p35 $x 0 10 "" in reset_mid gate low 1 guard 0]
+    set x [resistor R1 sky130_fd_pr__res_high_po_0p35 $x 0 35 "" in reset_mid gate low 1 guard 0]
     set width [expr {$x + 2.0}]
 
-    # pfet halves of the range switches, flipped above
+    # pfet halves of the range and reset switches, flipped above
     set first_pfet [llength $requests]
     row {
         M2 pfet_01v8 8 0.15 1 in range_b feedback_top vdda
         M4 pfet_01v8 8 0.15 1 out range feedback_top vdda
         M8 pfet_01v8 0.42 0.15 1 vgf_range range_b vgf vdda
+        M11 pfet_01v8 0.42 0.15 1 out reset_b reset_mid vdda
     } 1.5 22 pgate high 1 2.5
 
     # The Mf sources tap up to the gate block, so that no out stub crosses an in
@@ -514,13 +515,14 @@ proc draw_csa_network {} {
     # The input is kept away from the output and the Cf2 top plate, and VGF from
     # the output, by the order of the rails and of the columns: every parallel run
     # of in beside out or feedback_top adds to Cf1. Below the nfet row the in rail
-    # runs last, behind vss.
+    # runs last, behind vss, and above the pfet row reset_mid, which is the input
+    # behind R1, runs first, beside vdda.
     route {
-        high 34 {vdda vgf vgf_range feedback_top out}
-        pgate 16 {range range_b}
-        gate 13.5 {range range_b reset vgf vgf_range in reset_b}
+        high 34 {reset_mid vdda vgf vgf_range feedback_top out}
+        pgate 16.5 {range range_b reset_b}
+        gate 13.5 {range range_b reset vgf vgf_range in}
         low -9.5 {test reset_mid vgf vgf_range feedback_top out vss in}
-    } 0 {vdda high vss low in low out low test low vgf gate range gate range_b gate reset gate reset_b gate} {in vgf range out feedback_top vgf_range range_b}
+    } 0 {vdda high vss low in low out low test low vgf gate range gate range_b gate reset gate reset_b pgate} {in vgf range out feedback_top vgf_range range_b}
 }
 
 proc draw_pz_network {} {
