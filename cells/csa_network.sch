@@ -92,7 +92,7 @@ C {sky130_fd_pr/res_high_po.sym} 300 640 0 0 {name=R1 W=0.35 L=35 model=res_high
 C {devices/lab_pin.sym} 300 610 0 0 {name=l45 lab=reset_mid}
 C {devices/lab_pin.sym} 300 670 0 0 {name=l46 lab=in}
 C {devices/lab_pin.sym} 280 640 0 0 {name=l47 lab=vss}
-T {32 kOhm, keeps the reset loop at 65 degrees or more with the p side of the switch and lets the input charge by 1 us} 360 580 0 0 0.2 0.2 {}
+T {32 kOhm, keeps the reset loop at 66 degrees at fast with the p side of the switch} 360 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 800 0 0 {name=C3 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 770 0 0 {name=l48 lab=in}
 C {devices/lab_pin.sym} 300 830 0 0 {name=l49 lab=test}

@@ -75,7 +75,7 @@ the fix as built and the run that covers it. Runs are ``signoff sim signoff/cowr
    * - DR7
      - medium
      - With the reset switch closed the CSA is a unity loop into the detector that no bench opened.
-     - The reset switch carries 10 kOhm in series. The loop bench opens it with a Tian probe.
+     - The reset switch carries 32 kOhm in series. The loop bench opens it with a Tian probe.
      - loops (pm_csa_reset_deg)
      - closed
    * - DR8
@@ -196,9 +196,10 @@ the fix as built and the run that covers it. Runs are ``signoff sim signoff/cowr
      - VGF is pulled to vdda in sleep and the replica discharges it from above, fast while
        far off and with about 0.3 us near its level, so no precharge driver is needed. The
        decoupling capacitor goes to vss, since to VREF_IN it slowed wake at slow to 4.44 us.
-     - wake at every corner, project row vgf_at_release: 1.36 and 2.45 mV at tt and slow and
-       5.63 mV at fast on the extracted core, listed as unmet
-     - open, row vgf_at_release listed
+       The reset switch has a p side, so that the input charges early in the hold and the CSA
+       output's fall from its rail no longer kicks VGF just before the release.
+     - wake at every corner, project row vgf_at_release on the extracted core
+     - fixed
    * - DR21
      - medium
      - A fold-sink budget of 110 e- needed more degeneration than the slow corner leaves.
@@ -253,3 +254,15 @@ the fix as built and the run that covers it. Runs are ``signoff sim signoff/cowr
        0.99 percent (wake, extracted core). The hold and the bypass lag are unchanged.
      - wake (ready_time), and the sequencer test in ``make test``
      - closed
+   * - DR28
+     - high
+     - A power-up with enable high never pulls VGF to vdda, so the nA replica charges VGF and
+       its 3.6 pF from below. At fast VGF is about 1.0 V below its awake level when ready rises
+       and 0.63 V below it at 10.5 us, Mf is off, and the CSA output drifts by about 12 mV/us
+       (direct run of the plain start-up deck, extracted core). The start-up row holds, since
+       the outputs stay within 10 mV, but the channel has no feedback resistance for several
+       microseconds after ready.
+     - Not built. A pull of VGF to vdda while the power-on reset is low, as in sleep, is the
+       likely remedy.
+     - startup, with VGF saved
+     - open, listed as power_up_feedback

@@ -343,6 +343,31 @@ VGF kicked by the input's late charge
    source and VREF_IN, with VGF still coming up from below when the bypass releases. The three
    changes were taken out of the design, and the row stays pending.
 
+   The p side and R1 at 35 um alone, on the design with the range switch of three fingers and
+   the 1200 Mu replica, hold VGF within 1.11, 2.56 and 1.93 mV of the awake level at the release
+   at tt, slow and fast, with wake at 2.5 us at every corner (wake, extracted core). At slow the
+   output's fall from its rail now kicks VGF about 20 mV down at 0.9 us, and VGF comes back from
+   above on the replica's time constant, 2.6 mV high at the release. The reset loop keeps 66.0
+   degrees at fast (loops, extracted core). The outputs settle 3.19, 3.84 and 2.76 us after
+   the supply reaches 90 percent at tt, slow and fast, and the CSA reset releases 1.341,
+   1.360 and 1.337 us after the power-on reset in both the plain and the forced-state runs
+   (startup, extracted core). ENC at tt is 375.8 e- against 374.7 e- without the change in the
+   same run (noise, extracted core). At fast the 1 pC pulse peaks at 173.6 ns with 0.043 percent
+   undershoot and moves VGF by 6.83 mV (pulse_1p, extracted core). The change is in the design.
+
+   At the end of the start-up record the outputs still sit about 7 mV off their awake levels at
+   every corner, closing at 0.3 to 0.7 mV/us. The same deck at fast with the csa_network of the
+   design without the p side gives 7.08 and -6.31 mV on outp and outn at 10.5 us against 7.02 and
+   -6.28 mV (direct ngspice run of the plain start-up deck, extracted core), so the tail does not
+   come from the reset switch. In that run VGF is about 1.0 V below its awake level when ready
+   rises and 0.63 V below it at 10.5 us, rising by about 0.13 V/us. With enable high from the
+   start of the power-up VGF is never pulled to vdda, and the replica charges it and its 3.6 pF
+   from below with its nA current. Mf stays off, the CSA output drifts down by about 12 mV/us,
+   and the PZ stage passes a few millivolts of that slope to the outputs. The 17 mV of the earlier
+   attempt at tt was read against a separate awake reference channel and was not run again. The
+   start-up row holds, but a channel powered up with enable high has no feedback resistance for
+   several microseconds after ready, and this is open.
+
 Decoupling capacitor on VREF_IN
    With the 2.4 pF capacitor from VGF to VREF_IN, wake at slow rose from 4.09 to 4.44 us (wake,
    schematic). The baseline kept a tail of about -12 mV that decayed with 6.2 us, because the
