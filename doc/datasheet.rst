@@ -134,9 +134,9 @@ run that printed the figure.
      - Run
    * - Charge gain, 120 fC range
      - 60 fC through Ctest
-     - 7.16
-     - 8.13
-     - 8.97
+     - 7.14
+     - 8.10
+     - 8.94
      - mV/fC
      -
      - extracted core
@@ -152,27 +152,27 @@ run that printed the figure.
      - ``ranges``
    * - Gain ratio of the ranges
      -
-     - 9.31
+     - 9.28
+     - 9.50
      - 9.53
-     - 9.56
      -
      - reported
      - extracted core
      - ``ranges``
    * - Amplitude for 60 fC, 120 fC range
      - scaled to exactly 60 fC
-     - 0.43
-     - 0.488
-     - 0.538
+     - 0.428
+     - 0.486
+     - 0.536
      - V
      - 0.45 to 0.55 at tt, 0.425 to 0.575
      - extracted core
      - ``channel``
    * - Full-scale amplitude, 120 fC range
      - 120 fC
-     - 0.861
-     - 0.972
-     - 1.07
+     - 0.858
+     - 0.969
+     - 1.06
      - V
      -
      - extracted core
@@ -197,9 +197,9 @@ run that printed the figure.
      - ``channel``
    * - ENC, 120 fC range
      - 10 pF behind 10 ohm, from .noise
-     - 359
-     - 375
-     - 410
+     - 360
+     - 376
+     - 411
      - e-
      - at most 600
      - extracted core
@@ -216,7 +216,7 @@ run that printed the figure.
    * - Peaking time, 120 fC range
      - 5 % to peak
      - 170
-     - 193
+     - 192
      - 222
      - ns
      - 150 to 250
@@ -233,36 +233,36 @@ run that printed the figure.
      - ``pulse_1p``
    * - INL, 120 fC range
      - nine charges to full scale
-     - 0.103
-     - 0.103
-     - 0.929
+     - 0.102
+     - 0.102
+     - 0.91
      - % of 1 V
      - at most 1
      - extracted core
      - ``inl_120f``
    * - INL, 1 pC range
      - nine charges to full scale
-     - 0.322
-     - 0.556
-     - 0.556
+     - 0.311
+     - 0.549
+     - 0.549
      - % of 1 V
      - at most 1
      - extracted core
      - ``inl_1p``
    * - Undershoot, 120 fC range
      - after a full-scale pulse
-     - 0.0172
-     - 0.0288
-     - 0.0441
+     - 0.0194
+     - 0.0312
+     - 0.0476
      - % of peak
      - at most 1
      - extracted core
      - ``pulse_120f``
    * - Undershoot, 1 pC range
      - after a full-scale pulse
-     - 0.0244
-     - 0.0309
-     - 0.0431
+     - 0.0243
+     - 0.0306
+     - 0.0428
      - % of peak
      - at most 1
      - extracted core
@@ -280,7 +280,7 @@ run that printed the figure.
      - supply at 90 % to outputs within 10 mV
      - 2.76
      - 3.19
-     - 3.83
+     - 3.84
      - us
      - at most 10
      - extracted core
@@ -323,9 +323,9 @@ run that printed the figure.
      - ``channel``
    * - Phase margin, CSA loop, 1 pC range
      - detector attached
-     - 64.7
+     - 64.8
      - 65.3
-     - 66.9
+     - 67.0
      - deg
      - at least 55
      - extracted core
@@ -350,9 +350,9 @@ run that printed the figure.
      - ``loops``
    * - Model against transistors
      - 60 fC peak, same corner
-     - 0.237
-     - 0.237
-     - 2.70
+     - 0.234
+     - 0.234
+     - 2.68
      - %
      - at most 3
      - model against extracted core

@@ -46,40 +46,41 @@ constant.
 The figures come from `signoff run signoff/cowrie_pulse.toml`, which simulates the four drawn cells
 (csa_amp, csa_network, pz_network and ota_p) from their extraction and the other cells from their
 schematics. The sequencer runs in Icarus for the wake and range_toggle benches and as its synthesised
-kit-cell netlist at transistor level for the power, sleep and startup benches. Rows that miss or are
-not built are in `signoff/pending` with their reasons. The ENC is an estimate from `.noise`,
+kit-cell netlist at transistor level for the power, sleep and startup benches. The main configuration
+ends SIGNOFF PASS, and `signoff/pending` holds the crossings, which run outside CI, and one open
+finding with their figures. The ENC is an estimate from `.noise`,
 integrated from 100 Hz to 1 GHz at the differential output and divided by the gain per electron of a
 60 fC pulse of measured charge in the same run.
 
 | Row | Limit | tt | slow | fast | Run | Source |
 |---|---|---|---|---|---|---|
-| function_typ, function_corners: 60 fC amplitude | 0.45 to 0.55 V at tt, 0.425 to 0.575 V | 0.488 V | 0.430 V | 0.538 V | `channel` | extracted core |
-| enc: ENC, 120 fC range, 10 pF behind 10 ohm | at most 600 e- | 375 e- | 359 e- | 410 e- | `noise` | extracted core |
-| enc_stretch | at most 450 e- (stretch) | 375 e- | | | `noise` | extracted core |
-| peaking_120f | 150 to 250 ns | 193 ns | 222 ns | 170 ns | `pulse_120f` | extracted core |
+| function_typ, function_corners: 60 fC amplitude | 0.45 to 0.55 V at tt, 0.425 to 0.575 V | 0.486 V | 0.428 V | 0.536 V | `channel` | extracted core |
+| enc: ENC, 120 fC range, 10 pF behind 10 ohm | at most 600 e- | 376 e- | 360 e- | 411 e- | `noise` | extracted core |
+| enc_stretch | at most 450 e- (stretch) | 376 e- | | | `noise` | extracted core |
+| peaking_120f | 150 to 250 ns | 192 ns | 222 ns | 170 ns | `pulse_120f` | extracted core |
 | peaking_1p | 150 to 250 ns | 201 ns | 232 ns | 174 ns | `pulse_1p` | extracted core |
-| inl_120f | at most 1 % | 0.10 % | 0.40 % | 0.93 % | `inl_120f` | extracted core |
-| inl_1p | at most 1 % | 0.56 % | 0.48 % | 0.32 % | `inl_1p` | extracted core |
-| undershoot_120f | at most 1 % | 0.029 % | 0.017 % | 0.044 % | `pulse_120f` | extracted core |
+| inl_120f | at most 1 % | 0.10 % | 0.39 % | 0.91 % | `inl_120f` | extracted core |
+| inl_1p | at most 1 % | 0.55 % | 0.48 % | 0.31 % | `inl_1p` | extracted core |
+| undershoot_120f | at most 1 % | 0.031 % | 0.019 % | 0.048 % | `pulse_120f` | extracted core |
 | undershoot_1p | at most 1 % | 0.031 % | 0.024 % | 0.043 % | `pulse_1p` | extracted core |
-| undershoot under mismatch, 16 samples at tt | at most 1 % | 0.078 % (120 fC), 0.070 % (1 pC) | | | `pulse_120f`, `pulse_1p` | extracted core |
-| gain_ratio | reported | 9.53 | 9.56 | 9.31 | `ranges` | extracted core |
+| undershoot under mismatch, 16 samples at tt | at most 1 % | 0.080 % (120 fC), 0.074 % (1 pC) | | | `pulse_120f`, `pulse_1p` | extracted core |
+| gain_ratio | reported | 9.50 | 9.53 | 9.28 | `ranges` | extracted core |
 | wake | at most 5 us | 2.5 us | 2.5 us | 2.5 us | `wake` | extracted core |
 | wake_stretch | at most 2 us (stretch) | 2.5 us | 2.5 us | 2.5 us | `wake` | extracted core |
 | awake_power | at most 3 mW | 2.71 mW | | | `power` | extracted core |
 | sleep_current | at most 5 uA | 1.45 uA | | | `sleep` | extracted core |
-| stability rows, worst loop | at least 55 deg | 62.9 deg (PZ) | 64.7 deg (CSA, 1 pC) | 61.9 deg (PZ) | `loops` | extracted core |
+| stability rows, worst loop | at least 55 deg | 62.9 deg (PZ) | 64.8 deg (CSA, 1 pC) | 61.9 deg (PZ) | `loops` | extracted core |
 | logic_reset | 0 unknown outputs | 0 | | | `logic` | RTL in Icarus |
 | logic_bench: sequencer bench around the channel model | 0 failures | 0 of 188 checks | | | `logic` | RTL and model in Icarus |
 | flow_violations, flow_setup_slack, flow_hold_slack: sequencer through the OpenROAD flow, 5 % derate | 0, at least 0 ns, at least 0 ns | | 0, 17.13 ns, 0.49 ns | 0, 18.94 ns, 0.10 ns | `flow` | routed sky130hd layout |
 | reference_current (project) | 9.8 to 10.2 uA | 9.95 uA | 9.92 uA | 9.98 uA | `channel` | extracted core |
 | signal_path_margin_idle (project) | at least 50 mV | 73.4 mV | 71.2 mV | 74.8 mV | `op` | extracted core |
-| signal_path_margin (project) | at least 50 mV | 67.1 mV | 65.1 mV | 68.2 mV | `op` | extracted core |
-| vgf_at_release (project) | at most 5 mV | 1.07 mV | 2.02 mV | 5.17 mV | `wake` | extracted core |
-| startup: supply at 90 % to outputs within 10 mV | at most 10 us | 3.19 us | 3.83 us | 2.76 us | `startup` | extracted core |
+| signal_path_margin (project) | at least 50 mV | 67.2 mV | 65.1 mV | 68.3 mV | `op` | extracted core |
+| vgf_at_release (project) | at most 5 mV | 1.11 mV | 2.56 mV | 1.93 mV | `wake` | extracted core |
+| startup: supply at 90 % to outputs within 10 mV | at most 10 us | 3.19 us | 3.84 us | 2.76 us | `startup` | extracted core |
 | startup_full_hold, finished_state_power_up (project) | at least 1.28 us | 1.34 us | 1.36 us | 1.34 us | `startup` | extracted core |
-| model_agreement: model against transistors, 60 fC peak | at most 3 % | 0.24 % | 1.09 % | 2.70 % | `model` | model against extracted core |
-| toggle_ready_low, toggle_full_hold, toggle_pulse (project) | ready falls, at least 1.28 us, at most 2 % | 1, 1.40 us, 0.56 % | 1, 1.40 us, 0.47 % | 1, 1.40 us, 0.67 % | `range_toggle` | extracted core |
+| model_agreement: model against transistors, 60 fC peak | at most 3 % | 0.23 % | 1.08 % | 2.68 % | `model` | model against extracted core |
+| toggle_ready_low, toggle_full_hold, toggle_pulse (project) | ready falls, at least 1.28 us, at most 2 % | 1, 1.40 us, 0.57 % | 1, 1.40 us, 0.48 % | 1, 1.40 us, 0.68 % | `range_toggle` | extracted core |
 | drawn cells, each in its own configuration | DRC, LVS and one row | met | met | met | `signoff run signoff/CELL.toml` | extracted cell |
 
 The figures of the table come from one run of `bash .ci/run` on this design, and
