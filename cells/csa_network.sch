@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 620 510 0 0 {name=l56 lab=out}
 C {devices/lab_pin.sym} 580 480 0 0 {name=l57 lab=reset_b}
 C {devices/lab_pin.sym} 620 450 0 0 {name=l58 lab=reset_mid}
 C {devices/lab_pin.sym} 620 480 0 0 {name=l59 lab=vdda}
-T {p side of the reset switch, so that the input charges from its sleep level early in the hold rather than just before the release} 660 420 0 0 0.2 0.2 {}
+T {p side of the reset switch at minimum size, so that the input charges early in the hold and VGF is within 2.6 mV of its awake level at the release at every corner} 660 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 640 0 0 {name=R1 W=0.35 L=35 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 610 0 0 {name=l45 lab=reset_mid}
 C {devices/lab_pin.sym} 300 670 0 0 {name=l46 lab=in}

@@ -481,6 +481,21 @@ Full-scale margins at the crossings
 Sequencer and benches
 ---------------------
 
+Ready before the channel settled
+   With READY at 16 cycles ready rose 2.00 us after enable, while the baseline came within 1
+   percent of full scale only at 2.12, 2.15 and 2.27 us at fast, tt and slow, and a 60 fC pulse
+   injected as ready rose read 21, 30 and 77 percent off (wake, sign-off run, extracted core). The
+   filters bypassed during the hold settle on their own diodes after the bypass release, later than
+   the ready lag allowed. READY is now 28 cycles, and ready rose at 2.48 us at slow (wake, extracted
+   core).
+
+Model state lost under the power-on reset
+   The first run of the sequencer bench around the channel model failed 12 of 188 checks, with the
+   model's outputs not a number from the first nanosecond. Under the power-on reset range_applied
+   and reset are unknown, the model indexed its feedback capacitance with the unknown range and
+   divided by zero, and the state kept the result. An unknown range now selects the 120 fC range and
+   an unknown reset holds the CSA in reset, and the bench gives 0 failures (logic bench, Icarus).
+
 Clock counted twice in co-simulation
    An adc_bridge with separate low and high thresholds passes through an unknown state, which
    Verilog counts as an edge, so every clock edge counted twice. Both thresholds are vddd/2.
