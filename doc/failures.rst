@@ -491,7 +491,7 @@ Ready before the channel settled
 
 Model state lost under the power-on reset
    The first run of the sequencer bench around the channel model failed 12 of 188 checks, with the
-   model's outputs not a number from the first nanosecond. Under the power-on reset range_applied
+   model's outputs not a number from the power-up on. Under the power-on reset range_applied
    and reset are unknown, the model indexed its feedback capacitance with the unknown range and
    divided by zero, and the state kept the result. An unknown range now selects the 120 fC range and
    an unknown reset holds the CSA in reset, and the bench gives 0 failures (logic bench, Icarus).
