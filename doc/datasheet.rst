@@ -14,9 +14,9 @@ chamber, on SKY130 at 1.8 V. A PMOS-input folded-cascode charge amplifier with a
 resistor Mf feeds a pole-zero stage whose resistor Mpz is a scaled copy of Mf on the same gate line,
 so that the slow Mf tail is cancelled over process, temperature and signal. A unity-gain Sallen-Key
 low-pass and a single-ended to differential buffer with common-mode feedback follow. The channel has
-a 120 fC and a 1 pC range, each giving 1 V differential at full scale. A wake-up sequencer holds the
-charge amplifier in reset while the bias settles after enable, so that a front-end chip can sleep
-between beam spills.
+a 120 fC and a 1 pC range, which give about 0.97 V and 0.83 V differential at full scale at tt. A
+wake-up sequencer holds the charge amplifier in reset while the bias settles after enable, so that a
+front-end chip can sleep between beam spills.
 
 Block diagram
 -------------
@@ -64,7 +64,7 @@ Ports
      - 25 MHz
    * - ready
      - digital output
-     - 1 once the reset has been released and the channel is usable
+     - 1 once the reset has been released after enable rises and the channel is usable
    * - vdda, vddd, vss
      - supplies
      - 1.8 V analog, 1.8 V digital, ground
@@ -81,7 +81,10 @@ once, with no clock edge.
 Awake, a negative charge at the input gives a positive differential pulse at the outputs. The range
 pin is synchronised by two flops, and a change while awake restarts the sequence from the hold, so
 that the charge amplifier is reset into the new range before ready rises again. A power-on reset on
-vddd clears the sequencer, so a power-up with enable high runs the whole hold.
+vddd clears the sequencer, so a power-up with enable high runs the whole hold. After a power-up with
+enable high, ready rises before the feedback resistor has come up, so the channel is not usable at
+ready, and with a slow supply ramp the charge amplifier can sit at its rail. Hold enable low until
+the supplies have settled, then raise it.
 
 .. list-table::
    :header-rows: 1
@@ -277,7 +280,7 @@ run that printed the figure.
      - extracted core
      - ``wake``
    * - Start-up time
-     - supply at 90 % to outputs within 10 mV
+     - 5 us supply ramp with enable high, supply at 90 % to outputs within 10 mV
      - 2.76
      - 3.19
      - 3.84
@@ -286,7 +289,7 @@ run that printed the figure.
      - extracted core
      - ``startup``
    * - Hold after the power-on reset
-     - power-up with enable high
+     - 5 us supply ramp with enable high
      - 1.34
      - 1.34
      - 1.36
@@ -304,13 +307,13 @@ run that printed the figure.
      - extracted core
      - ``power``
    * - Sleep current
-     - clock running
+     - clock running, sequencer kit cells without their layout capacitance
      -
      - 1.45
      -
      - uA
      - at most 5
-     - extracted core
+     - schematic
      - ``sleep``
    * - Reference current drawn
      - awake

@@ -126,10 +126,10 @@ set characteristics {
     {"Undershoot, 120 fC range" "after a full-scale pulse" pulse_120f.undershoot_pct 1 "% of peak" "at most 1" 0}
     {"Undershoot, 1 pC range" "after a full-scale pulse" pulse_1p.undershoot_pct 1 "% of peak" "at most 1" 0}
     {"Wake-up time" "enable to a settled baseline and pulse" wake.wake_us 1 us "at most 5" 0}
-    {"Start-up time" "supply at 90 % to outputs within 10 mV" startup.settle_us 1 us "at most 10" 0}
-    {"Hold after the power-on reset" "power-up with enable high" startup.hold_after_power_good_us 1 us "at least 1.28" 0}
+    {"Start-up time" "5 us supply ramp with enable high, supply at 90 % to outputs within 10 mV" startup.settle_us 1 us "at most 10" 0}
+    {"Hold after the power-on reset" "5 us supply ramp with enable high" startup.hold_after_power_good_us 1 us "at least 1.28" 0}
     {"Awake power" "1.8 V, 27 C" power.awake_mw 1 mW "at most 3" 1}
-    {"Sleep current" "clock running" sleep.sleep_ua 1 uA "at most 5" 1}
+    {"Sleep current" "clock running, sequencer kit cells without their layout capacitance" sleep.sleep_ua 1 uA "at most 5" 1 schematic}
     {"Reference current drawn" "awake" channel.iref_ua 1 uA "9.8 to 10.2" 0}
     {"Phase margin, CSA loop, 1 pC range" "detector attached" loops.pm_csa_1p_deg 1 deg "at least 55" 0}
     {"Phase margin, pole-zero loop" "" loops.pm_pz_deg 1 deg "at least 55" 0}
@@ -151,7 +151,8 @@ paragraph $out "cowrie-pulse is one power-pulsed charge-sensitive readout channe
     feedback resistor Mf feeds a pole-zero stage whose resistor Mpz is a scaled copy of Mf on the same\
     gate line, so that the slow Mf tail is cancelled over process, temperature and signal. A unity-gain\
     Sallen-Key low-pass and a single-ended to differential buffer with common-mode feedback follow.\
-    The channel has a 120 fC and a 1 pC range, each giving 1 V differential at full scale. A wake-up\
+    The channel has a 120 fC and a 1 pC range, which give about 0.97 V and 0.83 V differential at\
+    full scale at tt. A wake-up\
     sequencer holds the charge amplifier in reset while the bias settles after enable, so that a\
     front-end chip can sleep between beam spills."
 
@@ -181,7 +182,7 @@ table $out {Pin Direction Function} {
     {range "digital input" "0 selects 120 fC, 1 selects 1 pC"}
     {enable "digital input" "asynchronous, 1 wakes the channel"}
     {clk "digital input" "25 MHz"}
-    {ready "digital output" "1 once the reset has been released and the channel is usable"}
+    {ready "digital output" "1 once the reset has been released after enable rises and the channel is usable"}
     {"vdda, vddd, vss" supplies "1.8 V analog, 1.8 V digital, ground"}
 }
 
@@ -194,7 +195,10 @@ paragraph $out "With enable low the channel sleeps. The reference current is ope
 paragraph $out "Awake, a negative charge at the input gives a positive differential pulse at the outputs.\
     The range pin is synchronised by two flops, and a change while awake restarts the sequence from the\
     hold, so that the charge amplifier is reset into the new range before ready rises again. A\
-    power-on reset on vddd clears the sequencer, so a power-up with enable high runs the whole hold."
+    power-on reset on vddd clears the sequencer, so a power-up with enable high runs the whole hold.\
+    After a power-up with enable high, ready rises before the feedback resistor has come up, so the\
+    channel is not usable at ready, and with a slow supply ramp the charge amplifier can sit at its\
+    rail. Hold enable low until the supplies have settled, then raise it."
 # sequence timing from the sequencer's own parameters
 if {[catch {open [file join $root rtl wake_sequencer.sv]} handle]} { fail "cannot read the sequencer" }
 set source [read $handle]

@@ -5,7 +5,7 @@ chamber, on SKY130 at 1.8 V. A PMOS-input charge amplifier (CSA) with a MOS feed
 pole-zero (PZ) stage whose resistor Mpz is a scaled copy of Mf on the same gate line, so that the slow Mf
 tail is cancelled over process, temperature and Mf's own nonlinearity. A unity-gain Sallen-Key low-pass
 and a single-ended to differential buffer with common-mode feedback follow. The channel has a 120 fC and a
-1 pC range, each giving 1 V differential at full scale. A wake-up sequencer holds the CSA in reset while
+1 pC range, which give about 0.97 V and 0.83 V differential at full scale at tt. A wake-up sequencer holds the CSA in reset while
 the bias settles after enable, so that a front-end chip can sleep between beam spills.
 
 ## Block diagram
@@ -38,7 +38,7 @@ constant.
 | range | digital input | 0 selects 120 fC, 1 selects 1 pC |
 | enable | digital input | asynchronous, 1 wakes the channel |
 | clk | digital input | 25 MHz |
-| ready | digital output | 1 once the reset has been released and the channel is usable |
+| ready | digital output | 1 once the reset has been released after enable rises and the channel is usable |
 | vdda, vddd, vss | supplies | 1.8 V analog, 1.8 V digital, ground |
 
 ## Results
@@ -68,7 +68,7 @@ integrated from 100 Hz to 1 GHz at the differential output and divided by the ga
 | wake | at most 5 us | 2.5 us | 2.5 us | 2.5 us | `wake` | extracted core |
 | wake_stretch | at most 2 us (stretch) | 2.5 us | 2.5 us | 2.5 us | `wake` | extracted core |
 | awake_power | at most 3 mW | 2.71 mW | | | `power` | extracted core |
-| sleep_current | at most 5 uA | 1.45 uA | | | `sleep` | extracted core |
+| sleep_current, clock running, sequencer kit cells without their layout capacitance | at most 5 uA | 1.45 uA | | | `sleep` | schematic |
 | stability rows, worst loop | at least 55 deg | 62.9 deg (PZ) | 64.8 deg (CSA, 1 pC) | 61.9 deg (PZ) | `loops` | extracted core |
 | logic_reset | 0 unknown outputs | 0 | | | `logic` | RTL in Icarus |
 | logic_bench: sequencer bench around the channel model | 0 failures | 0 of 188 checks | | | `logic` | RTL and model in Icarus |
@@ -77,7 +77,7 @@ integrated from 100 Hz to 1 GHz at the differential output and divided by the ga
 | signal_path_margin_idle (project) | at least 50 mV | 73.4 mV | 71.2 mV | 74.8 mV | `op` | extracted core |
 | signal_path_margin (project) | at least 50 mV | 67.2 mV | 65.1 mV | 68.3 mV | `op` | extracted core |
 | vgf_at_release (project) | at most 5 mV | 1.11 mV | 2.56 mV | 1.93 mV | `wake` | extracted core |
-| startup: supply at 90 % to outputs within 10 mV | at most 10 us | 3.19 us | 3.84 us | 2.76 us | `startup` | extracted core |
+| startup: 5 us supply ramp with enable high, supply at 90 % to outputs within 10 mV | at most 10 us | 3.19 us | 3.84 us | 2.76 us | `startup` | extracted core |
 | startup_full_hold, finished_state_power_up (project) | at least 1.28 us | 1.34 us | 1.36 us | 1.34 us | `startup` | extracted core |
 | model_agreement: model against transistors, 60 fC peak | at most 3 % | 0.23 % | 1.08 % | 2.68 % | `model` | model against extracted core |
 | toggle_ready_low, toggle_full_hold, toggle_pulse (project) | ready falls, at least 1.28 us, at most 2 % | 1, 1.40 us, 0.57 % | 1, 1.40 us, 0.48 % | 1, 1.40 us, 0.68 % | `range_toggle` | extracted core |
