@@ -6,7 +6,8 @@ cowrie-pulse full-scale pulse, 1 pC range
 .include spice/front_end.spice
 .include benches/fixture.spice
 
-.param range_select=1 t_inject=0.5u test_step=100m
+.param range_select=1 t_inject=0.5u test_step=100m full_scale_share=1
+.csparam full_scale_share = {full_scale_share}
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
@@ -20,10 +21,10 @@ Xchannel in test outp outn iref enable reset bypass range vdda vddd 0 front_end
 set wr_singlescale
 set wr_vecnames
 
-* full scale from the test capacitance of this run
+* the charge from the test capacitance of this run, full scale unless a row sets a share
 ac lin 1 10k 10k
 let test_capacitance = abs(imag(i(vtest))) / (2 * pi * 10k)
-let step = 1e-12 / test_capacitance
+let step = full_scale_share * 1e-12 / test_capacitance
 alterparam test_step = $&step
 reset
 
