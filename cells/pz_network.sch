@@ -102,73 +102,110 @@ C {devices/lab_pin.sym} 1440 770 0 0 {name=l52 lab=diode_source}
 C {devices/lab_pin.sym} 1440 830 0 0 {name=l53 lab=vss}
 C {devices/lab_pin.sym} 1420 800 0 0 {name=l54 lab=vss}
 T {equal to RSO} 1480 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MFW L=0.5 W=160 nf=8 mult=1 ad=23.2 as=29 pd=162.32 ps=202.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1230 0 0 {name=l55 lab=fast_enabled}
-C {devices/lab_pin.sym} 20 1170 0 0 {name=l56 lab=vdda}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l57 lab=en_b}
-C {devices/lab_pin.sym} 20 1200 0 0 {name=l58 lab=vdda}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MFW L=0.5 W=320 nf=16 mult=1 ad=46.4 as=52.2 pd=324.64 ps=365.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1170 0 0 {name=l201 lab=vdda}
+C {devices/lab_pin.sym} 20 1230 0 0 {name=l202 lab=fast_enabled}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l203 lab=en_b}
+C {devices/lab_pin.sym} 20 1200 0 0 {name=l204 lab=vdda}
 T {off in sleep} 40 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MFX L=0.5 W=160 nf=8 mult=1 ad=23.2 as=29 pd=162.32 ps=202.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1630 0 0 {name=l59 lab=fast_supply}
-C {devices/lab_pin.sym} 20 1570 0 0 {name=l60 lab=fast_enabled}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l61 lab=bypass_b}
-C {devices/lab_pin.sym} 20 1600 0 0 {name=l62 lab=vdda}
-T {hold only, four times the current into the sink gate} 40 1530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1600 0 0 {name=MFX L=0.5 W=320 nf=16 mult=1 ad=46.4 as=52.2 pd=324.64 ps=365.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1570 0 0 {name=l205 lab=fast_enabled}
+C {devices/lab_pin.sym} 20 1630 0 0 {name=l206 lab=fast_supply}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l207 lab=bypass_b}
+C {devices/lab_pin.sym} 20 1600 0 0 {name=l208 lab=vdda}
+T {hold only, eight times the 7.5 uA of MFO, which brings the 12 pF sink gate within 0.2 mV of its awake level by the end of the hold at ss and 70 C (schematic)} 40 1530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_nd.sym} 360 1200 0 0 {name=RREPF1 W=1 L=577 model=res_generic_nd spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 360 1170 0 0 {name=l63 lab=fast_supply}
-C {devices/lab_pin.sym} 360 1230 0 0 {name=l64 lab=fast_source}
-C {devices/lab_pin.sym} 340 1200 0 0 {name=l65 lab=vss}
-T {four copies of RREP} 400 1130 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 360 1170 0 0 {name=l209 lab=fast_supply}
+C {devices/lab_pin.sym} 360 1230 0 0 {name=l210 lab=fast_source}
+C {devices/lab_pin.sym} 340 1200 0 0 {name=l211 lab=vss}
+T {eight copies of RREP} 400 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_nd.sym} 480 1200 0 0 {name=RREPF2 W=1 L=577 model=res_generic_nd spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 480 1170 0 0 {name=l66 lab=fast_supply}
-C {devices/lab_pin.sym} 480 1230 0 0 {name=l67 lab=fast_source}
-C {devices/lab_pin.sym} 460 1200 0 0 {name=l68 lab=vss}
+C {devices/lab_pin.sym} 480 1170 0 0 {name=l212 lab=fast_supply}
+C {devices/lab_pin.sym} 480 1230 0 0 {name=l213 lab=fast_source}
+C {devices/lab_pin.sym} 460 1200 0 0 {name=l214 lab=vss}
 C {sky130_fd_pr/res_generic_nd.sym} 600 1200 0 0 {name=RREPF3 W=1 L=577 model=res_generic_nd spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 1170 0 0 {name=l69 lab=fast_supply}
-C {devices/lab_pin.sym} 600 1230 0 0 {name=l70 lab=fast_source}
-C {devices/lab_pin.sym} 580 1200 0 0 {name=l71 lab=vss}
+C {devices/lab_pin.sym} 600 1170 0 0 {name=l215 lab=fast_supply}
+C {devices/lab_pin.sym} 600 1230 0 0 {name=l216 lab=fast_source}
+C {devices/lab_pin.sym} 580 1200 0 0 {name=l217 lab=vss}
 C {sky130_fd_pr/res_generic_nd.sym} 720 1200 0 0 {name=RREPF4 W=1 L=577 model=res_generic_nd spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 720 1170 0 0 {name=l72 lab=fast_supply}
-C {devices/lab_pin.sym} 720 1230 0 0 {name=l73 lab=fast_source}
-C {devices/lab_pin.sym} 700 1200 0 0 {name=l74 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 1200 0 0 {name=MFOF L=1 W=320 nf=16 mult=1 ad=46.4 as=52.2 pd=324.64 ps=365.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1100 1230 0 0 {name=l75 lab=sink_diode}
-C {devices/lab_pin.sym} 1100 1170 0 0 {name=l76 lab=fast_source}
-C {devices/lab_pin.sym} 1060 1200 0 0 {name=l77 lab=fast_gate}
-C {devices/lab_pin.sym} 1100 1200 0 0 {name=l78 lab=fast_source}
-T {four copies of MFO} 1120 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 1200 0 0 {name=MFG L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1460 1170 0 0 {name=l79 lab=vref_in}
-C {devices/lab_pin.sym} 1460 1230 0 0 {name=l80 lab=fast_gate}
-C {devices/lab_pin.sym} 1420 1200 0 0 {name=l81 lab=bypass}
-C {devices/lab_pin.sym} 1460 1200 0 0 {name=l82 lab=vss}
-T {isolates the copy's gate outside the hold, so that its channel charge stays off VREF_IN} 1480 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 1600 0 0 {name=MFD L=0.15 W=40 nf=2 mult=1 ad=5.8 as=11.6 pd=40.58 ps=81.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 380 1630 0 0 {name=l83 lab=fast_drain}
-C {devices/lab_pin.sym} 380 1570 0 0 {name=l84 lab=sink_diode}
-C {devices/lab_pin.sym} 340 1600 0 0 {name=l85 lab=bypass_b}
-C {devices/lab_pin.sym} 380 1600 0 0 {name=l86 lab=vdda}
+C {devices/lab_pin.sym} 720 1170 0 0 {name=l218 lab=fast_supply}
+C {devices/lab_pin.sym} 720 1230 0 0 {name=l219 lab=fast_source}
+C {devices/lab_pin.sym} 700 1200 0 0 {name=l220 lab=vss}
+C {sky130_fd_pr/res_generic_nd.sym} 840 1200 0 0 {name=RREPF5 W=1 L=577 model=res_generic_nd spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 840 1170 0 0 {name=l221 lab=fast_supply}
+C {devices/lab_pin.sym} 840 1230 0 0 {name=l222 lab=fast_source}
+C {devices/lab_pin.sym} 820 1200 0 0 {name=l223 lab=vss}
+C {sky130_fd_pr/res_generic_nd.sym} 960 1200 0 0 {name=RREPF6 W=1 L=577 model=res_generic_nd spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 960 1170 0 0 {name=l224 lab=fast_supply}
+C {devices/lab_pin.sym} 960 1230 0 0 {name=l225 lab=fast_source}
+C {devices/lab_pin.sym} 940 1200 0 0 {name=l226 lab=vss}
+C {sky130_fd_pr/res_generic_nd.sym} 1080 1200 0 0 {name=RREPF7 W=1 L=577 model=res_generic_nd spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1080 1170 0 0 {name=l227 lab=fast_supply}
+C {devices/lab_pin.sym} 1080 1230 0 0 {name=l228 lab=fast_source}
+C {devices/lab_pin.sym} 1060 1200 0 0 {name=l229 lab=vss}
+C {sky130_fd_pr/res_generic_nd.sym} 1200 1200 0 0 {name=RREPF8 W=1 L=577 model=res_generic_nd spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 1170 0 0 {name=l230 lab=fast_supply}
+C {devices/lab_pin.sym} 1200 1230 0 0 {name=l231 lab=fast_source}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l232 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2040 1200 0 0 {name=MFOF L=1 W=640 nf=32 mult=1 ad=92.8 as=98.6 pd=649.28 ps=689.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2060 1170 0 0 {name=l233 lab=fast_source}
+C {devices/lab_pin.sym} 2060 1230 0 0 {name=l234 lab=sink_diode}
+C {devices/lab_pin.sym} 2020 1200 0 0 {name=l235 lab=fast_gate}
+C {devices/lab_pin.sym} 2060 1200 0 0 {name=l236 lab=fast_source}
+T {eight copies of MFO} 2080 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1200 0 0 {name=MFG L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1170 0 0 {name=l237 lab=vref_in}
+C {devices/lab_pin.sym} 2420 1230 0 0 {name=l238 lab=fast_gate}
+C {devices/lab_pin.sym} 2380 1200 0 0 {name=l239 lab=bypass}
+C {devices/lab_pin.sym} 2420 1200 0 0 {name=l240 lab=vss}
+T {isolates the copy's gate outside the hold, W 2 so that the gate follows VREF_IN} 2440 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 1600 0 0 {name=MFD L=0.15 W=80 nf=4 mult=1 ad=11.6 as=17.4 pd=81.16 ps=121.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 1570 0 0 {name=l241 lab=sink_diode}
+C {devices/lab_pin.sym} 380 1630 0 0 {name=l242 lab=fast_drain}
+C {devices/lab_pin.sym} 340 1600 0 0 {name=l243 lab=bypass_late}
+C {devices/lab_pin.sym} 380 1600 0 0 {name=l244 lab=vdda}
 T {hold only} 400 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 1600 0 0 {name=MSDF L=4 W=64 nf=8 mult=1 ad=9.28 as=11.6 pd=34.32 ps=42.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 740 1570 0 0 {name=l87 lab=fast_drain}
-C {devices/lab_pin.sym} 740 1630 0 0 {name=l88 lab=fast_diode_source}
-C {devices/lab_pin.sym} 700 1600 0 0 {name=l89 lab=sink_diode}
-C {devices/lab_pin.sym} 740 1600 0 0 {name=l90 lab=vss}
-T {four copies of MSD} 760 1530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 1600 0 0 {name=MSDF L=4 W=128 nf=16 mult=1 ad=18.56 as=20.88 pd=68.64 ps=77.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 740 1570 0 0 {name=l245 lab=fast_drain}
+C {devices/lab_pin.sym} 740 1630 0 0 {name=l246 lab=fast_diode_source}
+C {devices/lab_pin.sym} 700 1600 0 0 {name=l247 lab=sink_diode}
+C {devices/lab_pin.sym} 740 1600 0 0 {name=l248 lab=vss}
+T {eight copies of MSD} 760 1530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1080 1600 0 0 {name=RSDF1 W=0.35 L=61 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1080 1570 0 0 {name=l91 lab=fast_diode_source}
-C {devices/lab_pin.sym} 1080 1630 0 0 {name=l92 lab=vss}
-C {devices/lab_pin.sym} 1060 1600 0 0 {name=l93 lab=vss}
-T {four copies of RSD} 1120 1530 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1080 1570 0 0 {name=l249 lab=fast_diode_source}
+C {devices/lab_pin.sym} 1080 1630 0 0 {name=l250 lab=vss}
+C {devices/lab_pin.sym} 1060 1600 0 0 {name=l251 lab=vss}
+T {eight copies of RSD} 1120 1530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 1600 0 0 {name=RSDF2 W=0.35 L=61 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 1570 0 0 {name=l94 lab=fast_diode_source}
-C {devices/lab_pin.sym} 1200 1630 0 0 {name=l95 lab=vss}
-C {devices/lab_pin.sym} 1180 1600 0 0 {name=l96 lab=vss}
+C {devices/lab_pin.sym} 1200 1570 0 0 {name=l252 lab=fast_diode_source}
+C {devices/lab_pin.sym} 1200 1630 0 0 {name=l253 lab=vss}
+C {devices/lab_pin.sym} 1180 1600 0 0 {name=l254 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1320 1600 0 0 {name=RSDF3 W=0.35 L=61 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1320 1570 0 0 {name=l97 lab=fast_diode_source}
-C {devices/lab_pin.sym} 1320 1630 0 0 {name=l98 lab=vss}
-C {devices/lab_pin.sym} 1300 1600 0 0 {name=l99 lab=vss}
+C {devices/lab_pin.sym} 1320 1570 0 0 {name=l255 lab=fast_diode_source}
+C {devices/lab_pin.sym} 1320 1630 0 0 {name=l256 lab=vss}
+C {devices/lab_pin.sym} 1300 1600 0 0 {name=l257 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1440 1600 0 0 {name=RSDF4 W=0.35 L=61 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1440 1570 0 0 {name=l100 lab=fast_diode_source}
-C {devices/lab_pin.sym} 1440 1630 0 0 {name=l101 lab=vss}
-C {devices/lab_pin.sym} 1420 1600 0 0 {name=l102 lab=vss}
+C {devices/lab_pin.sym} 1440 1570 0 0 {name=l258 lab=fast_diode_source}
+C {devices/lab_pin.sym} 1440 1630 0 0 {name=l259 lab=vss}
+C {devices/lab_pin.sym} 1420 1600 0 0 {name=l260 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1560 1600 0 0 {name=RSDF5 W=0.35 L=61 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1560 1570 0 0 {name=l261 lab=fast_diode_source}
+C {devices/lab_pin.sym} 1560 1630 0 0 {name=l262 lab=vss}
+C {devices/lab_pin.sym} 1540 1600 0 0 {name=l263 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1680 1600 0 0 {name=RSDF6 W=0.35 L=61 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1680 1570 0 0 {name=l264 lab=fast_diode_source}
+C {devices/lab_pin.sym} 1680 1630 0 0 {name=l265 lab=vss}
+C {devices/lab_pin.sym} 1660 1600 0 0 {name=l266 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1800 1600 0 0 {name=RSDF7 W=0.35 L=61 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 1570 0 0 {name=l267 lab=fast_diode_source}
+C {devices/lab_pin.sym} 1800 1630 0 0 {name=l268 lab=vss}
+C {devices/lab_pin.sym} 1780 1600 0 0 {name=l269 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1920 1600 0 0 {name=RSDF8 W=0.35 L=61 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1920 1570 0 0 {name=l270 lab=fast_diode_source}
+C {devices/lab_pin.sym} 1920 1630 0 0 {name=l271 lab=vss}
+C {devices/lab_pin.sym} 1900 1600 0 0 {name=l272 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2640 1600 0 0 {name=RLATE W=0.35 L=216 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2640 1570 0 0 {name=l273 lab=bypass_b}
+C {devices/lab_pin.sym} 2640 1630 0 0 {name=l274 lab=bypass_late}
+C {devices/lab_pin.sym} 2620 1600 0 0 {name=l275 lab=vss}
+T {200 kOhm into the gate of MFD, so that the copy leaves the sink diode about 30 ns after the sink gate switch has opened} 2680 1530 0 0 0.2 0.2 {}

@@ -266,3 +266,10 @@ the fix as built and the run that covers it. Runs are ``signoff sim signoff/cowr
        likely remedy.
      - startup, with VGF saved
      - open, listed as power_up_feedback
+   * - DR29
+     - high
+     - At ss and 70 C the PZ sink gate was 9 mV low at the end of the hold, and the baseline
+       stayed 18 mV off past 5 us.
+     - Hold copy at eight times the current, released after the gate switch.
+     - wake_slow_hot rows
+     - closed

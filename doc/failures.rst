@@ -241,6 +241,18 @@ Sink gate behind its hold switch
    injection lifted the gate by 2.6 mV and the wake bench at tt took 4.06 us. At 1 and 10 um the gate
    lands within 0.3 mV (tt) and 1.6 mV (slow) of its awake level.
 
+Sink gate short of its level at ss and 70 C
+   With the hold copy at four times the reference branch's current, the 12 pF sink gate was still
+   9 mV below its awake level when the hold ended at ss, 70 C, res and cap high, and the 20 MOhm
+   filter then held the waking channel's baseline about 18 mV off for hundreds of microseconds
+   (wake, extracted core). The copy now carries eight times the current, and its gate switch MFG is
+   2 um wide so that the copy's gate follows VREF_IN early in the hold. The wider copy kicked the
+   sink diode by about 100 mV as MFD opened while the gate switch was still closing, which left the
+   gate 3 mV high at fast (schematic). MFD now opens through 200 kOhm, about 30 ns after the gate
+   switch, and a dummy of half the gate switch's p side takes back its channel charge. Delaying MFX
+   as well slowed VGF at the release from 2.3 to 4.2 mV at fast, and a copy at twelve times the
+   current into its own diode left VGF 5.6 mV off at fast (schematic), so neither was kept.
+
 Virtual ground off VREF_IN
    With the ota_p mirror at L 12 for lower noise, the virtual ground sat 5.3 mV below VREF_IN, Mpz
    ran strong against Mf and the undershoot rose to 0.82 percent (pulse_120f, slow). The output

@@ -534,8 +534,8 @@ proc draw_pz_network {} {
         MPZ nfet_01v8 20.16 4 48 csa_out vgf vg vss
         MSO nfet_01v8_lvt 16 4 2 vg sink_gate sink_source vss
         MSD nfet_01v8_lvt 16 4 2 sink_diode sink_diode diode_source vss
-        MSDF nfet_01v8_lvt 64 4 8 fast_drain sink_diode fast_diode_source vss
-        MFG nfet_01v8 0.42 0.15 1 vref_in bypass fast_gate vss
+        MSDF nfet_01v8_lvt 128 4 16 fast_drain sink_diode fast_diode_source vss
+        MFG nfet_01v8 2 0.15 1 vref_in bypass fast_gate vss
     } 1.5 0 ngate low]
     foreach {name device length width top bottom legs} {
         RSB sky130_fd_pr__res_generic_nd 102 1 rs_mid csa_out 3
@@ -547,11 +547,20 @@ proc draw_pz_network {} {
         RSDF2 sky130_fd_pr__res_high_po_0p35 61 "" fast_diode_source vss 1
         RSDF3 sky130_fd_pr__res_high_po_0p35 61 "" fast_diode_source vss 1
         RSDF4 sky130_fd_pr__res_high_po_0p35 61 "" fast_diode_source vss 1
+        RSDF5 sky130_fd_pr__res_high_po_0p35 61 "" fast_diode_source vss 1
+        RSDF6 sky130_fd_pr__res_high_po_0p35 61 "" fast_diode_source vss 1
+        RSDF7 sky130_fd_pr__res_high_po_0p35 61 "" fast_diode_source vss 1
+        RSDF8 sky130_fd_pr__res_high_po_0p35 61 "" fast_diode_source vss 1
         RREP sky130_fd_pr__res_generic_nd 577 1 follower_source supply 7
         RREPF1 sky130_fd_pr__res_generic_nd 577 1 fast_source fast_supply 7
         RREPF2 sky130_fd_pr__res_generic_nd 577 1 fast_source fast_supply 7
         RREPF3 sky130_fd_pr__res_generic_nd 577 1 fast_source fast_supply 7
         RREPF4 sky130_fd_pr__res_generic_nd 577 1 fast_source fast_supply 7
+        RREPF5 sky130_fd_pr__res_generic_nd 577 1 fast_source fast_supply 7
+        RREPF6 sky130_fd_pr__res_generic_nd 577 1 fast_source fast_supply 7
+        RREPF7 sky130_fd_pr__res_generic_nd 577 1 fast_source fast_supply 7
+        RREPF8 sky130_fd_pr__res_generic_nd 577 1 fast_source fast_supply 7
+        RLATE sky130_fd_pr__res_high_po_0p35 216 "" bypass_late bypass_b 1
     } {
         set x [resistor $name $device $x 0 $length $width $top $bottom ngate low $legs]
     }
@@ -564,10 +573,10 @@ proc draw_pz_network {} {
         MRP pfet_01v8_lvt 4 0.35 1 rs_mid range csa_out vdda
         MSW pfet_01v8 20 0.5 1 supply en_b vdda vdda
         MFO pfet_01v8_lvt 80 1 4 sink_diode vref_in follower_source follower_source
-        MFW pfet_01v8 160 0.5 8 fast_enabled en_b vdda vdda
-        MFX pfet_01v8 160 0.5 8 fast_supply bypass_b fast_enabled vdda
-        MFOF pfet_01v8_lvt 320 1 16 sink_diode fast_gate fast_source fast_source
-        MFD pfet_01v8 40 0.15 2 fast_drain bypass_b sink_diode vdda
+        MFW pfet_01v8 320 0.5 16 fast_enabled en_b vdda vdda
+        MFX pfet_01v8 320 0.5 16 fast_supply bypass_b fast_enabled vdda
+        MFOF pfet_01v8_lvt 640 1 32 sink_diode fast_gate fast_source fast_source
+        MFD pfet_01v8 80 0.15 4 fast_drain bypass_late sink_diode vdda
     } 1.5 $p_row pgate high 1 2.5]
     set width [expr {max($width, $x + 2.0)}]
 
@@ -630,9 +639,9 @@ proc draw_pz_network {} {
     # reaches MSO through 2.6 ohm of riser and 2.4 ohm of 2 um rail, about 5 ohm.
     route {
         high 97 {csa_out rs_mid supply sink_diode follower_source fast_enabled fast_supply fast_source fast_drain vdda/2.0}
-        pgate 58 {range en_b vref_in bypass_b fast_gate}
-        ngate 50 {range_b vgf sink_gate/2.0 sink_diode bypass rs_mid rs_cpz out sink_source diode_source fast_diode_source follower_source fast_source}
-        low -44 {csa_out rs_mid vg sink_source sink_diode diode_source vref_in fast_gate fast_drain fast_diode_source supply fast_supply out rs_cpz vss/2.0}
+        pgate 58 {range en_b vref_in bypass_b fast_gate bypass_late}
+        ngate 50 {range_b vgf sink_gate/2.0 sink_diode bypass rs_mid rs_cpz out sink_source diode_source fast_diode_source follower_source fast_source bypass_late}
+        low -44 {csa_out rs_mid vg sink_source sink_diode diode_source vref_in fast_gate fast_drain fast_diode_source supply fast_supply out rs_cpz bypass_b vss/2.0}
     } 0 {vss low csa_out low vg low out low vgf ngate vdda high bypass ngate bypass_b pgate range pgate range_b ngate vref_in pgate en_b pgate sink_diode ngate sink_gate ngate}
 }
 
