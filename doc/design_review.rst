@@ -273,3 +273,10 @@ the fix as built and the run that covers it. Runs are ``signoff sim signoff/cowr
      - Hold copy at eight times the current, released after the gate switch.
      - wake_slow_hot rows
      - closed
+   * - DR30
+     - medium
+     - A ninth of full scale peaks in 149.3 ns at ff, 1.89 V, -10 C, since full scale slews
+       the CSA and peaks 4 ns later.
+     - None kept after three attempts, each worsening a crossing miss.
+     - peaking_120f_small_charge
+     - open, listed

@@ -263,6 +263,20 @@ Reset loop with less Rs in the 120 fC range
    With 1.2 kOhm left in series with Cpz in the 120 fC range, pm_csa_reset_deg fell to 61.5 deg
    (loops, fast). The part of Rs kept in both ranges is 2.9 kOhm, which gives 70.9 deg.
 
+Small charge faster than full scale at ff and -10 C
+   A ninth of full scale in the 120 fC range peaks in 149.3 ns at ff, 1.89 V, -10 C with res and cap
+   low, against 153.4 ns at full scale (pulse_120f, extracted core). At full scale the fold cascode
+   of the CSA falls from 42.6 to 1 uA within 10 ns of the step and the CSA output slews on the
+   load's current into Cpz, while a ninth takes the cascode only to 36 uA and its PZ output peaks
+   7.7 ns sooner. The 2 um NMOS range switch in series with Cpz adds to the spread, at 1.0 kOhm at
+   ff and -10 C against 1.6 kOhm at ff and 70 C. Three changes were tried on the extracted core and
+   none was kept. A narrower fda input pair with more buffer feedback gave 150.0 ns but lengthened
+   the peaking at ff and 70 C with res and cap high and at ss and 70 C beyond those crossings'
+   listed misses. MRN at 0.5 um with the fda pair at 16 um gave 2.5 ns more, and the fda tail fell to
+   39 mV of margin at slow. MRN at 0.5 um with the pair at 32 um and 2.5 percent more buffer gain
+   gave 151.4 ns, and the buffer amplifier's M8 went from 8.2 to -1.3 mV of margin over a
+   full-scale pulse at ss and 70 C (op, pz_network from its schematic), a listed crossing miss.
+
 Baseline spread
    The PZ baseline follows vdda less the source-gate voltage of the follower on VREF_IN, 0.57, 0.41
    and 0.25 V at slow, tt and fast. That leaves 58 mV of Vds over Vdsat on the Sallen-Key tail at
