@@ -68,3 +68,10 @@ ss and -10 C with res and cap low. A higher PZ baseline mends both but takes the
 reference follower and the ota_p load at ff (failures notes, "Full-scale margins at the crossings").
 The fold cascode of the CSA keeps its margin at every crossing since the output boost. These
 misses are listed in signoff/pending.
+
+The wake bench ran on the extracted core at the twelve crossings of 1.71 and 1.89 V with -10 and 70 C,
+with tt, ss (res and cap high) and ff (res and cap low) transistors, through ``signoff sim
+signoff/cowrie_pulse.toml wake --corner C --at temp=T --at vdd=V --at vddd=V``. Every crossing woke
+in 2.5 us, and VGF at the release was within 3.0 mV of the awake channel's. The two crossings of ss
+at 70 C are the rows wake_slow_hot and wake_slow_hot_high_supply of the main configuration.
+
