@@ -139,7 +139,7 @@ run that printed the figure.
      - 60 fC through Ctest
      - 7.14
      - 8.10
-     - 8.94
+     - 8.93
      - mV/fC
      -
      - extracted core
@@ -147,17 +147,17 @@ run that printed the figure.
    * - Charge gain, 1 pC range
      - 60 fC through Ctest
      - 0.749
-     - 0.853
-     - 0.963
+     - 0.852
+     - 0.962
      - mV/fC
      -
      - extracted core
      - ``ranges``
    * - Gain ratio of the ranges
      -
-     - 9.28
+     - 9.29
      - 9.50
-     - 9.53
+     - 9.54
      -
      - reported
      - extracted core
@@ -174,7 +174,7 @@ run that printed the figure.
    * - Full-scale amplitude, 120 fC range
      - 120 fC
      - 0.858
-     - 0.969
+     - 0.968
      - 1.06
      - V
      -
@@ -183,8 +183,8 @@ run that printed the figure.
    * - Full-scale amplitude, 1 pC range
      - 1 pC
      - 0.736
-     - 0.834
-     - 0.943
+     - 0.833
+     - 0.942
      - V
      -
      - extracted core
@@ -210,8 +210,8 @@ run that printed the figure.
    * - Output noise, differential
      - 100 Hz to 1 GHz
      - 0.411
-     - 0.488
-     - 0.589
+     - 0.487
+     - 0.588
      - mV rms
      -
      - extracted core
@@ -219,7 +219,7 @@ run that printed the figure.
    * - Peaking time, 120 fC range
      - 5 % to peak
      - 170
-     - 192
+     - 193
      - 222
      - ns
      - 150 to 250
@@ -228,7 +228,7 @@ run that printed the figure.
    * - Peaking time, 1 pC range
      - 5 % to peak
      - 174
-     - 201
+     - 202
      - 232
      - ns
      - 150 to 250
@@ -236,36 +236,36 @@ run that printed the figure.
      - ``pulse_1p``
    * - INL, 120 fC range
      - nine charges to full scale
-     - 0.102
-     - 0.102
-     - 0.91
+     - 0.105
+     - 0.105
+     - 0.922
      - % of 1 V
      - at most 1
      - extracted core
      - ``inl_120f``
    * - INL, 1 pC range
      - nine charges to full scale
-     - 0.311
-     - 0.549
-     - 0.549
+     - 0.312
+     - 0.548
+     - 0.548
      - % of 1 V
      - at most 1
      - extracted core
      - ``inl_1p``
    * - Undershoot, 120 fC range
      - after a full-scale pulse
-     - 0.0194
-     - 0.0312
-     - 0.0476
+     - 0.019
+     - 0.0311
+     - 0.0474
      - % of peak
      - at most 1
      - extracted core
      - ``pulse_120f``
    * - Undershoot, 1 pC range
      - after a full-scale pulse
-     - 0.0243
-     - 0.0306
-     - 0.0428
+     - 0.0244
+     - 0.031
+     - 0.0434
      - % of peak
      - at most 1
      - extracted core
@@ -281,9 +281,9 @@ run that printed the figure.
      - ``wake``
    * - Start-up time
      - 5 us supply ramp with enable high, supply at 90 % to outputs within 10 mV
-     - 2.76
-     - 3.19
-     - 3.84
+     - 3.21
+     - 3.21
+     - 3.89
      - us
      - at most 10
      - extracted core
@@ -335,9 +335,9 @@ run that printed the figure.
      - ``loops``
    * - Phase margin, pole-zero loop
      -
-     - 61.9
-     - 62.9
-     - 64.8
+     - 61.8
+     - 62.8
+     - 64.6
      - deg
      - at least 55
      - extracted core
@@ -353,8 +353,8 @@ run that printed the figure.
      - ``loops``
    * - Model against transistors
      - 60 fC peak, same corner
-     - 0.234
-     - 0.234
+     - 0.249
+     - 0.249
      - 2.68
      - %
      - at most 3

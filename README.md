@@ -47,8 +47,9 @@ The figures come from `signoff run signoff/cowrie_pulse.toml`, which simulates t
 (csa_amp, csa_network, pz_network and ota_p) from their extraction and the other cells from their
 schematics. The sequencer runs in Icarus for the wake and range_toggle benches and as its synthesised
 kit-cell netlist at transistor level for the power, sleep and startup benches. The main configuration
-ends SIGNOFF PASS, and `signoff/pending` holds the crossings, which run outside CI, and one open
-finding with their figures. The ENC is an estimate from `.noise`,
+ends SIGNOFF OPEN. Its one failing row, the peaking of a ninth of full scale in the 120 fC range at
+ff and -10 C, is unmet after three recorded attempts and stands in `signoff/pending`, beside the
+crossings, which run outside CI, and one open finding, each with its figures. The ENC is an estimate from `.noise`,
 integrated from 100 Hz to 1 GHz at the differential output and divided by the gain per electron of a
 60 fC pulse of measured charge in the same run.
 
@@ -57,30 +58,32 @@ integrated from 100 Hz to 1 GHz at the differential output and divided by the ga
 | function_typ, function_corners: 60 fC amplitude | 0.45 to 0.55 V at tt, 0.425 to 0.575 V | 0.486 V | 0.428 V | 0.536 V | `channel` | extracted core |
 | enc: ENC, 120 fC range, 10 pF behind 10 ohm | at most 600 e- | 376 e- | 360 e- | 411 e- | `noise` | extracted core |
 | enc_stretch | at most 450 e- (stretch) | 376 e- | | | `noise` | extracted core |
-| peaking_120f | 150 to 250 ns | 192 ns | 222 ns | 170 ns | `pulse_120f` | extracted core |
-| peaking_1p | 150 to 250 ns | 201 ns | 232 ns | 174 ns | `pulse_1p` | extracted core |
-| inl_120f | at most 1 % | 0.10 % | 0.39 % | 0.91 % | `inl_120f` | extracted core |
+| peaking_120f | 150 to 250 ns | 193 ns | 222 ns | 170 ns | `pulse_120f` | extracted core |
+| peaking_1p | 150 to 250 ns | 202 ns | 232 ns | 174 ns | `pulse_1p` | extracted core |
+| inl_120f | at most 1 % | 0.10 % | 0.39 % | 0.92 % | `inl_120f` | extracted core |
 | inl_1p | at most 1 % | 0.55 % | 0.48 % | 0.31 % | `inl_1p` | extracted core |
-| undershoot_120f | at most 1 % | 0.031 % | 0.019 % | 0.048 % | `pulse_120f` | extracted core |
+| undershoot_120f | at most 1 % | 0.031 % | 0.019 % | 0.047 % | `pulse_120f` | extracted core |
 | undershoot_1p | at most 1 % | 0.031 % | 0.024 % | 0.043 % | `pulse_1p` | extracted core |
-| undershoot under mismatch, 16 samples at tt | at most 1 % | 0.080 % (120 fC), 0.074 % (1 pC) | | | `pulse_120f`, `pulse_1p` | extracted core |
-| gain_ratio | reported | 9.50 | 9.53 | 9.28 | `ranges` | extracted core |
+| undershoot under mismatch, 16 samples at tt | at most 1 % | 0.149 % (120 fC), 0.057 % (1 pC) | | | `pulse_120f`, `pulse_1p` | extracted core |
+| gain_ratio | reported | 9.50 | 9.54 | 9.29 | `ranges` | extracted core |
 | wake | at most 5 us | 2.5 us | 2.5 us | 2.5 us | `wake` | extracted core |
 | wake_stretch | at most 2 us (stretch) | 2.5 us | 2.5 us | 2.5 us | `wake` | extracted core |
+| wake_slow_hot, wake_slow_hot_high_supply (project): wake at ss, res and cap high, 70 C, 1.71 V and 1.89 V | at most 5 us | | 2.5 us, 2.5 us | | `wake` | extracted core |
+| peaking_120f_small_charge, peaking_1p_small_charge (project): a ninth of full scale at ff, res and cap low, 1.89 V, -10 C | 150 to 250 ns | | | 149.3 ns (unmet, pending), 157.1 ns | `pulse_120f`, `pulse_1p` | extracted core |
 | awake_power | at most 3 mW | 2.71 mW | | | `power` | extracted core |
 | sleep_current, clock running, sequencer kit cells without their layout capacitance | at most 5 uA | 1.45 uA | | | `sleep` | schematic |
-| stability rows, worst loop | at least 55 deg | 62.9 deg (PZ) | 64.8 deg (CSA, 1 pC) | 61.9 deg (PZ) | `loops` | extracted core |
+| stability rows, worst loop | at least 55 deg | 62.8 deg (PZ) | 64.6 deg (PZ) | 61.8 deg (PZ) | `loops` | extracted core |
 | logic_reset | 0 unknown outputs | 0 | | | `logic` | RTL in Icarus |
 | logic_bench: sequencer bench around the channel model | 0 failures | 0 of 188 checks | | | `logic` | RTL and model in Icarus |
 | flow_violations, flow_setup_slack, flow_hold_slack: sequencer through the OpenROAD flow, 5 % derate | 0, at least 0 ns, at least 0 ns | | 0, 17.13 ns, 0.49 ns | 0, 18.94 ns, 0.10 ns | `flow` | routed sky130hd layout |
 | reference_current (project) | 9.8 to 10.2 uA | 9.95 uA | 9.92 uA | 9.98 uA | `channel` | extracted core |
 | signal_path_margin_idle (project) | at least 50 mV | 73.4 mV | 71.2 mV | 74.8 mV | `op` | extracted core |
 | signal_path_margin (project) | at least 50 mV | 67.2 mV | 65.1 mV | 68.3 mV | `op` | extracted core |
-| vgf_at_release (project) | at most 5 mV | 1.11 mV | 2.56 mV | 1.93 mV | `wake` | extracted core |
-| startup: 5 us supply ramp with enable high, supply at 90 % to outputs within 10 mV | at most 10 us | 3.19 us | 3.84 us | 2.76 us | `startup` | extracted core |
+| vgf_at_release (project) | at most 5 mV | 1.19 mV | 2.63 mV | 1.86 mV | `wake` | extracted core |
+| startup: 5 us supply ramp with enable high, supply at 90 % to outputs within 10 mV | at most 10 us | 3.21 us | 3.85 us | 3.89 us | `startup` | extracted core |
 | startup_full_hold, finished_state_power_up (project) | at least 1.28 us | 1.34 us | 1.36 us | 1.34 us | `startup` | extracted core |
-| model_agreement: model against transistors, 60 fC peak | at most 3 % | 0.23 % | 1.08 % | 2.68 % | `model` | model against extracted core |
-| toggle_ready_low, toggle_full_hold, toggle_pulse (project) | ready falls, at least 1.28 us, at most 2 % | 1, 1.40 us, 0.57 % | 1, 1.40 us, 0.48 % | 1, 1.40 us, 0.68 % | `range_toggle` | extracted core |
+| model_agreement: model against transistors, 60 fC peak | at most 3 % | 0.25 % | 1.09 % | 2.68 % | `model` | model against extracted core |
+| toggle_ready_low, toggle_full_hold, toggle_pulse (project) | ready falls, at least 1.28 us, at most 2 % | 1, 1.40 us, 0.52 % | 1, 1.40 us, 0.38 % | 1, 1.40 us, 0.68 % | `range_toggle` | extracted core |
 | drawn cells, each in its own configuration | DRC, LVS and one row | met | met | met | `signoff run signoff/CELL.toml` | extracted cell |
 
 The figures of the table come from one run of `bash .ci/run` on this design, and
