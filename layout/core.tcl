@@ -537,31 +537,23 @@ proc draw_pz_network {} {
         MSDF nfet_01v8_lvt 128 4 16 fast_drain sink_diode fast_diode_source vss
         MFG nfet_01v8 2 0.15 1 vref_in bypass fast_gate vss
     } 1.5 0 ngate low]
-    foreach {name device length width top bottom legs} {
+    set resistors {
         RSB sky130_fd_pr__res_generic_nd 102 1 rs_mid csa_out 3
         RSA sky130_fd_pr__res_generic_nd 25 1 rs_cpz rs_mid 1
         R2 sky130_fd_pr__res_generic_nd 564 1 out vg 7
         RSO sky130_fd_pr__res_high_po_0p35 61 "" sink_source vss 1
         RSD sky130_fd_pr__res_high_po_0p35 61 "" diode_source vss 1
-        RSDF1 sky130_fd_pr__res_high_po_0p35 61 "" fast_diode_source vss 1
-        RSDF2 sky130_fd_pr__res_high_po_0p35 61 "" fast_diode_source vss 1
-        RSDF3 sky130_fd_pr__res_high_po_0p35 61 "" fast_diode_source vss 1
-        RSDF4 sky130_fd_pr__res_high_po_0p35 61 "" fast_diode_source vss 1
-        RSDF5 sky130_fd_pr__res_high_po_0p35 61 "" fast_diode_source vss 1
-        RSDF6 sky130_fd_pr__res_high_po_0p35 61 "" fast_diode_source vss 1
-        RSDF7 sky130_fd_pr__res_high_po_0p35 61 "" fast_diode_source vss 1
-        RSDF8 sky130_fd_pr__res_high_po_0p35 61 "" fast_diode_source vss 1
-        RREP sky130_fd_pr__res_generic_nd 577 1 follower_source supply 7
-        RREPF1 sky130_fd_pr__res_generic_nd 577 1 fast_source fast_supply 7
-        RREPF2 sky130_fd_pr__res_generic_nd 577 1 fast_source fast_supply 7
-        RREPF3 sky130_fd_pr__res_generic_nd 577 1 fast_source fast_supply 7
-        RREPF4 sky130_fd_pr__res_generic_nd 577 1 fast_source fast_supply 7
-        RREPF5 sky130_fd_pr__res_generic_nd 577 1 fast_source fast_supply 7
-        RREPF6 sky130_fd_pr__res_generic_nd 577 1 fast_source fast_supply 7
-        RREPF7 sky130_fd_pr__res_generic_nd 577 1 fast_source fast_supply 7
-        RREPF8 sky130_fd_pr__res_generic_nd 577 1 fast_source fast_supply 7
-        RLATE sky130_fd_pr__res_high_po_0p35 216 "" bypass_late bypass_b 1
-    } {
+    }
+    # unit copies of RSD and RREP for the hold copy, as in the schematic
+    for {set copy 1} {$copy <= 8} {incr copy} {
+        lappend resistors RSDF$copy sky130_fd_pr__res_high_po_0p35 61 "" fast_diode_source vss 1
+    }
+    lappend resistors RREP sky130_fd_pr__res_generic_nd 577 1 follower_source supply 7
+    for {set copy 1} {$copy <= 8} {incr copy} {
+        lappend resistors RREPF$copy sky130_fd_pr__res_generic_nd 577 1 fast_source fast_supply 7
+    }
+    lappend resistors RLATE sky130_fd_pr__res_high_po_0p35 216 "" bypass_late bypass_b 1
+    foreach {name device length width top bottom legs} $resistors {
         set x [resistor $name $device $x 0 $length $width $top $bottom ngate low $legs]
     }
     set width [expr {$x + 2.0}]
