@@ -158,7 +158,7 @@ C {devices/lab_pin.sym} 2420 1170 0 0 {name=l237 lab=vref_in}
 C {devices/lab_pin.sym} 2420 1230 0 0 {name=l238 lab=fast_gate}
 C {devices/lab_pin.sym} 2380 1200 0 0 {name=l239 lab=bypass}
 C {devices/lab_pin.sym} 2420 1200 0 0 {name=l240 lab=vss}
-T {isolates the copy's gate outside the hold, W 2 so that the gate follows VREF_IN} 2440 1130 0 0 0.2 0.2 {}
+T {isolates the copy's gate outside the hold, W 2 so that the gate follows VREF_IN, which took the sink gate from 17 to 6 mV low 1 us into the hold at ss and 70 C (schematic)} 2440 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 1600 0 0 {name=MFD L=0.15 W=80 nf=4 mult=1 ad=11.6 as=17.4 pd=81.16 ps=121.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 1570 0 0 {name=l241 lab=sink_diode}
 C {devices/lab_pin.sym} 380 1630 0 0 {name=l242 lab=fast_drain}
@@ -208,4 +208,4 @@ C {sky130_fd_pr/res_high_po.sym} 2640 1600 0 0 {name=RLATE W=0.35 L=216 model=re
 C {devices/lab_pin.sym} 2640 1570 0 0 {name=l273 lab=bypass_b}
 C {devices/lab_pin.sym} 2640 1630 0 0 {name=l274 lab=bypass_late}
 C {devices/lab_pin.sym} 2620 1600 0 0 {name=l275 lab=vss}
-T {200 kOhm into the gate of MFD, so that the copy leaves the sink diode about 30 ns after the sink gate switch has opened} 2680 1530 0 0 0.2 0.2 {}
+T {200 kOhm into the gate of MFD, so that the copy leaves the sink diode after the sink gate switch has opened, which takes the gate's step at the end of the hold from 2.7 to 0.6 mV at fast (schematic)} 2680 1530 0 0 0.2 0.2 {}

@@ -251,7 +251,9 @@ Sink gate short of its level at ss and 70 C
    gate 3 mV high at fast (schematic). MFD now opens through 200 kOhm, about 30 ns after the gate
    switch, and a dummy of half the gate switch's p side takes back its channel charge. Delaying MFX
    as well slowed VGF at the release from 2.3 to 4.2 mV at fast, and a copy at twelve times the
-   current into its own diode left VGF 5.6 mV off at fast (schematic), so neither was kept.
+   current into its own diode left VGF 5.6 mV off at fast (schematic), so neither was kept. A pull-up
+   on the copy's gate outside the hold stopped ngspice with a time step too small at the first
+   bypass edge (schematic), and was dropped.
 
 Virtual ground off VREF_IN
    With the ota_p mirror at L 12 for lower noise, the virtual ground sat 5.3 mV below VREF_IN, Mpz
